@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by working concrete cases through it
+against the specification and the locked rows. A second reading of the plan added case S1.
+Each row below gives the failing case, its severity, what we changed, and the run or test
+that covers it now, or the later part that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - A single 100 ohm res_high_po segment is mostly head resistance, 1.6% mismatch a
+       segment, ladder INL up to 0.14 LSB.
+     - moderate
+     - Each segment is two stripes of w = 5.73 um in parallel, segment 32 too.
+     - Schematic of every segment (spice/sesfla_slice.spice, spice/sesfla_adc.spice).
+       The model bench's ladder mismatch figure and LVS of the drawn slice come later.
+   * - R2
+     - CI misses its 30-minute aim, and 31 offsets bisected one at a time cost 15 CPU-min.
+     - moderate
+     - Offsets bisected inside one ngspice session, low-power decks set the maximum
+       step, faults aimed at single-corner rows.
+     - CI wall time of a clean-clone run, recorded in the README.
+   * - R3
+     - The IR budget used a wrong threshold, so the gain needed an impractical pair.
+     - moderate
+     - IR drop up to 0.45 V with high resistors, pair W/L of 80 (40 um / 0.5 um).
+     - offset_sigma row; preamp_gain printed by the offset bench.
+   * - R4
+     - With low resistors at the slow corner the gain falls and the offset sigma rises.
+     - moderate
+     - Gain budget set at low resistors; crossing run at ss_cold with low resistors.
+     - Crossing run before the corners close (later part); a project row if its margin
+       is under 0.5 mV.
+   * - R5
+     - The preamplifier tail has no headroom at tap 1 at ss_cold.
+     - moderate
+     - Tail Vdsat of 0.12 V or less; the slice benches measure the slice at tap 1.
+     - offset_sigma and decision_time rows, both at tap 1.
+   * - R6
+     - 31 latch tails kick the shared vbl line by about 60 mV at each clock edge.
+     - moderate
+     - At least 20 pF of MOS decoupling on vbl and 5 pF on vbp; slice benches load vbl and
+       ck with 30 copies of the clocked tail.
+     - decision_time row with the tail fixture; vbl_kick_mv printed by the decision bench.
+   * - R7
+     - The agreement ramp's step uses about half of the 0.15 LSB limit.
+     - moderate
+     - Step of 1/16 LSB, transitions at the midpoints, the model replaying the same input
+       samples.
+     - agreement row (later part).
+   * - R8
+     - Two statements about the encoder were wrong (bubble cost without the filter, and
+       the fan-out of a slice).
+     - moderate
+     - Text corrected; the majority filter stays.
+     - Encoder bench: every code, every single bubble, and a late slice at tap 16.
+   * - R9
+     - A transient start can leave SR latches at mid-rail, and no wake-up time is given.
+     - moderate
+     - Benches ignore codes until rst_n is released and two more cycles pass; wake-up and
+       mode-change times come from a run.
+     - ramp bench (benches/ramp_codes.py and its tests); bias bench prints wakeup_ns and
+       mode_change_ns for the datasheet.
+   * - R10
+     - A model row with samples is voided if both draws print the same.
+     - moderate
+     - The model bench prints its extracted parameters beside its results.
+     - yield row (later part).
+   * - S1
+     - vin at tap 16 leaves T16 metastable, resolving late. If Gray is converted to binary
+       before any register, G4 moves and the XOR chain moves B3 to B0 in the same cycle,
+       so the code can read 31 where 15 or 16 is right.
+     - serious
+     - The five Gray bits are registered, and binary is formed after that register. The
+       encoder latency is 3 cycles, and the benches align codes with that.
+     - Encoder bench case of a late tap 16 (tests/encoder); ramp rows at every corner.

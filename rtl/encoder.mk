@@ -1,0 +1,38 @@
+ENCODER_BUILD := build/encoder
+ENCODER_RTL := rtl/sesfla_encoder.sv
+ENCODER_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+PYTHON ?= python3
+YOSYS ?= yosys
+IVERILOG ?= iverilog
+
+.PHONY: encoder encoder-check encoder-flow
+
+encoder: $(ENCODER_BUILD)/sesfla_encoder.vvp $(ENCODER_BUILD)/sesfla_encoder_gates.v $(ENCODER_BUILD)/sesfla_encoder.spice
+
+# RTL FOR D_COSIM
+$(ENCODER_BUILD)/sesfla_encoder.vvp: $(ENCODER_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s sesfla_encoder -o $@ $<
+
+# GATES
+# abc stalls under a long TMPDIR, so synthesis runs with TMPDIR=/tmp.
+$(ENCODER_BUILD)/sesfla_encoder_gates.v: $(ENCODER_RTL) rtl/encoder_synth.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p $(@D)
+	TMPDIR=/tmp ENCODER_NETLIST=$@.tmp $(YOSYS) -q -l $(ENCODER_BUILD)/yosys.log -c rtl/encoder_synth.tcl
+	mv $@.tmp $@
+
+$(ENCODER_BUILD)/sesfla_encoder.spice: $(ENCODER_BUILD)/sesfla_encoder_gates.v rtl/netlist_to_spice.py
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	$(PYTHON) rtl/netlist_to_spice.py $< $(ENCODER_CELLS) $@
+
+# LOGIC CHECKS
+# The bench and the reset test run on the RTL and on the synthesised gates.
+encoder-check: $(ENCODER_BUILD)/sesfla_encoder_gates.v
+	for netlist in rtl gates; do \
+	    tests/encoder/run_bench.sh $$netlist | grep -x 'failures = 0' || exit 1; \
+	    tests/encoder/run_reset.sh $$netlist | grep -x 'unknown_outputs = 0' || exit 1; \
+	done
+
+encoder-flow:
+	flow/run_flow.sh

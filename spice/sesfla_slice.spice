@@ -1,0 +1,71 @@
+.subckt sesfla_slice vin tap rlo ck vbp vbl lowpower q vdda vssa
+
+* LADDER SEGMENT
+xsegment_a rlo tap vssa sky130_fd_pr__res_high_po w=5.73 l=2.2 ; about 200 ohm a stripe
+xsegment_b rlo tap vssa sky130_fd_pr__res_high_po w=5.73 l=2.2 ; two stripes halve the head mismatch
+
+* PREAMPLIFIER PAIR
+* preamp_p is the drain on the tap side, so it rises when vin is above tap.
+xpair_in preamp_n vin preamp_source vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 20 um2 for 1.7 mV, W/L 80 for gm/ID near 13
+xpair_tap preamp_p tap preamp_source vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xpreamp_tail preamp_source vbp vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9 ; 7.5 times the vbp diode, 150 uA fast, in 7.5 um fingers
+
+* PREAMPLIFIER LOADS
+* Each side is four equal units in series. The switch shorts the top three in fast mode,
+* so the load is R at full current and 4R at a quarter, and the IR drop stays the same.
+xload_p1 vdda load_p1 vssa sky130_fd_pr__res_high_po w=1.41 l=16 ; unit R, IR drop near 0.45 V at tap 31 with high resistors
+xload_p2 load_p1 load_p2 vssa sky130_fd_pr__res_high_po w=1.41 l=16
+xload_p3 load_p2 load_p_mid vssa sky130_fd_pr__res_high_po w=1.41 l=16
+xload_p4 load_p_mid preamp_p vssa sky130_fd_pr__res_high_po w=1.41 l=16
+xload_n1 vdda load_n1 vssa sky130_fd_pr__res_high_po w=1.41 l=16
+xload_n2 load_n1 load_n2 vssa sky130_fd_pr__res_high_po w=1.41 l=16
+xload_n3 load_n2 load_n_mid vssa sky130_fd_pr__res_high_po w=1.41 l=16
+xload_n4 load_n_mid preamp_n vssa sky130_fd_pr__res_high_po w=1.41 l=16
+xshort_p load_p_mid lowpower vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a few percent of R when on
+xshort_n load_n_mid lowpower vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* STRONGARM LATCH
+xlatch_in_p drain_p preamp_p common vssa sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2.4 um2, about 4 mV, the largest latch offset term
+xlatch_in_n drain_n preamp_n common vssa sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcross_np latch_p latch_n drain_p vssa sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcross_nn latch_n latch_p drain_n vssa sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcross_pp latch_p latch_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcross_pn latch_n latch_p vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreset_lp latch_p ck vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_ln latch_n ck vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_dp drain_p ck vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_dn drain_n ck vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LATCH TAIL
+* The clocked device sits above the mirror, so the node next to vbl only moves by the
+* tail's drain voltage and the gate sees Cgd rather than a swinging source.
+xclocked common ck foot vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; switch, small drop at 300 uA
+xlatch_tail foot vbl vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 ; 16 fingers of the vbl diode, 300 uA peak fast
+
+* SR LATCH
+* latch_p falls when vin is above tap, which sets q.
+xset_p1 q latch_p vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_p2 q qb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_n1 q latch_p set_stack vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_n2 set_stack qb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_p1 qb latch_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_p2 qb q vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_n1 qb latch_n reset_stack vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_n2 reset_stack q vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE ESTIMATES
+cwire_preamp_p preamp_p vssa 4f
+cwire_preamp_n preamp_n vssa 4f
+cwire_preamp_source preamp_source vssa 3f
+cwire_load_p_mid load_p_mid vssa 2f
+cwire_load_n_mid load_n_mid vssa 2f
+cwire_drain_p drain_p vssa 1f
+cwire_drain_n drain_n vssa 1f
+cwire_latch_p latch_p vssa 2f
+cwire_latch_n latch_n vssa 2f
+cwire_common common vssa 1f
+cwire_foot foot vssa 1f
+cwire_q q vssa 1f
+cwire_qb qb vssa 1f
+
+.ends sesfla_slice

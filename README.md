@@ -1,0 +1,76 @@
+# Sesfla
+
+Sesfla is a 5-bit flash ADC hard macro in SKY130 for the equalizer front end of an optical-link receiver. It converts a single-ended input between 0.75 V and 1.55 V (1 LSB = 25 mV) at 250 MS/s, or at 62.5 MS/s when the static `lowpower` pin is high. Each of 31 comparator slices holds one segment of a res_high_po reference ladder, an lvt preamplifier, a StrongARM latch and an SR latch. A thermometer-to-Gray encoder on sky130_fd_sc_hd turns their outputs into a binary code, so that a bubble or a metastable slice costs at most one LSB.
+
+The whole converter is hand-written SPICE on the kit's devices, with the encoder as synthesised kit cells or as RTL in ngspice's d_cosim. Nothing is drawn yet.
+
+## Block diagram
+
+```
+ vrefp ─R32─┬─ tap31 ──────────────┐
+            R31                    │  sesfla_slice x31           therm[30:0]   sesfla_encoder
+            ...     vin ─50 ohm────┼─ preamp ─ StrongARM ─ SR ───────────────► register ─ majority ─ Gray
+            R1                     │      ▲          ▲                         ─ register ─ binary ─ register ─► code[4:0]
+ vrefn ─────┴─ (tap k in slice k)  │      │ vbp      │ vbl, ck                   ▲
+                                   │  sesfla_bias ◄─ iref, lowpower             │ clk, rst_n
+ clk ──────────────────────────────┴─ sesfla_clkdrv ─ ck ───────────────────────┘
+```
+
+| Block | File | Contents |
+|---|---|---|
+| sesfla_slice | spice/sesfla_slice.spice | ladder segment, preamplifier, StrongARM latch, SR latch |
+| sesfla_bias | spice/sesfla_bias.spice | iref mirror into vbp and vbl, x4 switched by lowpower, MOS decoupling |
+| sesfla_clkdrv | spice/sesfla_clkdrv.spice | tapered inverter chain to the 31 latch clocks |
+| sesfla_encoder | rtl/sesfla_encoder.sv | therm register, majority filter, Gray register, binary, code register |
+| sesfla_adc | spice/sesfla_adc.spice | the column, ladder top segment, bias, clock driver, encoder, wire estimates |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vin | in | analog input, 0.75 to 1.55 V, driven from 50 ohm |
+| vrefp, vrefn | in | ladder ends, 1.55 V and 0.75 V from bench references |
+| iref | in | 20 uA bias reference current, sunk by the bias generator |
+| clk | in | sample clock, rising edge samples |
+| lowpower | in | static mode pin, high selects 62.5 MS/s |
+| rst_n | in | synchronous active-low reset of the encoder |
+| code[4:0] | out | binary code, registered, valid 3 cycles after the sampling edge |
+| vdda, vssa | supply | slices, bias generator, clock driver |
+| vddd, vssd | supply | encoder |
+
+## Results
+
+Every figure below is from the schematic (no layout exists yet), with the kit's models and no mismatch unless samples are given. The run that made each is the `signoff` bench named in the table, at the corner given.
+
+RESULTS_TABLE
+
+Rows not yet met or not yet built are listed with their reasons in `signoff/pending`.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of the specification against the benches of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
+
+Beside it the machine provides ngspice 45 with d_cosim and Icarus Verilog's libvvp, Yosys with read_slang, the OpenROAD flow scripts in `$FLOW_HOME`, and the sky130A kit in `$PDK_ROOT`. Python 3 with pytest runs the short tests.
+
+## Use
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make ramp` | builds the encoder and runs the whole-converter ramp at typical in both modes, printing its codes |
+| `make check` | installs pytest, builds everything, runs the short tests, then `signoff run signoff/sesfla.toml` |
+
+CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. CI_WALL_TIME
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file, hand-written subcircuits |
+| rtl/ | the encoder, its synthesis script and its SPICE writer |
+| benches/ | ngspice decks and the benches' own scripts |
+| flow/ | ORFS configuration, SDC and the flow script of the encoder |
+| signoff/ | sesfla.toml, the copied limits, pending |
+| tests/ | short tests of the project's own measurements, the encoder benches |
+| doc/ | design review, design notes |
