@@ -47,9 +47,10 @@ that covers it now, or the later part that will.
    * - R6
      - 31 latch tails kick the shared vbl line by about 60 mV at each clock edge.
      - moderate
-     - At least 20 pF of MOS decoupling on vbl and 5 pF on vbp; slice benches load vbl and
-       ck with 30 copies of the clocked tail.
-     - decision_time row with the tail fixture; vbl_kick_mv printed by the decision bench.
+     - MOS decoupling of about 35 pF on vbl and 6 pF on vbp; slice benches load vbl and ck
+       with 30 copies of the clocked tail.
+     - decision_time row with the tail fixture; vbl_kick_mv printed by the decision bench
+       (10.3 mV at typical, in a fixture whose tails never stop conducting).
    * - R7
      - The agreement ramp's step uses about half of the 0.15 LSB limit.
      - moderate

@@ -1,5 +1,4 @@
-# Worst slack of each corner, beside the flow's own final report. A corner with no timed path
-# reads "none", so that the flow script cannot take it for a pass.
+# A corner with no timed path reads "none", so that the flow script cannot take it for a pass.
 proc slack_text { corner min_max } {
     set slack [sta::worst_slack -$min_max -corner $corner]
     if { abs($slack) > 1e3 } {

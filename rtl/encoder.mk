@@ -3,16 +3,10 @@ ENCODER_RTL := rtl/sesfla_encoder.sv
 ENCODER_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 PYTHON ?= python3
 YOSYS ?= yosys
-IVERILOG ?= iverilog
 
 .PHONY: encoder encoder-check encoder-flow
 
-encoder: $(ENCODER_BUILD)/sesfla_encoder.vvp $(ENCODER_BUILD)/sesfla_encoder_gates.v $(ENCODER_BUILD)/sesfla_encoder.spice
-
-# RTL FOR D_COSIM
-$(ENCODER_BUILD)/sesfla_encoder.vvp: $(ENCODER_RTL)
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s sesfla_encoder -o $@ $<
+encoder: $(ENCODER_BUILD)/sesfla_encoder_gates.v $(ENCODER_BUILD)/sesfla_encoder.spice
 
 # GATES
 # abc stalls under a long TMPDIR, so synthesis runs with TMPDIR=/tmp.

@@ -44,7 +44,7 @@ xpreamp_decap1 vssa vbp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2
 xpreamp_decap2 vssa vbp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xpreamp_decap3 vssa vbp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xpreamp_decap4 vssa vbp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap1 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; 16 x 200 um2, about 23 pF
+xlatch_decap1 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; 24 x 200 um2, about 35 pF, for a kick under 10 mV
 xlatch_decap2 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xlatch_decap3 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xlatch_decap4 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
@@ -60,6 +60,14 @@ xlatch_decap13 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2
 xlatch_decap14 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xlatch_decap15 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xlatch_decap16 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xlatch_decap17 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xlatch_decap18 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xlatch_decap19 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xlatch_decap20 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xlatch_decap21 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xlatch_decap22 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xlatch_decap23 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xlatch_decap24 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * WIRE ESTIMATES
 ciref_wire iref vssa 20f

@@ -2,7 +2,7 @@
 
 Sesfla is a 5-bit flash ADC hard macro in SKY130 for the equalizer front end of an optical-link receiver. It converts a single-ended input between 0.75 V and 1.55 V (1 LSB = 25 mV) at 250 MS/s, or at 62.5 MS/s when the static `lowpower` pin is high. Each of 31 comparator slices holds one segment of a res_high_po reference ladder, an lvt preamplifier, a StrongARM latch and an SR latch. A thermometer-to-Gray encoder on sky130_fd_sc_hd turns their outputs into a binary code, so that a bubble or a metastable slice costs at most one LSB.
 
-The whole converter is hand-written SPICE on the kit's devices, with the encoder as synthesised kit cells or as RTL in ngspice's d_cosim. Nothing is drawn yet.
+The whole converter is hand-written SPICE on the kit's devices, with the encoder as synthesised sky130_fd_sc_hd cells simulated as the kit's transistors. Nothing is drawn yet.
 
 ## Block diagram
 
@@ -50,7 +50,7 @@ Rows not yet met or not yet built are listed with their reasons in `signoff/pend
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of the specification against the benches of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
 
-Beside it the machine provides ngspice 45 with d_cosim and Icarus Verilog's libvvp, Yosys with read_slang, the OpenROAD flow scripts in `$FLOW_HOME`, and the sky130A kit in `$PDK_ROOT`. Python 3 with pytest runs the short tests.
+Beside it the machine provides ngspice 45, Icarus Verilog, Yosys with read_slang, the OpenROAD flow scripts in `$FLOW_HOME`, and the sky130A kit in `$PDK_ROOT`. Python 3 with pytest runs the short tests.
 
 ## Use
 
