@@ -40,9 +40,37 @@ The whole converter is hand-written SPICE on the kit's devices, with the encoder
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), with the kit's models and no mismatch unless samples are given. The run that made each is the `signoff` bench named in the table, at the corner given.
+Every figure below comes from the schematic, since no block is drawn yet, with the kit's models and no mismatch unless samples are given. The rows come from `signoff run signoff/sesfla.toml` in CI, each from the bench and corner named beside it. The design figures come from `signoff sim signoff/sesfla.toml BENCH --corner tt` runs of the same benches.
 
-RESULTS_TABLE
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Ramp, typical: missing codes | 0 | 0 | ramp, tt, both modes |
+| Ramp, typical: codes out of order | 0 | 0 | ramp, tt, both modes |
+| Ramp, every corner: missing codes | 0 | 0 | ramp, tt, ss_cold, ss_hot, ff_cold, both modes |
+| Ramp, every corner: codes out of order | 0 | 0 | ramp, tt, ss_cold, ss_hot, ff_cold, both modes |
+| Comparator offset sigma | 4.0 mV | 2.17 mV | offset, ss_hot, fast mode, sigma of 30 samples |
+| Decision time at 12.5 mV | 1.6 ns | 0.53 ns | decision, ss_hot, fast mode |
+| Power, fast mode | 15 mW | 11.71 mW | power, tt |
+| Power, low-power mode | 4.5 mW | 3.21 mW | power, tt |
+| No-missing-code yield | 99% | not built | model bench |
+| INL agreement, model against transistors | 0.15 LSB | not built | agreement bench |
+| Encoder bench failures | 0 | 0 | encoder (Icarus, RTL) |
+| Encoder outputs unknown after reset | 0 | 0 | reset (Icarus, RTL) |
+| Encoder setup slack at 250 MHz | 0 ns | 0.554 ns | flow, worst of slow and fast |
+| Encoder hold slack | 0 ns | 0.066 ns | flow, worst of slow and fast |
+| Encoder routing violations | 0 | 0 | flow |
+
+The design figures that no row binds come from the same benches:
+
+| Figure | Value | Where |
+|---|---|---|
+| Preamplifier gain at tap 1 | 5.6 to 7.2 (means of 30 samples) | offset, tt and slow corners |
+| vbl kick at a clock edge | 10.3 mV | decision, tt, fast mode |
+| Clock edge, 10 to 90% at the far slice | 94 ps | clkdrv, tt |
+| Clock skew along the column | 16 ps | clkdrv, tt |
+| Wake-up after power-up, bias lines within 1% | 1.57 us (fast), 1.16 us (low power) | bias, tt |
+| Mode change, bias lines within 1% | 0.30 us (to low power), 0.61 us (to fast) | bias, tt |
+| Latency, sampling edge to code | 3 clock cycles | encoder |
 
 Rows not yet met or not yet built are listed with their reasons in `signoff/pending`.
 
@@ -61,7 +89,7 @@ Two commands do all the set-up on a fresh machine:
 | `make ramp` | builds the encoder and runs the whole-converter ramp at typical in both modes, printing its codes |
 | `make check` | installs pytest, builds everything, runs the short tests, then `signoff run signoff/sesfla.toml` |
 
-CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. CI_WALL_TIME
+CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` on 8 cores took CI_WALL_TIME.
 
 ## Repository
 
