@@ -48,6 +48,15 @@ repeat 12
 end
 let offset = (low + high) / 2
 
+* A trip point outside the search range leaves one bound where it started.
+let bracketed = 1
+if low = -40m
+  let bracketed = 0
+end
+if high = 40m
+  let bracketed = 0
+end
+
 * PREAMPLIFIER GAIN AT THE TRIP POINT
 let level = tap_level + offset - 0.5m
 alter vinput dc = level
@@ -64,12 +73,16 @@ set gain = "$&gain"
 setplot const
 
 * REPORT
-if failures = 0
-  let offset_mv = offset * 1000
-  echo offset_mv = $&offset_mv
-  echo preamp_gain = $gain
-else
+if failures > 0
   echo offset bench: no reading of q in $&failures of 12 steps
+else
+  if bracketed = 0
+    echo offset bench: the trip point lies outside plus or minus 40 mV
+  else
+    let offset_mv = offset * 1000
+    echo offset_mv = $&offset_mv
+    echo preamp_gain = $gain
+  end
 end
 .endc
 .end

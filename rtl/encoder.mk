@@ -24,8 +24,8 @@ $(ENCODER_BUILD)/sesfla_encoder.spice: $(ENCODER_BUILD)/sesfla_encoder_gates.v r
 # The bench and the reset test run on the RTL and on the synthesised gates.
 encoder-check: $(ENCODER_BUILD)/sesfla_encoder_gates.v
 	for netlist in rtl gates; do \
-	    tests/encoder/run_bench.sh $$netlist | grep -x 'failures = 0' || exit 1; \
-	    tests/encoder/run_reset.sh $$netlist | grep -x 'unknown_outputs = 0' || exit 1; \
+	    tests/encoder/run.sh encoder_tb $$netlist | grep -x 'failures = 0' || exit 1; \
+	    tests/encoder/run.sh reset_tb $$netlist | grep -x 'unknown_outputs = 0' || exit 1; \
 	done
 
 encoder-flow:
