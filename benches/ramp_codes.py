@@ -23,25 +23,25 @@ class WaveError(Exception):
     """The waveform file is missing, garbled, or shows no usable clock or reset."""
 
 
-def read_waves(path):
+def read_waves(path, names=COLUMNS):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path} does not exist")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or [name.lower() for name in lines[0]] != COLUMNS:
-        raise WaveError(f"{path}: header is not {' '.join(COLUMNS)}")
-    columns = {name: [] for name in COLUMNS}
+    if not lines or [name.lower() for name in lines[0]] != names:
+        raise WaveError(f"{path}: header is not {' '.join(names)}")
+    columns = {name: [] for name in names}
     for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(COLUMNS):
-            raise WaveError(f"{path}:{number}: {len(words)} fields, expected {len(COLUMNS)}")
+        if len(words) != len(names):
+            raise WaveError(f"{path}:{number}: {len(words)} fields, expected {len(names)}")
         try:
             values = [float(word) for word in words]
         except ValueError:
             raise WaveError(f"{path}:{number}: not a number") from None
         if not all(map(math.isfinite, values)):
             raise WaveError(f"{path}:{number}: value is not finite")
-        for name, value in zip(COLUMNS, values):
+        for name, value in zip(names, values):
             columns[name].append(value)
     times = columns["time"]
     if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
@@ -77,7 +77,7 @@ def value_at(times, values, moment):
 
 
 def sample_codes(columns, vdd):
-    """(codes, inputs): one code a period, read just before each rising edge, and vin at the same moment."""
+    """(codes, inputs): one code a period, read just before each rising edge, and vin at the same moment if it was written."""
     times, half = columns["time"], vdd / 2
     edges = rising_crossings(times, columns["v(clk)"], half)
     releases = rising_crossings(times, columns["v(rst_n)"], half)
@@ -101,7 +101,8 @@ def sample_codes(columns, vdd):
                 raise WaveError(f"code{bit} is {level:.3f} V at {moment:.4g} s, between the rails")
             code |= (level > half) << bit
         codes.append(code)
-        inputs.append(value_at(times, columns["v(vin)"], moment))
+        if "v(vin)" in columns:
+            inputs.append(value_at(times, columns["v(vin)"], moment))
     if not codes:
         raise WaveError("no code was registered after the settling edges")
     return codes, inputs

@@ -82,4 +82,5 @@ that covers it now, or the later part that will.
      - serious
      - The five Gray bits are registered, and binary is formed after that register. The
        encoder latency is 3 cycles, and the benches align codes with that.
-     - Encoder bench case of a late tap 16 (tests/encoder); ramp rows at every corner.
+     - late_tap16 row (bench late: gates as transistors, tap 16's register resolving at 18
+       times in the cycle), with the earlier form as a planted fault; encoder bench.

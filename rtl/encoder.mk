@@ -6,7 +6,7 @@ YOSYS ?= yosys
 
 .PHONY: encoder encoder-check encoder-flow
 
-encoder: $(ENCODER_BUILD)/sesfla_encoder_gates.v $(ENCODER_BUILD)/sesfla_encoder.spice
+encoder: $(ENCODER_BUILD)/sesfla_encoder_gates.v $(ENCODER_BUILD)/sesfla_encoder.spice $(ENCODER_BUILD)/late_tap16.spice
 
 # GATES
 # abc stalls under a long TMPDIR, so synthesis runs with TMPDIR=/tmp.
@@ -19,6 +19,10 @@ $(ENCODER_BUILD)/sesfla_encoder_gates.v: $(ENCODER_RTL) rtl/encoder_synth.tcl
 $(ENCODER_BUILD)/sesfla_encoder.spice: $(ENCODER_BUILD)/sesfla_encoder_gates.v rtl/netlist_to_spice.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	$(PYTHON) rtl/netlist_to_spice.py $< $(ENCODER_CELLS) $@
+
+# LATE TAP 16 FIXTURE
+$(ENCODER_BUILD)/late_tap16.spice: $(ENCODER_BUILD)/sesfla_encoder.spice benches/late_tap16_fixture.py
+	$(PYTHON) benches/late_tap16_fixture.py $< $@
 
 # LOGIC CHECKS
 # The bench and the reset test run on the RTL and on the synthesised gates.

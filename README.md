@@ -59,6 +59,7 @@ Every figure below comes from the schematic, since no block is drawn yet, with t
 | Encoder setup slack at 250 MHz | 0 ns | 0.554 ns | flow, worst of slow and fast |
 | Encoder hold slack | 0 ns | 0.066 ns | flow, worst of slow and fast |
 | Encoder routing violations | 0 | 0 | flow |
+| Codes off by more than 1 LSB with tap 16 resolving late (project row) | 0 | 0 | late, tt, gates as transistors |
 
 The design figures that no row binds come from the same benches:
 
