@@ -17,7 +17,7 @@ TAIL_CYCLES = 4
 # last 1.5 ns of the cycle, where a fast and a slow path from it can disagree at the next edge.
 RESOLVE_NS = [0.3, 1.0, 2.0] + [round(2.5 + 0.1 * step, 2) for step in range(15)]
 
-CUT_NET = "padded16"
+CUT_PORT = "therm15"
 LOW_COUNT = 15
 
 
@@ -25,25 +25,28 @@ class FixtureError(Exception):
     pass
 
 
-def cut_register(netlist, net):
-    """The encoder subcircuit renamed sesfla_encoder_cut, with the flip-flop that drives net removed and net made a port."""
+def cut_register(netlist, port):
+    """The encoder renamed sesfla_encoder_cut, with the input register of port removed and its output made a port.
+
+    The register is found by its data path, since synthesis names its output net after whatever
+    the RTL reads from it: a flip-flop whose D is the port itself or the output of a gate on it.
+    """
     lines = netlist.splitlines()
     heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt sesfla_encoder ")]
-    if len(heads) != 1:
-        raise FixtureError("the netlist has no single .subckt sesfla_encoder")
-    drivers = [index for index, line in enumerate(lines)
-               if re.match(r"x\S+ .* sky130_fd_sc_hd__dfx\w+$", line) and line.split()[-2] == net]
-    if len(drivers) != 1:
-        raise FixtureError(f"{len(drivers)} flip-flops drive {net}, expected one")
-    head = lines[heads[0]].split()
-    if net in head:
-        raise FixtureError(f"{net} is a port already")
-    lines[heads[0]] = " ".join([".subckt", "sesfla_encoder_cut", *head[2:], net])
-    del lines[drivers[0]]
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".ends sesfla_encoder"]
-    if len(ends) != 1:
-        raise FixtureError("the netlist has no single .ends sesfla_encoder")
+    if len(heads) != 1 or len(ends) != 1:
+        raise FixtureError("the netlist has no single .subckt sesfla_encoder")
+    cells = [(index, line.split()) for index, line in enumerate(lines) if re.match(r"x\S+ .* sky130_fd_sc_hd__\w+$", line)]
+    flops = [(index, words) for index, words in cells if re.match(r"sky130_fd_sc_hd__dfx", words[-1])]
+    gated = {words[-2] for _, words in cells if (_, words) not in flops and port in words[1:-2]}
+    drivers = [(index, words) for index, words in flops if words[2] == port or words[2] in gated]
+    if len(drivers) != 1:
+        raise FixtureError(f"{len(drivers)} flip-flops take {port}, expected one")
+    index, words = drivers[0]
+    head = lines[heads[0]].split()
+    lines[heads[0]] = " ".join([".subckt", "sesfla_encoder_cut", *head[2:], words[-2]])
     lines[ends[0]] = ".ends sesfla_encoder_cut"
+    del lines[index]
     return "\n".join(lines)
 
 
@@ -90,7 +93,7 @@ def main(arguments):
     parser.add_argument("output", type=Path)
     options = parser.parse_args(arguments)
     try:
-        cut = cut_register(options.netlist.read_text(), CUT_NET)
+        cut = cut_register(options.netlist.read_text(), CUT_PORT)
     except (OSError, FixtureError) as error:
         print(f"late_tap16_fixture: {error}", file=sys.stderr)
         return 1

@@ -18,22 +18,27 @@ x_4_ padded16 padded17 vssd vssd vddd vddd code0 sky130_fd_sc_hd__nand2_1
 """
 
 
-def test_cuts_only_the_driving_register():
-    cut = fixture.cut_register(NETLIST, "padded16")
+def test_cuts_only_the_register_of_the_port():
+    cut = fixture.cut_register(NETLIST, "therm15")
     assert ".subckt sesfla_encoder_cut clk rst_n therm15 code0 vddd vssd padded16" in cut
     assert "x_2_" not in cut
     assert "x_3_" in cut and "x_4_" in cut
     assert ".ends sesfla_encoder_cut" in cut
 
 
-def test_net_without_register_fails():
+def test_port_without_register_fails():
     with pytest.raises(fixture.FixtureError):
         fixture.cut_register(NETLIST, "code0")
 
 
-def test_net_with_two_registers_fails():
+def test_port_with_two_registers_fails():
     with pytest.raises(fixture.FixtureError):
-        fixture.cut_register(NETLIST.replace("padded17 sky130", "padded16 sky130"), "padded16")
+        fixture.cut_register(NETLIST.replace("x_3_ clk d17", "x_3_ clk d16"), "therm15")
+
+
+def test_register_fed_straight_from_the_port():
+    cut = fixture.cut_register(NETLIST.replace("x_2_ clk d16", "x_2_ clk therm15"), "therm15")
+    assert "x_2_" not in cut and cut.splitlines()[1].endswith(" padded16")
 
 
 def test_stimulus_resolves_each_case_at_its_time():

@@ -103,3 +103,9 @@ CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `s
 | signoff/ | sesfla.toml, the copied limits, pending |
 | tests/ | short tests of the project's own measurements, the encoder benches |
 | doc/ | design review, design notes |
+
+## Documents
+
+- doc/design_review.rst holds the review of the plan, each case with its fix and the run that covers it.
+- doc/notes/ holds one short note for each design failure met so far, with its cause and fix.
+- doc/open_findings.md lists what block runs showed and what is not yet acted on.
