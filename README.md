@@ -48,7 +48,7 @@ Every figure below comes from the schematic, since no block is drawn yet, with t
 | Ramp, typical: codes out of order | 0 | 0 | ramp, tt, both modes |
 | Ramp, every corner: missing codes | 0 | 0 | ramp, tt, ss_cold, ss_hot, ff_cold, both modes |
 | Ramp, every corner: codes out of order | 0 | 0 | ramp, tt, ss_cold, ss_hot, ff_cold, both modes |
-| Comparator offset sigma | 4.0 mV | 2.17 mV | offset, ss_hot, fast mode, sigma of 30 samples |
+| Comparator offset sigma | 4.0 mV | 2.21 mV | offset, ss_hot, fast mode, sigma of 30 samples |
 | Decision time at 12.5 mV | 1.6 ns | 0.53 ns | decision, ss_hot, fast mode |
 | Power, fast mode | 15 mW | 11.71 mW | power, tt |
 | Power, low-power mode | 4.5 mW | 3.21 mW | power, tt |
@@ -90,7 +90,7 @@ Two commands do all the set-up on a fresh machine:
 | `make ramp` | builds the encoder and runs the whole-converter ramp at typical in both modes, printing its codes |
 | `make check` | installs pytest, builds everything, runs the short tests, then `signoff run signoff/sesfla.toml` |
 
-CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` on 8 cores took CI_WALL_TIME.
+CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` beside the shared documents took 1602 s on 8 cores, almost all of it in `signoff run`.
 
 ## Repository
 
