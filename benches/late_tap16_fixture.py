@@ -37,8 +37,8 @@ def cut_register(netlist, port):
     if len(heads) != 1 or len(ends) != 1:
         raise FixtureError("the netlist has no single .subckt sesfla_encoder")
     cells = [(index, line.split()) for index, line in enumerate(lines) if re.match(r"x\S+ .* sky130_fd_sc_hd__\w+$", line)]
-    flops = [(index, words) for index, words in cells if re.match(r"sky130_fd_sc_hd__dfx", words[-1])]
-    gated = {words[-2] for _, words in cells if (_, words) not in flops and port in words[1:-2]}
+    flops = [(index, words) for index, words in cells if words[-1].startswith("sky130_fd_sc_hd__dfx")]
+    gated = {words[-2] for _, words in cells if not words[-1].startswith("sky130_fd_sc_hd__dfx") and port in words[1:-2]}
     drivers = [(index, words) for index, words in flops if words[2] == port or words[2] in gated]
     if len(drivers) != 1:
         raise FixtureError(f"{len(drivers)} flip-flops take {port}, expected one")
