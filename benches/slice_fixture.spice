@@ -31,68 +31,68 @@ xbias iref lowpower vbp0 vbl0 vdda vssa sesfla_bias
 xclock clk ck0 vdda vssa sesfla_clkdrv
 
 * LADDER ABOVE TAP 1
-xsegment2_a tap1 tap2 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment2_b tap1 tap2 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment3_a tap2 tap3 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment3_b tap2 tap3 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment4_a tap3 tap4 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment4_b tap3 tap4 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment5_a tap4 tap5 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment5_b tap4 tap5 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment6_a tap5 tap6 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment6_b tap5 tap6 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment7_a tap6 tap7 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment7_b tap6 tap7 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment8_a tap7 tap8 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment8_b tap7 tap8 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment9_a tap8 tap9 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment9_b tap8 tap9 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment10_a tap9 tap10 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment10_b tap9 tap10 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment11_a tap10 tap11 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment11_b tap10 tap11 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment12_a tap11 tap12 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment12_b tap11 tap12 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment13_a tap12 tap13 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment13_b tap12 tap13 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment14_a tap13 tap14 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment14_b tap13 tap14 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment15_a tap14 tap15 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment15_b tap14 tap15 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment16_a tap15 tap16 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment16_b tap15 tap16 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment17_a tap16 tap17 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment17_b tap16 tap17 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment18_a tap17 tap18 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment18_b tap17 tap18 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment19_a tap18 tap19 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment19_b tap18 tap19 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment20_a tap19 tap20 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment20_b tap19 tap20 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment21_a tap20 tap21 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment21_b tap20 tap21 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment22_a tap21 tap22 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment22_b tap21 tap22 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment23_a tap22 tap23 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment23_b tap22 tap23 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment24_a tap23 tap24 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment24_b tap23 tap24 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment25_a tap24 tap25 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment25_b tap24 tap25 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment26_a tap25 tap26 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment26_b tap25 tap26 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment27_a tap26 tap27 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment27_b tap26 tap27 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment28_a tap27 tap28 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment28_b tap27 tap28 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment29_a tap28 tap29 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment29_b tap28 tap29 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment30_a tap29 tap30 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment30_b tap29 tap30 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment31_a tap30 tap31 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment31_b tap30 tap31 vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment32_a tap31 vrefp vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
-xsegment32_b tap31 vrefp vssa sky130_fd_pr__res_high_po w=5.73 l=2.2
+xsegment2_a tap1 tap2 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment2_b tap1 tap2 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment3_a tap2 tap3 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment3_b tap2 tap3 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment4_a tap3 tap4 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment4_b tap3 tap4 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment5_a tap4 tap5 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment5_b tap4 tap5 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment6_a tap5 tap6 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment6_b tap5 tap6 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment7_a tap6 tap7 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment7_b tap6 tap7 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment8_a tap7 tap8 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment8_b tap7 tap8 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment9_a tap8 tap9 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment9_b tap8 tap9 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment10_a tap9 tap10 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment10_b tap9 tap10 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment11_a tap10 tap11 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment11_b tap10 tap11 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment12_a tap11 tap12 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment12_b tap11 tap12 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment13_a tap12 tap13 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment13_b tap12 tap13 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment14_a tap13 tap14 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment14_b tap13 tap14 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment15_a tap14 tap15 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment15_b tap14 tap15 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment16_a tap15 tap16 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment16_b tap15 tap16 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment17_a tap16 tap17 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment17_b tap16 tap17 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment18_a tap17 tap18 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment18_b tap17 tap18 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment19_a tap18 tap19 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment19_b tap18 tap19 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment20_a tap19 tap20 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment20_b tap19 tap20 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment21_a tap20 tap21 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment21_b tap20 tap21 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment22_a tap21 tap22 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment22_b tap21 tap22 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment23_a tap22 tap23 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment23_b tap22 tap23 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment24_a tap23 tap24 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment24_b tap23 tap24 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment25_a tap24 tap25 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment25_b tap24 tap25 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment26_a tap25 tap26 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment26_b tap25 tap26 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment27_a tap26 tap27 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment27_b tap26 tap27 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment28_a tap27 tap28 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment28_b tap27 tap28 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment29_a tap28 tap29 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment29_b tap28 tap29 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment30_a tap29 tap30 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment30_b tap29 tap30 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment31_a tap30 tap31 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment31_b tap30 tap31 vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment32_a tap31 vrefp vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment32_b tap31 vrefp vssa sky130_fd_pr__res_high_po_5p73 l=2.2
 
 * CLOCKED TAILS OF THE OTHER 30 SLICES
 * Their drains are tied to vdda, so each copy draws its full tail current for the whole

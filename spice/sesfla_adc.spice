@@ -36,8 +36,8 @@ xslice31 vin31 tap31 tap30 ck31 vbp31 vbl31 lowpower therm30 vdda vssa sesfla_sl
 
 * LADDER TOP SEGMENT
 * Drawn like every other segment, so head resistance cancels in the ratio.
-xtop_a tap31 vrefp vssa sky130_fd_pr__res_high_po w=5.73 l=2.2  ; top stripe, same size as a slice segment
-xtop_b tap31 vrefp vssa sky130_fd_pr__res_high_po w=5.73 l=2.2  ; second stripe in parallel
+xtop_a tap31 vrefp vssa sky130_fd_pr__res_high_po_5p73 l=2.2  ; top stripe, same size as a slice segment
+xtop_b tap31 vrefp vssa sky130_fd_pr__res_high_po_5p73 l=2.2  ; second stripe in parallel
 rtap0 vrefn tap0 0.5                                           ; wire estimate, ladder foot strap
 
 * BIAS AND CLOCK

@@ -39,35 +39,7 @@ xlatch_extra3 vbl vbl latch_switched vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0
 xlatch_switch latch_switched lowpower vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 2 mV at 15 uA
 
 * DECOUPLING
-* Lvt gates stay inverted down to the low-power line voltage (about 6.5 fF/um2 at 0.6 V).
-xpreamp_decap1 vssa vbp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; 4 x 200 um2, about 6 pF
-xpreamp_decap2 vssa vbp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xpreamp_decap3 vssa vbp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xpreamp_decap4 vssa vbp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap1 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; 24 x 200 um2, about 35 pF, for a kick under 10 mV
-xlatch_decap2 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap3 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap4 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap5 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap6 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap7 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap8 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap9 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap10 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap11 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap12 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap13 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap14 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap15 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap16 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap17 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap18 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap19 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap20 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap21 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap22 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap23 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlatch_decap24 vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* The bias lines are decoupled in the slices, a share in each, so the generator carries none.
 
 * WIRE ESTIMATES
 ciref_wire iref vssa 20f

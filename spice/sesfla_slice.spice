@@ -1,8 +1,8 @@
 .subckt sesfla_slice vin tap rlo ck vbp vbl lowpower q vdda vssa
 
 * LADDER SEGMENT
-xsegment_a rlo tap vssa sky130_fd_pr__res_high_po w=5.73 l=2.2 ; about 200 ohm a stripe
-xsegment_b rlo tap vssa sky130_fd_pr__res_high_po w=5.73 l=2.2 ; two stripes halve the head mismatch
+xsegment_a rlo tap vssa sky130_fd_pr__res_high_po_5p73 l=2.2 ; about 200 ohm a stripe
+xsegment_b rlo tap vssa sky130_fd_pr__res_high_po_5p73 l=2.2 ; two stripes halve the head mismatch
 
 * PREAMPLIFIER PAIR
 * preamp_p is the drain on the tap side, so it rises when vin is above tap.
@@ -13,14 +13,14 @@ xpreamp_tail preamp_source vbp vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8
 * PREAMPLIFIER LOADS
 * Each side is four equal units in series. The switch shorts the top three in fast mode,
 * so the load is R at full current and 4R at a quarter, and the IR drop stays the same.
-xload_p1 vdda load_p1 vssa sky130_fd_pr__res_high_po w=1.41 l=16 ; unit R, IR drop near 0.45 V at tap 31 with high resistors
-xload_p2 load_p1 load_p2 vssa sky130_fd_pr__res_high_po w=1.41 l=16
-xload_p3 load_p2 load_p_mid vssa sky130_fd_pr__res_high_po w=1.41 l=16
-xload_p4 load_p_mid preamp_p vssa sky130_fd_pr__res_high_po w=1.41 l=16
-xload_n1 vdda load_n1 vssa sky130_fd_pr__res_high_po w=1.41 l=16
-xload_n2 load_n1 load_n2 vssa sky130_fd_pr__res_high_po w=1.41 l=16
-xload_n3 load_n2 load_n_mid vssa sky130_fd_pr__res_high_po w=1.41 l=16
-xload_n4 load_n_mid preamp_n vssa sky130_fd_pr__res_high_po w=1.41 l=16
+xload_p1 vdda load_p1 vssa sky130_fd_pr__res_high_po_1p41 l=16 ; unit R, IR drop near 0.45 V at tap 31 with high resistors
+xload_p2 load_p1 load_p2 vssa sky130_fd_pr__res_high_po_1p41 l=16
+xload_p3 load_p2 load_p_mid vssa sky130_fd_pr__res_high_po_1p41 l=16
+xload_p4 load_p_mid preamp_p vssa sky130_fd_pr__res_high_po_1p41 l=16
+xload_n1 vdda load_n1 vssa sky130_fd_pr__res_high_po_1p41 l=16
+xload_n2 load_n1 load_n2 vssa sky130_fd_pr__res_high_po_1p41 l=16
+xload_n3 load_n2 load_n_mid vssa sky130_fd_pr__res_high_po_1p41 l=16
+xload_n4 load_n_mid preamp_n vssa sky130_fd_pr__res_high_po_1p41 l=16
 xshort_p load_p_mid lowpower vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a few percent of R when on
 xshort_n load_n_mid lowpower vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -53,19 +53,11 @@ xreset_p2 qb q vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xreset_n1 qb latch_n reset_stack vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_n2 reset_stack q vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE ESTIMATES
-cwire_preamp_p preamp_p vssa 4f
-cwire_preamp_n preamp_n vssa 4f
-cwire_preamp_source preamp_source vssa 3f
-cwire_load_p_mid load_p_mid vssa 2f
-cwire_load_n_mid load_n_mid vssa 2f
-cwire_drain_p drain_p vssa 1f
-cwire_drain_n drain_n vssa 1f
-cwire_latch_p latch_p vssa 2f
-cwire_latch_n latch_n vssa 2f
-cwire_common common vssa 1f
-cwire_foot foot vssa 1f
-cwire_q q vssa 1f
-cwire_qb qb vssa 1f
+* DECOUPLING
+* Each slice carries its share of the bias line decoupling, so that the far end of the
+* column is held as firmly as the end at the bias generator. Lvt gates stay inverted down
+* to the low-power line voltage, about 6.5 fF/um2.
+xdecap_vbl vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; 160 um2, about 1 pF, 32 pF on vbl over the column
+xdecap_vbp vssa vbp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 40 um2, about 8 pF on vbp over the column
 
 .ends sesfla_slice
