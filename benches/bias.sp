@@ -182,99 +182,139 @@ cvbl30 vbl30 vssa 3f
 cvbp31 vbp31 vssa 3f
 cvbl31 vbl31 vssa 3f
 
+* DECOUPLING
+* Each slice's share of the bias line decoupling, at its own position on the column.
+xdecap1 vbp1 vbl1 vssa slice_decoupling
+xdecap2 vbp2 vbl2 vssa slice_decoupling
+xdecap3 vbp3 vbl3 vssa slice_decoupling
+xdecap4 vbp4 vbl4 vssa slice_decoupling
+xdecap5 vbp5 vbl5 vssa slice_decoupling
+xdecap6 vbp6 vbl6 vssa slice_decoupling
+xdecap7 vbp7 vbl7 vssa slice_decoupling
+xdecap8 vbp8 vbl8 vssa slice_decoupling
+xdecap9 vbp9 vbl9 vssa slice_decoupling
+xdecap10 vbp10 vbl10 vssa slice_decoupling
+xdecap11 vbp11 vbl11 vssa slice_decoupling
+xdecap12 vbp12 vbl12 vssa slice_decoupling
+xdecap13 vbp13 vbl13 vssa slice_decoupling
+xdecap14 vbp14 vbl14 vssa slice_decoupling
+xdecap15 vbp15 vbl15 vssa slice_decoupling
+xdecap16 vbp16 vbl16 vssa slice_decoupling
+xdecap17 vbp17 vbl17 vssa slice_decoupling
+xdecap18 vbp18 vbl18 vssa slice_decoupling
+xdecap19 vbp19 vbl19 vssa slice_decoupling
+xdecap20 vbp20 vbl20 vssa slice_decoupling
+xdecap21 vbp21 vbl21 vssa slice_decoupling
+xdecap22 vbp22 vbl22 vssa slice_decoupling
+xdecap23 vbp23 vbl23 vssa slice_decoupling
+xdecap24 vbp24 vbl24 vssa slice_decoupling
+xdecap25 vbp25 vbl25 vssa slice_decoupling
+xdecap26 vbp26 vbl26 vssa slice_decoupling
+xdecap27 vbp27 vbl27 vssa slice_decoupling
+xdecap28 vbp28 vbl28 vssa slice_decoupling
+xdecap29 vbp29 vbl29 vssa slice_decoupling
+xdecap30 vbp30 vbl30 vssa slice_decoupling
+xdecap31 vbp31 vbl31 vssa slice_decoupling
+
+.subckt slice_decoupling vbp vbl vssa
+* The slice's own sizes.
+xdecap_vbl vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xdecap_vbp vssa vbp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+.ends slice_decoupling
+
 * PREAMPLIFIER TAILS
 * Slice 1 has the least headroom and slice 16 is mid-column. Both are reported.
-xpreamp_tail1 preamp_source1 vbp1 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail1 preamp_source1 vbp1 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left1 preamp_sense tap1 preamp_source1 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right1 preamp_sense tap1 preamp_source1 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail2 preamp_source2 vbp2 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail2 preamp_source2 vbp2 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left2 vload tap2 preamp_source2 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right2 vload tap2 preamp_source2 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail3 preamp_source3 vbp3 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail3 preamp_source3 vbp3 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left3 vload tap3 preamp_source3 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right3 vload tap3 preamp_source3 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail4 preamp_source4 vbp4 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail4 preamp_source4 vbp4 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left4 vload tap4 preamp_source4 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right4 vload tap4 preamp_source4 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail5 preamp_source5 vbp5 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail5 preamp_source5 vbp5 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left5 vload tap5 preamp_source5 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right5 vload tap5 preamp_source5 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail6 preamp_source6 vbp6 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail6 preamp_source6 vbp6 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left6 vload tap6 preamp_source6 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right6 vload tap6 preamp_source6 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail7 preamp_source7 vbp7 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail7 preamp_source7 vbp7 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left7 vload tap7 preamp_source7 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right7 vload tap7 preamp_source7 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail8 preamp_source8 vbp8 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail8 preamp_source8 vbp8 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left8 vload tap8 preamp_source8 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right8 vload tap8 preamp_source8 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail9 preamp_source9 vbp9 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail9 preamp_source9 vbp9 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left9 vload tap9 preamp_source9 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right9 vload tap9 preamp_source9 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail10 preamp_source10 vbp10 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail10 preamp_source10 vbp10 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left10 vload tap10 preamp_source10 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right10 vload tap10 preamp_source10 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail11 preamp_source11 vbp11 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail11 preamp_source11 vbp11 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left11 vload tap11 preamp_source11 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right11 vload tap11 preamp_source11 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail12 preamp_source12 vbp12 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail12 preamp_source12 vbp12 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left12 vload tap12 preamp_source12 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right12 vload tap12 preamp_source12 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail13 preamp_source13 vbp13 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail13 preamp_source13 vbp13 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left13 vload tap13 preamp_source13 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right13 vload tap13 preamp_source13 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail14 preamp_source14 vbp14 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail14 preamp_source14 vbp14 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left14 vload tap14 preamp_source14 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right14 vload tap14 preamp_source14 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail15 preamp_source15 vbp15 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail15 preamp_source15 vbp15 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left15 vload tap15 preamp_source15 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right15 vload tap15 preamp_source15 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail16 preamp_source16 vbp16 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail16 preamp_source16 vbp16 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left16 preamp_middle_sense tap16 preamp_source16 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right16 preamp_middle_sense tap16 preamp_source16 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail17 preamp_source17 vbp17 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail17 preamp_source17 vbp17 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left17 vload tap17 preamp_source17 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right17 vload tap17 preamp_source17 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail18 preamp_source18 vbp18 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail18 preamp_source18 vbp18 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left18 vload tap18 preamp_source18 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right18 vload tap18 preamp_source18 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail19 preamp_source19 vbp19 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail19 preamp_source19 vbp19 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left19 vload tap19 preamp_source19 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right19 vload tap19 preamp_source19 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail20 preamp_source20 vbp20 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail20 preamp_source20 vbp20 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left20 vload tap20 preamp_source20 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right20 vload tap20 preamp_source20 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail21 preamp_source21 vbp21 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail21 preamp_source21 vbp21 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left21 vload tap21 preamp_source21 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right21 vload tap21 preamp_source21 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail22 preamp_source22 vbp22 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail22 preamp_source22 vbp22 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left22 vload tap22 preamp_source22 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right22 vload tap22 preamp_source22 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail23 preamp_source23 vbp23 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail23 preamp_source23 vbp23 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left23 vload tap23 preamp_source23 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right23 vload tap23 preamp_source23 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail24 preamp_source24 vbp24 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail24 preamp_source24 vbp24 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left24 vload tap24 preamp_source24 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right24 vload tap24 preamp_source24 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail25 preamp_source25 vbp25 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail25 preamp_source25 vbp25 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left25 vload tap25 preamp_source25 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right25 vload tap25 preamp_source25 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail26 preamp_source26 vbp26 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail26 preamp_source26 vbp26 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left26 vload tap26 preamp_source26 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right26 vload tap26 preamp_source26 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail27 preamp_source27 vbp27 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail27 preamp_source27 vbp27 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left27 vload tap27 preamp_source27 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right27 vload tap27 preamp_source27 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail28 preamp_source28 vbp28 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail28 preamp_source28 vbp28 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left28 vload tap28 preamp_source28 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right28 vload tap28 preamp_source28 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail29 preamp_source29 vbp29 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail29 preamp_source29 vbp29 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left29 vload tap29 preamp_source29 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right29 vload tap29 preamp_source29 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail30 preamp_source30 vbp30 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail30 preamp_source30 vbp30 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left30 vload tap30 preamp_source30 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right30 vload tap30 preamp_source30 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpreamp_tail31 preamp_source31 vbp31 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpreamp_tail31 preamp_source31 vbp31 vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 xpreamp_left31 vload tap31 preamp_source31 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpreamp_right31 vload tap31 preamp_source31 vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 vpreamp_sense vload preamp_sense 0
