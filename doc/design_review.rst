@@ -84,3 +84,67 @@ that covers it now, or the later part that will.
        encoder latency is 3 cycles, and the benches align codes with that.
      - late_tap16 row (bench late: gates as transistors, tap 16's register resolving at 18
        times in the cycle), with the earlier form as a planted fault; encoder bench.
+
+Review of the first converter
+-----------------------------
+
+The netlists, benches and CI results of the first converter were read, and a few runs were
+made with copies of its benches. The plan was then changed for F1 and F3 and reviewed again
+(G1 to G4). Each case below is closed as fixed, or accepted with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - F1
+     - All bias decoupling sat at the slice 1 end. With the slice under test at position
+       31 the vbl kick was 88 mV at ss_hot and 75 mV at ss_cold, fast mode, against 10 mV.
+     - moderate
+     - Each slice carries its share of decoupling, 160 um2 of lvt gate on vbl and 40 um2 on
+       vbp (about 32 pF and 8 pF over the column); the bias generator carries none. The slice
+       fixture places a slice under test at each end of the column, and each of the 29 tail
+       copies between them carries the same share, one pitch apart.
+     - decision bench: vbl_kick_mv and vbl_kick_far_mv (project row vbl_kick, at most
+       10 mV), decision_ns as the worse end; offset bench: offset_far_mv (project row
+       offset_far_sigma).
+   * - F2.1
+     - The preamplifier tail at slice 1 carries 137 uA at typical against 149 uA
+       mid-column, because its drain sits about 0.5 V below the vbp diode's.
+     - minor
+     - Accepted. The offset and decision benches run at tap 1 and include the lower gain, and
+       both rows hold there. A diode that tracks the column's drain voltage would add a
+       replica to every slice for a 10% spread in one slice's gain.
+     - offset_sigma and decision_time rows at tap 1; bias bench tail_pre_ua.
+   * - F2.2
+     - In low-power mode the latch tail falls by 3.65 rather than 4 (302 uA fast, 83 uA low
+       power, at typical).
+     - minor
+     - Accepted. The tail sits at a lower drain voltage than the vbl diode in fast mode and
+       a higher one in low-power mode, so channel-length modulation puts it 6% under the
+       ratio in one mode and 3% over in the other. Low-power mode draws about 0.1 mW more
+       than planned, inside the 4.5 mW row.
+     - power_lowpower row; bias bench tail_latch_ua.
+   * - F2.3
+     - The latch tail is in triode at ss_hot in fast mode (251 uA), because the latch
+       input pair at 1.22 V of common mode leaves it about 0.15 V.
+     - minor
+     - Accepted. A slower latch costs decision time only, and the worst decision time is
+       a third of the 1.6 ns row.
+     - decision_time row at ss_hot.
+   * - F2.4
+     - All bias decoupling sat in the bias block at the slice 1 end.
+     - moderate
+     - Fixed as F1.
+     - As F1.
+   * - F2.5
+     - The clock edge at the far slice is 115 to 118 ps at the slow corners, against a
+       100 ps budget that binds at typical.
+     - minor
+     - Accepted. The budget holds at typical (94 ps), and the decision time, measured from
+       the slice's own ck, holds at both slow corners and both ends of the column.
+     - clkdrv bench edge_ps; decision_time row.
