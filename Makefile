@@ -7,6 +7,7 @@ CONFIG := signoff/sesfla.toml
 all: encoder
 
 include rtl/encoder.mk
+include layout/layout.mk
 
 # PYTHON PACKAGES
 deps:

@@ -1,0 +1,678 @@
+# SIZES
+set pair_w 40
+set pair_l 0.5
+set pair_nf 4
+set tail_w 60
+set tail_l 0.5
+set tail_nf 8
+set load_l 16
+set latch_in_w 8
+set latch_in_l 0.3
+
+# CELL
+set pitch 20.0
+set out_dir build/layout
+
+if {$pair_nf % 4 != 0} {
+    error "pair_nf must be a multiple of 4 for the ABBA pattern of two-finger units"
+}
+if {$pair_w / $pair_nf < 3.0 || $latch_in_w / 2.0 < 2.0} {
+    error "pair fingers under 3 um or latch input fingers under 2 um leave no room for the tracks"
+}
+
+# DRAWING HELPERS
+proc grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc um {value} {
+    return [grid $value]um
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc hwire {layer y x0 x1 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] \
+        [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y0 y1 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] \
+        [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
+}
+
+proc centred_box {x y size} {
+    set x [grid $x]
+    set y [grid $y]
+    set half [expr {$size / 2.0}]
+    box [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
+        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+}
+
+proc via1 {x y} {
+    centred_box $x $y 0.26
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    centred_box $x $y 0.28
+    sky130::via2_draw
+}
+
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# DEVICE PLACEMENT
+# A MOS device is placed by the lower left corner of its diffusion. Its record holds the
+# x of each source or drain stripe, the x of each gate, the diffusion's y range and the
+# y of the gate pads.
+proc mos {name type x y params} {
+    global dev
+    set p [sky130::${type}_defaults]
+    dict set p guard 0
+    foreach {key value} $params {
+        dict set p $key $value
+    }
+    set w [dict get $p w]
+    set l [dict get $p l]
+    set nf [dict get $p nf]
+    set topc [dict get $p topc]
+    set botc [dict get $p botc]
+    if {[string match *pfet* $type]} {
+        set well 0.18
+        set bottom 0.5
+        set pad 0.32
+    } else {
+        set well 0.0
+        set bottom [expr {$botc ? 0.44 : 0.13}]
+        set pad 0.275
+    }
+    box [um [expr {$x - $well}]] [um [expr {$y - $bottom}]] \
+        [um [expr {$x - $well}]] [um [expr {$y - $bottom}]]
+    magic::gencell sky130::$type $name {*}$p
+    set step [expr {$l + 0.29}]
+    set stripes {}
+    set gates {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend stripes [expr {$x + 0.145 + $i * $step}]
+        if {$i < $nf} {
+            lappend gates [expr {$x + 0.145 + ($i + 0.5) * $step}]
+        }
+    }
+    set dev($name) [dict create s $stripes g $gates y0 $y y1 [expr {$y + $w}] \
+        top [expr {$y + $w + $pad}] bottom [expr {$y - $pad}] \
+        x1 [expr {$x + $nf * $step + 0.29}] pad [expr {max($l - 0.04, 0.29) / 2.0}]]
+}
+
+proc s {name i} {
+    global dev
+    return [lindex [dict get $dev($name) s] $i]
+}
+
+proc g {name i} {
+    global dev
+    return [lindex [dict get $dev($name) g] $i]
+}
+
+proc d {name key} {
+    global dev
+    return [dict get $dev($name) $key]
+}
+
+# A riser of first metal that starts at the centre of a gate pad, so that it does not
+# reach down (or up) towards the source and drain stripes.
+proc pad_riser {x from to {width 0.29}} {
+    set half [expr {$width / 2.0}]
+    rect m1 [expr {$x - $half}] $from [expr {$x + $half}] $to
+}
+
+# Joins the gate pads of one device (or a run of devices) on one side with a bar of
+# the pads' own metal.
+proc gate_bar {side first last} {
+    set y [d $first $side]
+    set x0 [expr {[lindex [dict get [set ::dev($first)] g] 0] - [d $first pad]}]
+    set x1 [expr {[lindex [dict get [set ::dev($last)] g] end] + [d $last pad]}]
+    rect m1 $x0 [expr {$y - 0.115}] $x1 [expr {$y + 0.115}]
+}
+
+# A poly resistor array is placed by the lower left corner of its poly. Stripes run
+# along y unless turned, and the record holds the centre of each stripe and of each head.
+proc resistor {name type x y length stripes turned} {
+    global dev
+    set p [sky130::${type}_defaults]
+    dict set p guard 0
+    dict set p l $length
+    dict set p nx $stripes
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$type $name {*}$p
+    set width [dict get $p w]
+    set total [expr {$length + 4.16}]
+    if {$turned} {
+        select cell $name
+        clockwise 90
+        move to [um $x] [um $y]
+        select clear
+    }
+    set centres {}
+    for {set i 0} {$i < $stripes} {incr i} {
+        lappend centres [expr {($turned ? $y : $x) + $width / 2.0 + $i * ($width + 0.48)}]
+    }
+    set near [expr {($turned ? $x : $y) + 1.08}]
+    set far [expr {($turned ? $x : $y) + $total - 1.08}]
+    set dev($name) [dict create c $centres near $near far $far width $width total $total]
+}
+
+# Head pad of stripe i at one end, as a rectangle of first metal.
+proc head {name i end} {
+    global dev
+    set c [lindex [dict get $dev($name) c] $i]
+    set half [expr {[dict get $dev($name) width] / 2.0 - 0.05}]
+    set centre [dict get $dev($name) $end]
+    return [list $c $half $centre]
+}
+
+proc tie_heads {name first last end} {
+    global dev
+    set half [expr {[dict get $dev($name) width] / 2.0 - 0.05}]
+    set a [lindex [dict get $dev($name) c] $first]
+    set b [lindex [dict get $dev($name) c] $last]
+    set centre [dict get $dev($name) $end]
+    rect m1 [expr {$centre - 1.06}] [expr {min($a, $b) - $half}] \
+        [expr {$centre + 1.06}] [expr {max($a, $b) + $half}]
+}
+
+# SUPPLY RAILS AND TAPS
+proc ptap_strip {x0 x1 y} {
+    box [um $x0] [um [expr {$y - 0.09}]] [um $x1] [um [expr {$y + 0.09}]]
+    sky130::subconn_draw
+    paint mcon
+}
+
+proc ntap_strip {x0 x1 y} {
+    box [um $x0] [um [expr {$y - 0.09}]] [um $x1] [um [expr {$y + 0.09}]]
+    paint nsc
+    pushbox
+    box grow e 0.08um
+    box grow w 0.08um
+    paint li
+    box grow e 0.04um
+    box grow w 0.04um
+    paint nsd
+    popbox
+    paint mcon
+}
+
+# START
+drc off
+cellname create sesfla_slice
+load sesfla_slice
+snap internal
+box 0 0 0 0
+
+set vssa_y 0.4
+set vdda_y 19.6
+
+# SHORTING SWITCHES
+set short_y 4.2
+mos xshort_n sky130_fd_pr__pfet_01v8 1.2 $short_y {w 4 l 0.15 nf 1 topc 0 botc 1}
+mos xshort_p sky130_fd_pr__pfet_01v8 [expr {[d xshort_n x1] + 0.6}] $short_y {w 4 l 0.15 nf 1 topc 0 botc 1}
+set well_a_x1 [expr {[d xshort_p x1] + 0.6}]
+rect nwell 0.6 3.3 $well_a_x1 9.9
+ntap_strip 1.0 [expr {$well_a_x1 - 0.4}] 9.2
+rect m1 0.9 9.035 [expr {$well_a_x1 - 0.3}] 9.365
+foreach name {xshort_n xshort_p} {
+    vwire m1 [s $name 0] [d $name y1] $vdda_y 0.23
+}
+gate_bar bottom xshort_n xshort_p
+set lowpower_x [expr {([g xshort_n 0] + [g xshort_p 0]) / 2.0}]
+stack $lowpower_x [d xshort_n bottom]
+
+# LOADS
+# Ten stripes across the cell: dummy, A B B A A B B A, dummy. A is the vin side and ends
+# in preamp_n, B ends in preamp_p. Each side is four units in series that turn at the
+# heads, so both chains start at vdda and end at the preamplifier on the right.
+set load_x0 [expr {$well_a_x1 + 1.4}]
+# Poly resistors keep 0.48 um from any diffusion, the substrate tap strip included.
+resistor xload sky130_fd_pr__res_high_po_1p41 $load_x0 1.0 $load_l 10 1
+set load_x1 [expr {$load_x0 + [dict get $dev(xload) total]}]
+proc ly {i} { return [lindex [dict get $::dev(xload) c] $i] }
+set left [dict get $dev(xload) near]
+set right [dict get $dev(xload) far]
+
+# left heads
+tie_heads xload 0 0 near
+rect m1 [expr {$left - 1.06}] $vssa_y [expr {$left + 1.06}] [ly 0]
+via1 $left [ly 1]
+via1 $left [ly 4]
+vwire m2 $left [ly 1] [ly 4]
+tie_heads xload 2 3 near
+tie_heads xload 6 7 near
+via1 $left [ly 5]
+via1 $left [ly 8]
+vwire m2 $left [ly 5] [ly 8]
+tie_heads xload 9 9 near
+rect m1 [expr {$left - 1.06}] [ly 9] [expr {$left + 1.06}] $vdda_y
+
+# right heads
+tie_heads xload 0 0 far
+rect m1 [expr {$right - 1.06}] $vssa_y [expr {$right + 1.06}] [ly 0]
+tie_heads xload 4 5 far
+via1 $right [ly 3]
+via1 $right [ly 6]
+vwire m2 $right [ly 3] [ly 6]
+tie_heads xload 7 9 far
+rect m1 [expr {$right - 1.06}] [ly 9] [expr {$right + 1.06}] $vdda_y
+
+# mid nodes to the switches
+hwire m1 [expr {([ly 2] + [ly 3]) / 2.0}] [s xshort_p 1] $left
+set mid_n_y [expr {$short_y + 3.4}]
+hwire m2 $mid_n_y [s xshort_n 1] $left
+via1 [s xshort_n 1] $mid_n_y
+
+# PREAMPLIFIER PAIR
+# Two-finger units in ABBA order share their outer (source) stripes, with a one-finger
+# dummy at each end whose gate and both sides sit on preamp_source.
+set pair_wf [expr {double($pair_w) / $pair_nf}]
+set pair_y1 15.4
+set pair_y0 [expr {$pair_y1 - $pair_wf}]
+set pair_step [expr {$pair_l + 0.29}]
+set units $pair_nf
+
+# ladder sits between the loads and the pair
+set ladder_x0 [expr {$load_x1 + 2.6}]
+set ladder_x1 [expr {$ladder_x0 + 11.94}]
+set pair_x0 [expr {$ladder_x1 + 1.2}]
+
+mos xpair_dummy_l sky130_fd_pr__nfet_01v8_lvt $pair_x0 $pair_y0 \
+    [list w $pair_wf l $pair_l nf 1 topc 1 botc 0]
+set pair_names {}
+for {set u 0} {$u < $units} {incr u} {
+    set side [expr {($u % 4 == 0 || $u % 4 == 3) ? "in" : "tap"}]
+    set name xpair_${side}_$u
+    set x [expr {$pair_x0 + (1 + 2 * $u) * $pair_step}]
+    if {$side eq "in"} {
+        mos $name sky130_fd_pr__nfet_01v8_lvt $x $pair_y0 \
+            [list w $pair_wf l $pair_l nf 2 topc 0 botc 1]
+    } else {
+        mos $name sky130_fd_pr__nfet_01v8_lvt $x $pair_y0 \
+            [list w $pair_wf l $pair_l nf 2 topc 1 botc 0]
+    }
+    lappend pair_names $name
+}
+mos xpair_dummy_r sky130_fd_pr__nfet_01v8_lvt [expr {$pair_x0 + (1 + 2 * $units) * $pair_step}] \
+    $pair_y0 [list w $pair_wf l $pair_l nf 1 topc 1 botc 0]
+set pair_x1 [d xpair_dummy_r x1]
+
+set source_y 14.6
+set preamp_p_y 13.8
+set preamp_n_y 13.0
+
+foreach name {xpair_dummy_l xpair_dummy_r} {
+    rect m1 [expr {[s $name 0] - 0.115}] [expr {$pair_y1 - 0.3}] \
+        [expr {[s $name 1] + 0.115}] [expr {[d $name top] + 0.115}]
+}
+set in_first {}
+set tap_first {}
+foreach name $pair_names {
+    via1 [s $name 0] $source_y
+    via1 [s $name 2] $source_y
+    if {[string match *_in_* $name]} {
+        via1 [s $name 1] $preamp_n_y
+        if {$in_first eq ""} { set in_first $name }
+        set in_last $name
+    } else {
+        via1 [s $name 1] $preamp_p_y
+        if {$tap_first eq ""} { set tap_first $name }
+        set tap_last $name
+    }
+}
+via1 [s xpair_dummy_l 0] $source_y
+via1 [s xpair_dummy_r 1] $source_y
+gate_bar bottom $in_first $in_last
+gate_bar top $tap_first $tap_last
+set vin_x [expr {($pair_x0 + $pair_x1) / 2.0}]
+stack $vin_x [d $in_first bottom]
+
+# LADDER SEGMENT
+# Two stripes in parallel, rlo at the bottom head and tap at the top head, placed so
+# that the top head meets the tap gate bar of the pair.
+set tap_y [d $tap_first top]
+set ladder_y0 [expr {$tap_y - 6.36 + 1.08}]
+resistor xsegment sky130_fd_pr__res_high_po_5p73 $ladder_x0 $ladder_y0 2.2 2 0
+set ladder_x [expr {($ladder_x0 + $ladder_x1) / 2.0}]
+set rlo_y [dict get $dev(xsegment) near]
+rect m1 [expr {$ladder_x0 + 0.02}] [expr {$rlo_y - 0.9}] [expr {$ladder_x1 - 0.02}] [expr {$rlo_y + 0.9}]
+rect m1 [expr {$ladder_x0 + 0.02}] [expr {$tap_y - 0.9}] [expr {$ladder_x1 - 0.02}] [expr {$tap_y + 0.9}]
+stack $ladder_x $rlo_y
+stack $ladder_x $tap_y
+via1 [expr {$ladder_x1 - 0.5}] $tap_y
+hwire m2 $tap_y [expr {$ladder_x1 - 0.5}] [g $tap_last 1]
+via1 [g $tap_first 0] $tap_y
+via1 [g $tap_last 1] $tap_y
+
+# preamplifier outputs leave the loads' right heads and climb to their tracks
+set preamp_p_x [expr {$load_x1 + 0.6}]
+set preamp_n_x [expr {$load_x1 + 1.4}]
+hwire m1 [ly 1] $right $preamp_n_x
+hwire m1 [ly 2] $right $preamp_p_x
+vwire m1 $preamp_n_x [ly 1] $preamp_n_y
+vwire m1 $preamp_p_x [ly 2] $preamp_p_y
+via1 $preamp_n_x $preamp_n_y
+via1 $preamp_p_x $preamp_p_y
+
+# VBP DECOUPLING
+set vbp_decap_y0 1.5
+mos xdecap_vbp sky130_fd_pr__nfet_01v8_lvt [expr {$ladder_x0 + 1.5}] $vbp_decap_y0 \
+    {w 5 l 4 nf 2 topc 1 botc 0}
+foreach i {0 1 2} {
+    vwire m1 [s xdecap_vbp $i] $vssa_y [d xdecap_vbp y0] 0.23
+}
+gate_bar top xdecap_vbp xdecap_vbp
+set vbp_track_y [d xdecap_vbp top]
+via1 [expr {[s xdecap_vbp 1]}] $vbp_track_y
+
+# PREAMPLIFIER TAIL
+set tail_wf [expr {double($tail_w) / $tail_nf}]
+set tail_x0 [expr {$pair_x1 + 1.2}]
+mos xpreamp_tail sky130_fd_pr__nfet_01v8 $tail_x0 [expr {$pair_y1 - $tail_wf}] \
+    [list w $tail_wf l $tail_l nf $tail_nf topc 1 botc 0]
+for {set i 0} {$i <= $tail_nf} {incr i} {
+    if {$i % 2 == 0} {
+        vwire m1 [s xpreamp_tail $i] $vssa_y [d xpreamp_tail y0] 0.23
+    } else {
+        via1 [s xpreamp_tail $i] $source_y
+    }
+}
+gate_bar top xpreamp_tail xpreamp_tail
+hwire m2 $source_y [s xpair_dummy_l 0] [s xpreamp_tail [expr {$tail_nf - 1}]]
+set tail_x1 [d xpreamp_tail x1]
+set vbp_x [expr {($tail_x0 + $tail_x1) / 2.0}]
+stack $vbp_x [d xpreamp_tail top]
+hwire m2 $vbp_track_y [s xdecap_vbp 1] $vbp_x
+via2 $vbp_x $vbp_track_y
+
+# STRONGARM LATCH
+# Bottom row: the latch tail. Middle row: cross nfet, input, clocked device, input,
+# cross nfet. Top row in the well: reset, reset, cross pfet, cross pfet, reset, reset.
+set latch_x0 [expr {$tail_x1 + 5.0}]
+set row_y 4.5
+set in_wf [expr {$latch_in_w / 2.0}]
+set gap 0.6
+
+mos xcross_np sky130_fd_pr__nfet_01v8 $latch_x0 $row_y {w 4 l 0.3 nf 1 topc 1 botc 0}
+mos xlatch_in_p sky130_fd_pr__nfet_01v8 [expr {[d xcross_np x1] + $gap}] $row_y \
+    [list w $in_wf l $latch_in_l nf 2 topc 1 botc 0]
+mos xclocked sky130_fd_pr__nfet_01v8 [expr {[d xlatch_in_p x1] + $gap}] $row_y \
+    {w 4 l 0.15 nf 1 topc 1 botc 0}
+mos xlatch_in_n sky130_fd_pr__nfet_01v8 [expr {[d xclocked x1] + $gap}] $row_y \
+    [list w $in_wf l $latch_in_l nf 2 topc 1 botc 0]
+mos xcross_nn sky130_fd_pr__nfet_01v8 [expr {[d xlatch_in_n x1] + $gap}] $row_y \
+    {w 4 l 0.3 nf 1 topc 1 botc 0}
+set latch_x1 [d xcross_nn x1]
+set ck_x [g xclocked 0]
+
+set row_short [expr {min($in_wf, 4.0)}]
+set drain_y [expr {$row_y + 0.5}]
+set common_y [expr {$row_y + $row_short - 0.6}]
+set foot_via_y [expr {$row_y + $row_short / 2.0}]
+
+# latch tail, centred under the middle row
+set tail_fingers 16
+set latch_tail_w [expr {$tail_fingers * 0.79 + 0.29}]
+set latch_tail_x0 [expr {($latch_x0 + $latch_x1 - $latch_tail_w) / 2.0}]
+mos xlatch_tail sky130_fd_pr__nfet_01v8 $latch_tail_x0 1.2 \
+    [list w 2 l 0.5 nf $tail_fingers topc 1 botc 0]
+set foot_y 2.2
+for {set i 0} {$i <= $tail_fingers} {incr i} {
+    if {$i % 2 == 0} {
+        vwire m1 [s xlatch_tail $i] $vssa_y [d xlatch_tail y0] 0.23
+    } else {
+        via1 [s xlatch_tail $i] $foot_y
+    }
+}
+hwire m2 $foot_y [s xlatch_tail 1] [s xlatch_tail [expr {$tail_fingers - 1}]]
+gate_bar top xlatch_tail xlatch_tail
+via1 [s xclocked 1] $foot_via_y
+vwire m2 [s xclocked 1] $foot_via_y $foot_y
+
+# common source node
+foreach name {xlatch_in_p xlatch_in_n} { via1 [s $name 1] $common_y }
+via1 [s xclocked 0] $common_y
+hwire m2 $common_y [s xlatch_in_p 1] [s xlatch_in_n 1]
+
+# clock to the clocked device
+stack $ck_x [d xclocked top]
+
+# gates of the input pair
+set latch_p_y 10.6
+set latch_n_y 11.3
+gate_bar top xlatch_in_p xlatch_in_p
+gate_bar top xlatch_in_n xlatch_in_n
+set in_p_riser [s xlatch_in_p 1]
+set in_n_riser [s xlatch_in_n 1]
+pad_riser $in_p_riser [d xlatch_in_p top] $preamp_p_y
+pad_riser $in_n_riser [d xlatch_in_n top] $preamp_n_y
+hwire m2 $preamp_p_y $preamp_p_x $in_p_riser
+hwire m2 $preamp_n_y $preamp_n_x $in_n_riser
+via1 $in_p_riser $preamp_p_y
+via1 $in_n_riser $preamp_n_y
+
+# top row, mirrored about the clocked device
+set band_y1 18.8
+set cross_x0 [expr {[g xcross_np 0] - 0.44}]
+set cross_pn_x0 [expr {[g xcross_nn 0] - 0.44}]
+mos xcross_pp sky130_fd_pr__pfet_01v8 $cross_x0 [expr {$band_y1 - 4}] {w 4 l 0.3 nf 1 topc 0 botc 1}
+mos xcross_pn sky130_fd_pr__pfet_01v8 $cross_pn_x0 [expr {$band_y1 - 4}] {w 4 l 0.3 nf 1 topc 0 botc 1}
+mos xreset_lp sky130_fd_pr__pfet_01v8 [expr {$cross_x0 - 0.73 - $gap}] [expr {$band_y1 - 1}] \
+    {w 1 l 0.15 nf 1 topc 0 botc 1}
+mos xreset_dp sky130_fd_pr__pfet_01v8 [expr {$cross_x0 - 2 * (0.73 + $gap)}] [expr {$band_y1 - 1}] \
+    {w 1 l 0.15 nf 1 topc 0 botc 1}
+mos xreset_ln sky130_fd_pr__pfet_01v8 [expr {[d xcross_pn x1] + $gap}] [expr {$band_y1 - 1}] \
+    {w 1 l 0.15 nf 1 topc 0 botc 1}
+mos xreset_dn sky130_fd_pr__pfet_01v8 [expr {[d xcross_pn x1] + 0.73 + 2 * $gap}] [expr {$band_y1 - 1}] \
+    {w 1 l 0.15 nf 1 topc 0 botc 1}
+
+set drain_p_x [expr {[s xreset_dp 0] - 0.145 - 0.5}]
+set drain_n_x [expr {[d xreset_dn x1] + 0.5}]
+
+# sources to vdda
+foreach {name i} {xreset_dp 0 xreset_lp 0 xcross_pp 1 xcross_pn 0 xreset_ln 1 xreset_dn 1} {
+    vwire m1 [s $name $i] [d $name y1] $vdda_y 0.23
+}
+
+# drains of the input pair
+foreach {name stripes} {xcross_np {1} xlatch_in_p {0 2}} {
+    foreach i $stripes { via1 [s $name $i] $drain_y }
+}
+hwire m2 $drain_y $drain_p_x [s xlatch_in_p 2]
+foreach {name stripes} {xlatch_in_n {0 2} xcross_nn {0}} {
+    foreach i $stripes { via1 [s $name $i] $drain_y }
+}
+hwire m2 $drain_y [s xlatch_in_n 0] $drain_n_x
+via1 $drain_p_x $drain_y
+via1 $drain_n_x $drain_y
+
+# reset switches on the drain nodes
+set band_link_y 18.3
+via1 [s xreset_dp 1] $band_link_y
+hwire m2 $band_link_y [expr {$drain_p_x}] [s xreset_dp 1]
+via1 $drain_p_x $band_link_y
+vwire m1 $drain_p_x $drain_y $band_link_y
+via1 [s xreset_dn 0] $band_link_y
+hwire m2 $band_link_y [s xreset_dn 0] $drain_n_x
+via1 $drain_n_x $band_link_y
+vwire m1 $drain_n_x $drain_y $band_link_y
+
+# latch_p and latch_n: cross drains, reset drains and the opposite cross gates
+via1 [s xreset_lp 1] $band_link_y
+via1 [s xcross_pp 0] $band_link_y
+hwire m2 $band_link_y [s xreset_lp 1] [s xcross_pp 0]
+via1 [s xreset_ln 0] $band_link_y
+via1 [s xcross_pn 1] $band_link_y
+hwire m2 $band_link_y [s xcross_pn 1] [s xreset_ln 0]
+
+set riser_low [expr {$row_y + 1.9}]
+set riser_high [expr {$band_y1 - 3.6}]
+stack [s xcross_np 0] $riser_low
+stack [s xcross_pp 0] $riser_high
+vwire m3 [s xcross_np 0] $riser_low $riser_high
+via2 [s xcross_np 0] $latch_p_y
+stack [s xcross_nn 1] $riser_low
+stack [s xcross_pn 1] $riser_high
+vwire m3 [s xcross_nn 1] $riser_low $riser_high
+via2 [s xcross_nn 1] $latch_n_y
+
+# cross gates: each nfet gate meets the pfet gate above it
+pad_riser [g xcross_np 0] [d xcross_np top] [d xcross_pp bottom]
+pad_riser [g xcross_nn 0] [d xcross_nn top] [d xcross_pn bottom]
+via1 [g xcross_np 0] $latch_n_y
+via1 [g xcross_nn 0] $latch_p_y
+
+# clock to the reset switches
+set reset_gate_y [d xreset_lp bottom]
+gate_bar bottom xreset_dp xreset_lp
+gate_bar bottom xreset_ln xreset_dn
+via1 [g xreset_lp 0] $reset_gate_y
+via1 [g xreset_ln 0] $reset_gate_y
+hwire m2 $reset_gate_y [g xreset_lp 0] [g xreset_ln 0]
+via2 $ck_x $reset_gate_y
+
+# SR LATCH
+set sr_x0 [expr {$drain_n_x + 1.2}]
+set sr_row_y 4.5
+set sr_band_y0 [expr {$band_y1 - 1}]
+# Minimum-length neighbours cannot share a diffusion here: their poly pads would sit
+# 0.11 um apart. Each device gets its own diffusion and a strap joins the shared node.
+proc nand {prefix x} {
+    global sr_row_y sr_band_y0
+    set next [expr {$x + 1.03}]
+    mos ${prefix}_p1 sky130_fd_pr__pfet_01v8 $x $sr_band_y0 {w 1 l 0.15 nf 1 topc 0 botc 1}
+    mos ${prefix}_p2 sky130_fd_pr__pfet_01v8 $next $sr_band_y0 {w 1 l 0.15 nf 1 topc 0 botc 1}
+    mos ${prefix}_n1 sky130_fd_pr__nfet_01v8 $x $sr_row_y {w 1 l 0.15 nf 1 topc 1 botc 0}
+    mos ${prefix}_n2 sky130_fd_pr__nfet_01v8 $next $sr_row_y {w 1 l 0.15 nf 1 topc 1 botc 0}
+    foreach half {p n} {
+        rect m1 [expr {[s ${prefix}_${half}1 1] - 0.115}] [d ${prefix}_${half}1 y0] \
+            [expr {[s ${prefix}_${half}2 0] + 0.115}] [d ${prefix}_${half}1 y1]
+    }
+}
+nand xset $sr_x0
+nand xreset [expr {$sr_x0 + 3.0}]
+
+foreach prefix {xset xreset} {
+    vwire m1 [s ${prefix}_p1 0] [d ${prefix}_p1 y1] $vdda_y 0.23
+    vwire m1 [s ${prefix}_p2 1] [d ${prefix}_p2 y1] $vdda_y 0.23
+    vwire m1 [s ${prefix}_n2 1] $vssa_y [d ${prefix}_n2 y0] 0.23
+    foreach i {1 2} {
+        pad_riser [g ${prefix}_n$i 0] [d ${prefix}_n$i top] [d ${prefix}_p$i bottom]
+    }
+}
+
+set q_y 7.7
+set qb_y 7.0
+via1 [g xset_n1 0] $latch_p_y
+via1 [g xreset_n1 0] $latch_n_y
+hwire m2 $latch_p_y [s xcross_np 0] [g xset_n1 0]
+hwire m2 $latch_n_y [g xcross_np 0] [g xreset_n1 0]
+
+# q and qb
+stack [s xset_p1 1] $band_link_y
+vwire m3 [s xset_p1 1] $band_link_y $q_y
+via2 [s xset_p1 1] $q_y
+via1 [s xset_n1 0] [expr {$sr_row_y + 0.5}]
+vwire m2 [s xset_n1 0] [expr {$sr_row_y + 0.5}] $q_y
+via1 [g xreset_n2 0] $q_y
+
+stack [s xreset_p1 1] $band_link_y
+vwire m3 [s xreset_p1 1] $band_link_y $qb_y
+via2 [s xreset_p1 1] $qb_y
+via1 [s xreset_n1 0] [expr {$sr_row_y + 0.5}]
+vwire m2 [s xreset_n1 0] [expr {$sr_row_y + 0.5}] $qb_y
+via1 [g xset_n2 0] $qb_y
+hwire m2 $qb_y [g xset_n2 0] [s xreset_p1 1]
+set sr_x1 [d xreset_n2 x1]
+
+# well over the latch and the SR latch
+set band_x0 [expr {$drain_p_x - 0.8}]
+set band_x1 [expr {$sr_x1 + 0.8}]
+rect nwell $band_x0 13.3 $band_x1 19.95
+ntap_strip [expr {$band_x0 + 0.4}] [expr {$band_x1 - 0.4}] 19.585
+
+# VBL DECOUPLING
+set vbl_decap_x0 [expr {$sr_x1 + 2.0}]
+mos xdecap_vbl_a sky130_fd_pr__nfet_01v8_lvt $vbl_decap_x0 1.3 {w 5 l 4 nf 4 topc 1 botc 0}
+mos xdecap_vbl_b sky130_fd_pr__nfet_01v8_lvt $vbl_decap_x0 9.2 {w 5 l 4 nf 4 topc 1 botc 0}
+set decap_vssa_y [expr {9.2 + 0.6}]
+for {set i 0} {$i <= 4} {incr i} {
+    vwire m1 [s xdecap_vbl_a $i] $vssa_y [d xdecap_vbl_a y0] 0.23
+    via1 [s xdecap_vbl_b $i] $decap_vssa_y
+}
+hwire m2 $decap_vssa_y [s xdecap_vbl_b 0] [s xdecap_vbl_b 4]
+gate_bar top xdecap_vbl_a xdecap_vbl_a
+gate_bar top xdecap_vbl_b xdecap_vbl_b
+set cell_x1 [expr {[d xdecap_vbl_a x1] + 1.0}]
+set vbl_x [expr {[s xdecap_vbl_a 1] + 0.8}]
+set vssa_x [expr {[s xdecap_vbl_a 3] - 0.8}]
+set vdda_x [expr {($sr_x1 + $vbl_decap_x0) / 2.0}]
+stack $vbl_x [d xdecap_vbl_a top]
+stack $vbl_x [d xdecap_vbl_b top]
+set vbl_track_y [d xlatch_tail top]
+via1 [expr {[s xlatch_tail $tail_fingers] - 0.3}] $vbl_track_y
+hwire m2 $vbl_track_y [expr {[s xlatch_tail $tail_fingers] - 0.3}] $vbl_x
+via2 $vbl_x $vbl_track_y
+via2 $vssa_x $decap_vssa_y
+
+# q leaves on the right
+hwire m2 $q_y [s xset_n1 0] $cell_x1
+
+# RAILS
+rect m1 0 [expr {$vssa_y - 0.25}] $cell_x1 [expr {$vssa_y + 0.25}]
+rect m1 0 [expr {$vdda_y - 0.25}] $cell_x1 [expr {$vdda_y + 0.25}]
+ptap_strip 0.3 [expr {$cell_x1 - 0.3}] $vssa_y
+stack $vssa_x $vssa_y
+stack $vdda_x $vdda_y
+
+# STRAPS
+set straps [list \
+    lowpower $lowpower_x 0 $pitch \
+    vin $vin_x 0 $pitch \
+    rlo $ladder_x 0 [expr {$rlo_y + 0.3}] \
+    tap $ladder_x [expr {$tap_y - 0.3}] $pitch \
+    vbp $vbp_x 0 $pitch \
+    ck $ck_x 0 $pitch \
+    vbl $vbl_x 0 $pitch \
+    vssa $vssa_x 0 $pitch \
+    vdda $vdda_x 0 $pitch]
+foreach {net x y0 y1} $straps {
+    rect m3 [expr {$x - 0.3}] $y0 [expr {$x + 0.3}] $y1
+}
+
+# PORTS
+set order {vin tap rlo ck vbp vbl lowpower q vdda vssa}
+foreach {net x y0 y1} $straps {
+    set labels($net) [list m3 [expr {$x - 0.3}] [expr {$y1 - 0.6}] [expr {$x + 0.3}] $y1]
+}
+set labels(q) [list m2 [expr {$cell_x1 - 0.6}] [expr {$q_y - 0.15}] $cell_x1 [expr {$q_y + 0.15}]]
+set index 1
+foreach net $order {
+    lassign $labels($net) layer x0 y0 x1 y1
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $net c $layer
+    port make $index
+    incr index
+}
+
+# BOUNDARY
+puts "sesfla_slice: [grid $cell_x1] x [grid $pitch] um"
+
+# WRITE
+file mkdir $out_dir
+gds write $out_dir/sesfla_slice.gds
+quit -noprompt
