@@ -26,7 +26,7 @@ ramp: all
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-check: test signoff
+check: test signoff signoff-slice
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ set out_dir build/layout
 if {$pair_nf % 4 != 0} {
     error "pair_nf must be a multiple of 4 for the ABBA pattern of two-finger units"
 }
-if {$pair_w / $pair_nf < 3.0 || $latch_in_w / 2.0 < 2.0} {
+if {double($pair_w) / $pair_nf < 3.0 || $latch_in_w / 2.0 < 2.0} {
     error "pair fingers under 3 um or latch input fingers under 2 um leave no room for the tracks"
 }
 
@@ -170,15 +170,6 @@ proc resistor {name type x y length stripes turned} {
     set dev($name) [dict create c $centres near $near far $far width $width total $total]
 }
 
-# Head pad of stripe i at one end, as a rectangle of first metal.
-proc head {name i end} {
-    global dev
-    set c [lindex [dict get $dev($name) c] $i]
-    set half [expr {[dict get $dev($name) width] / 2.0 - 0.05}]
-    set centre [dict get $dev($name) $end]
-    return [list $c $half $centre]
-}
-
 proc tie_heads {name first last end} {
     global dev
     set half [expr {[dict get $dev($name) width] / 2.0 - 0.05}]
@@ -211,6 +202,9 @@ proc ntap_strip {x0 x1 y} {
 }
 
 # START
+# The kit's via and tap helpers read the box in internal units, so the script keeps
+# Magic's default units and gives every coordinate with a um suffix. Snapping to the
+# internal grid keeps 5 nm coordinates from being rounded to lambda.
 drc off
 cellname create sesfla_slice
 load sesfla_slice
@@ -377,7 +371,7 @@ foreach i {0 1 2} {
 }
 gate_bar top xdecap_vbp xdecap_vbp
 set vbp_track_y [d xdecap_vbp top]
-via1 [expr {[s xdecap_vbp 1]}] $vbp_track_y
+via1 [s xdecap_vbp 1] $vbp_track_y
 
 # PREAMPLIFIER TAIL
 set tail_wf [expr {double($tail_w) / $tail_nf}]
@@ -392,7 +386,7 @@ for {set i 0} {$i <= $tail_nf} {incr i} {
     }
 }
 gate_bar top xpreamp_tail xpreamp_tail
-hwire m2 $source_y [s xpair_dummy_l 0] [s xpreamp_tail [expr {$tail_nf - 1}]]
+hwire m2 $source_y [s xpair_dummy_l 0] [s xpreamp_tail [expr {$tail_nf - 1 + $tail_nf % 2}]]
 set tail_x1 [d xpreamp_tail x1]
 set vbp_x [expr {($tail_x0 + $tail_x1) / 2.0}]
 stack $vbp_x [d xpreamp_tail top]
@@ -503,7 +497,7 @@ via1 $drain_n_x $drain_y
 # reset switches on the drain nodes
 set band_link_y 18.3
 via1 [s xreset_dp 1] $band_link_y
-hwire m2 $band_link_y [expr {$drain_p_x}] [s xreset_dp 1]
+hwire m2 $band_link_y $drain_p_x [s xreset_dp 1]
 via1 $drain_p_x $band_link_y
 vwire m1 $drain_p_x $drain_y $band_link_y
 via1 [s xreset_dn 0] $band_link_y
@@ -630,7 +624,7 @@ via2 $vbl_x $vbl_track_y
 via2 $vssa_x $decap_vssa_y
 
 # q leaves on the right
-hwire m2 $q_y [s xset_n1 0] $cell_x1
+rect m2 [expr {[s xset_n1 0] - 0.15}] [expr {$q_y - 0.15}] $cell_x1 [expr {$q_y + 0.15}]
 
 # RAILS
 rect m1 0 [expr {$vssa_y - 0.25}] $cell_x1 [expr {$vssa_y + 0.25}]
@@ -669,10 +663,8 @@ foreach net $order {
     incr index
 }
 
-# BOUNDARY
-puts "sesfla_slice: [grid $cell_x1] x [grid $pitch] um"
-
 # WRITE
+puts "sesfla_slice: [grid $cell_x1] x [grid $pitch] um"
 file mkdir $out_dir
 gds write $out_dir/sesfla_slice.gds
 quit -noprompt

@@ -2,7 +2,7 @@
 
 Sesfla is a 5-bit flash ADC hard macro in SKY130 for the equalizer front end of an optical-link receiver. It converts a single-ended input between 0.75 V and 1.55 V (1 LSB = 25 mV) at 250 MS/s, or at 62.5 MS/s when the static `lowpower` pin is high. Each of 31 comparator slices holds one segment of a res_high_po reference ladder, an lvt preamplifier, a StrongARM latch and an SR latch. A thermometer-to-Gray encoder on sky130_fd_sc_hd turns their outputs into a binary code, so that a bubble or a metastable slice costs at most one LSB.
 
-The whole converter is hand-written SPICE on the kit's devices, with the encoder as synthesised sky130_fd_sc_hd cells simulated as the kit's transistors. Nothing is drawn yet.
+The whole converter is hand-written SPICE on the kit's devices, with the encoder as synthesised sky130_fd_sc_hd cells simulated as the kit's transistors. The comparator slice is also drawn, by a Magic script from the kit's device generators, and its extracted netlist is held to the decision-time row on its own.
 
 ## Block diagram
 
@@ -40,7 +40,7 @@ The whole converter is hand-written SPICE on the kit's devices, with the encoder
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet, with the kit's models and no mismatch unless samples are given. The rows come from `signoff run signoff/sesfla.toml` in CI, each from the bench and corner named beside it. The design figures come from `signoff sim signoff/sesfla.toml BENCH --corner tt` runs of the same benches.
+Every figure below comes from the schematic, since the main configuration does not use the drawn slice yet, with the kit's models and no mismatch unless samples are given. The rows come from `signoff run signoff/sesfla.toml` in CI, each from the bench and corner named beside it. The design figures come from `signoff sim signoff/sesfla.toml BENCH --corner tt` runs of the same benches.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -75,6 +75,24 @@ The design figures that no row binds come from the same benches:
 
 Rows not yet met or not yet built are listed with their reasons in `signoff/pending`.
 
+## Slice layout
+
+![sesfla_slice layout](doc/sesfla_slice_layout.png)
+
+The slice is 99.56 um wide and 20 um high (1991 um2), so that 31 slices abut in a column 620 um high. From left to right it holds the two shorting switches in their own well, the load array, the ladder segment with the vbp decoupling under it, the input pair with its tail, the StrongARM latch with its tail below and its pfets in the well along the top, the SR latch and the vbl decoupling. q leaves on the right edge towards the encoder.
+
+The loads are ten 1.41 um stripes across the cell in the order dummy, A B B A A B B A, dummy, and each side's four units turn at the heads. The input pair is drawn as two-finger units in ABBA order with a dummy finger at each end. The ladder tap, vin, ck, vbp, vbl, lowpower, vdda and vssa run vertically on metal 3 at the same x on both edges, and tap at the top edge meets rlo of the slice above.
+
+| Check | Result | Where |
+|---|---|---|
+| DRC errors, KLayout deck and Magic full rules | 0 | signoff/slice.toml |
+| LVS | 37 devices and 10 ports match | signoff/slice.toml |
+| Wiring capacitance | 180 fF | extraction |
+| Decision time at 12.5 mV, extracted slice | 0.62 ns (ss_cold), 0.69 ns (ss_hot), limit 1.6 ns | decision, fast mode |
+| Layout fault, missing load via | caught by LVS | signoff/slice.toml |
+
+The decision row stays open until the bias generator and the clock driver are drawn, because its bench still runs them as schematics. The pair, tail, load and latch-input sizes are variables at the top of layout/sesfla_slice.tcl.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of the specification against the benches of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
@@ -88,7 +106,9 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make ramp` | builds the encoder and runs the whole-converter ramp at typical in both modes, printing its codes |
-| `make check` | installs pytest, builds everything, runs the short tests, then `signoff run signoff/sesfla.toml` |
+| `make check` | installs pytest, builds everything, runs the short tests, then `signoff run signoff/sesfla.toml` and `signoff run signoff/slice.toml` |
+| `make layout` | draws the slice into build/layout/sesfla_slice.gds |
+| `make signoff-slice` | draws the slice and runs `signoff run signoff/slice.toml` (DRC, LVS, extraction, decision time, the layout fault) |
 
 CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` beside the shared documents took 1602 s on 8 cores, almost all of it in `signoff run`.
 
@@ -98,9 +118,10 @@ CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `s
 |---|---|
 | spice/ | one block a file, hand-written subcircuits |
 | rtl/ | the encoder, its synthesis script and its SPICE writer |
+| layout/ | the Magic script of the slice, its make rules and its plot script |
 | benches/ | ngspice decks and the benches' own scripts |
 | flow/ | ORFS configuration, SDC and the flow script of the encoder |
-| signoff/ | sesfla.toml, the copied limits, pending |
+| signoff/ | sesfla.toml, slice.toml, the copied limits, pending |
 | tests/ | short tests of the project's own measurements, the encoder benches |
 | doc/ | design review, design notes |
 
