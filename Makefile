@@ -7,6 +7,7 @@ CONFIG := signoff/sesfla.toml
 all: encoder
 
 include rtl/encoder.mk
+include layout/layout.mk
 
 # PYTHON PACKAGES
 deps:
@@ -25,7 +26,7 @@ ramp: all
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-check: test signoff
+check: test signoff signoff-slice
 
 clean:
 	rm -rf build
