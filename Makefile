@@ -4,7 +4,7 @@ CONFIG := signoff/sesfla.toml
 
 .PHONY: all deps test ramp signoff check clean
 
-all: encoder
+all: encoder layout
 
 include rtl/encoder.mk
 include layout/layout.mk
