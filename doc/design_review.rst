@@ -148,3 +148,16 @@ made with copies of its benches. The plan was then changed for F1 and F3 and rev
      - Accepted. The budget holds at typical (94 ps), and the decision time, measured from
        the slice's own ck, holds at both slow corners and both ends of the column.
      - clkdrv bench edge_ps; decision_time row.
+   * - G1
+     - The 20 pF minimum on vbl cannot hold the 10 mV kick, which scales as
+       1/(C + 1.5 pF).
+     - moderate
+     - 160 um2 of lvt gate on vbl in every slice, about 32 pF over the column.
+     - vbl_kick row: 8.6 mV at the far end at ss_hot, extracted slice.
+   * - G2
+     - Once the decoupling moves into the slices, a slice fixture without it would read a
+       kick near 120 mV and starve every latch tail it measures.
+     - moderate
+     - Each tail copy in the fixture (benches/slice_fixture.spice) carries the slice's
+       vbl and vbp shares, one column pitch (5 ohm) apart.
+     - decision bench, vbl_kick_mv and vbl_kick_far_mv.
