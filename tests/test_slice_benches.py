@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -91,3 +92,43 @@ def test_decision_q_stuck_prints_nothing(tmp_path):
     figures, log = run_deck(tmp_path, "decision.sp", latch(0.3e-9, 0.3e-9, 10e-3, 4e-3, follows=False))
     assert "decision_ns" not in figures, log
     assert "vbl_kick_mv" not in figures, log
+
+
+# PREAMPLIFIER STEP
+
+def preamp(rise_delay, fall_delay, tau=100e-12, stuck=False):
+    """A preamplifier whose output switches rise_delay after vin rises through tap and fall_delay after it falls, then settles through tau."""
+    early, late = sorted((rise_delay, fall_delay))
+    joined = "||" if rise_delay < fall_delay else "&&"
+    raw = "-0.6" if stuck else f"(v(early) > 0 {joined} v(late) > 0) ? 0.6 : -0.6"
+    return f"""
+vtap tap1 0 0.775
+rinput vin_source vin 50
+xslice vin tap1 fake_preamp
+.subckt fake_preamp vin tap
+bdifference difference 0 v = v(vin) - v(tap)
+tearly difference 0 early 0 z0=50 td={early}
+rearly early 0 50
+tlate difference 0 late 0 z0=50 td={late}
+rlate late 0 50
+braw raw 0 v = {raw}
+rfilter raw out 1k
+cfilter out 0 {tau / 1e3}
+bp preamp_p 0 v = 1.4 + v(out) / 2
+bn preamp_n 0 v = 1.4 - v(out) / 2
+.ends
+"""
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 250e-12), (300e-12, 150e-12)])
+def test_preamp_step_known_lags(tmp_path, rise, fall):
+    figures, log = run_deck(tmp_path, "preamp_step.sp", preamp(rise, fall))
+    settling = 100 * math.log(2)
+    assert figures["rise_lag_ps"] == pytest.approx(rise * 1e12 + settling, abs=2), log
+    assert figures["fall_lag_ps"] == pytest.approx(fall * 1e12 + settling, abs=2), log
+    assert figures["rise_time_ps"] == pytest.approx(100 * math.log(9), abs=2), log
+
+
+def test_preamp_step_stuck_output_prints_nothing(tmp_path):
+    figures, log = run_deck(tmp_path, "preamp_step.sp", preamp(100e-12, 250e-12, stuck=True))
+    assert "rise_lag_ps" not in figures, log
