@@ -6,8 +6,8 @@ xsegment_b rlo tap vssa sky130_fd_pr__res_high_po_5p73 l=2.2 ; two stripes halve
 
 * PREAMPLIFIER PAIR
 * preamp_p is the drain on the tap side, so it rises when vin is above tap.
-xpair_in preamp_n vin preamp_source vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 20 um2 for 1.7 mV, W/L 80 for gm/ID near 13
-xpair_tap preamp_p tap preamp_source vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xpair_in preamp_n vin preamp_source vssa sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; W/L 80 for gm/ID near 13, and 9.8 um2 halves the gate capacitance on preamp_source at about 2.5 mV of offset
+xpair_tap preamp_p tap preamp_source vssa sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xpreamp_tail preamp_source vbp vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9 ; 7.5 times the vbp diode, 150 uA fast, in 7.5 um fingers
 
 * PREAMPLIFIER LOADS
