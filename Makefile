@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/sesfla.toml
 
-.PHONY: all deps test ramp signoff check clean
+.PHONY: all deps test ramp sine signoff check clean
 
 all: encoder
 
@@ -20,6 +20,11 @@ test: deps all
 ramp: all
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt --out build/ramp
 	@for log in build/ramp/spec/ramp/*/post.log; do echo "$$log"; grep '^codes:' "$$log"; done
+
+# SINE NEAR NYQUIST
+sine: all
+	$(SIGNOFF) sim $(CONFIG) sine --corner tt --at lowpower=0 --out build/sine
+	@grep -hE '^(sndr_db|sfdr_db|hd2_dbc|hd3_dbc) = ' build/sine/spec/sine/*/post.log
 
 # SIGN-OFF
 signoff: all

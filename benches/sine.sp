@@ -1,0 +1,60 @@
+Sesfla whole-converter sine near Nyquist
+.include ../spice/sesfla_adc.spice
+.include ../build/encoder/sesfla_encoder.spice
+
+.param lowpower=0
+.param period={lowpower > 0.5 ? 16n : 4n}
+.param reset_cycles=4
+.param record=128
+.param cycles=61
+.param tstop={(reset_cycles + record + 4) * period}
+
+* Coherent sine, 61 cycles in 128 samples, 119.1 MHz in fast mode. It spans the ladder from
+* vrefn to vrefp.
+.param frequency={cycles / (record * period)}
+.param centre=1.15
+.param amplitude=0.4
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+vddd vddd 0 {vdd}
+vssd vssd 0 0
+
+* REFERENCES
+vrefp vrefp 0 1.55
+vrefn vrefn 0 0.75
+iref vdda iref 20u
+
+* MODE AND RESET
+vlowpower lowpower 0 {lowpower * vdd}
+* Release rst_n on a falling clock edge, away from any sampling edge.
+vreset reset_source 0 pwl(0 0 {reset_cycles * period} 0 {reset_cycles * period + 100p} {vdd})
+rreset reset_source rst_n 1k
+
+* CLOCK
+vclock clock_source 0 pulse(0 {vdd} {period / 2} 100p 100p {period / 2 - 100p} {period})
+rclock clock_source clk 50
+
+* INPUT
+vinput input_source 0 sin({centre} {amplitude} {frequency})
+rinput input_source vin 50
+
+* CONVERTER
+xadc vin vrefp vrefn iref clk lowpower rst_n code0 code1 code2 code3 code4 vdda vssa vddd vssd sesfla_adc
+ccode0 code0 0 5f
+ccode1 code1 0 5f
+ccode2 code2 0 5f
+ccode3 code3 0 5f
+ccode4 code4 0 5f
+
+.tran {period / 100} {tstop} 0 {period / 40}
+
+.control
+save v(clk) v(rst_n) v(vin) v(code0) v(code1) v(code2) v(code3) v(code4)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata sine_waves.txt v(clk) v(rst_n) v(vin) v(code0) v(code1) v(code2) v(code3) v(code4)
+.endc
+.end

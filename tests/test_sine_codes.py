@@ -1,0 +1,97 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import sine_codes  # noqa: E402
+from test_ramp_codes import VDD, waveform, write  # noqa: E402
+
+IDEAL_SNDR_DB = 6.02 * 5 + 1.76
+
+
+def tone(position, harmonic=1, phase=0.3):
+    return math.sin(2 * math.pi * harmonic * sine_codes.CYCLES * position / sine_codes.RECORD + harmonic * phase)
+
+
+def quantized(bits=5, harmonics=()):
+    """Codes of an ideal quantizer over 0.75 to 1.55 V for a full-scale sine with added harmonics of the given amplitudes."""
+    step = 0.8 / 2 ** bits
+    codes = []
+    for position in range(sine_codes.RECORD):
+        level = 1.15 + 0.4 * tone(position) + sum(0.4 * size * tone(position, order) for order, size in harmonics)
+        codes.append(min(2 ** bits - 1, max(0, math.floor((level - 0.75) / step))))
+    return codes
+
+
+def test_ideal_quantizer():
+    results = sine_codes.figures(quantized())
+    assert results["sndr_db"] == pytest.approx(IDEAL_SNDR_DB, abs=0.25)
+    assert results["sfdr_db"] > results["sndr_db"]
+
+
+def test_one_bit_less_is_six_db_lower():
+    assert sine_codes.figures(quantized(bits=4))["sndr_db"] == pytest.approx(IDEAL_SNDR_DB - 6.02, abs=0.5)
+
+
+@pytest.mark.parametrize("order, name", [(2, "hd2_dbc"), (3, "hd3_dbc")])
+def test_known_harmonic(order, name):
+    samples = [tone(position) + 0.03 * tone(position, order) for position in range(sine_codes.RECORD)]
+    results = sine_codes.figures(samples)
+    assert results[name] == pytest.approx(20 * math.log10(0.03), abs=0.1)
+    assert results["sfdr_db"] == pytest.approx(-20 * math.log10(0.03), abs=0.1)
+    assert results["sndr_db"] == pytest.approx(-20 * math.log10(0.03), abs=0.1)
+
+
+def test_harmonic_through_the_quantizer():
+    # A -20 dBc third harmonic stands well clear of the quantization error of 5 bits.
+    results = sine_codes.figures(quantized(harmonics=[(3, 0.1)]))
+    assert results["hd3_dbc"] == pytest.approx(-20, abs=1.0)
+    assert results["sndr_db"] < 20.5
+
+
+def test_aliased_harmonic_bins():
+    assert sine_codes.folded_bin(2, 61, 128) == 6
+    assert sine_codes.folded_bin(3, 61, 128) == 55
+
+
+def test_incoherent_record_fails():
+    with pytest.raises(ValueError):
+        sine_codes.figures([tone(position) for position in range(sine_codes.RECORD)], cycles=64)
+
+
+def record_rows(codes):
+    # Codes count from edge 6 on, after the release and two settling edges.
+    return waveform([0] * 6 + codes)
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "sine_waves.txt", record_rows(quantized()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert sine_codes.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["sndr_db"]) == pytest.approx(IDEAL_SNDR_DB, abs=0.25)
+    assert printed["samples"] == "128"
+
+
+def test_main_missing_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert sine_codes.main([str(tmp_path / "absent.txt")]) != 0
+    assert "sndr_db" not in capsys.readouterr().out
+
+
+def test_main_garbled_file_fails(tmp_path, monkeypatch, capsys):
+    path = write(tmp_path / "sine_waves.txt", record_rows(quantized()))
+    path.write_text(path.read_text().replace("\n", "\n2.0e-9 1.8 garbled\n", 3))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert sine_codes.main([str(path)]) != 0
+    assert "sndr_db" not in capsys.readouterr().out
+
+
+def test_main_short_record_fails(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "sine_waves.txt", record_rows(quantized()[:100]))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert sine_codes.main([str(tmp_path / "sine_waves.txt")]) != 0
+    assert "sndr_db" not in capsys.readouterr().out
