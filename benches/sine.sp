@@ -49,6 +49,9 @@ ccode3 code3 0 5f
 ccode4 code4 0 5f
 
 .tran {period / 100} {tstop} 0 {period / 40}
+* KLU halves the run time against the default sparse solver, whose factoring dominates a
+* deck of this size when every slice switches in every cycle.
+.option klu
 
 .control
 save v(clk) v(rst_n) v(vin) v(code0) v(code1) v(code2) v(code3) v(code4)
