@@ -1,6 +1,6 @@
 # SIZES
-set pair_w 40
-set pair_l 0.5
+set pair_w 28
+set pair_l 0.35
 set pair_nf 4
 set tail_w 60
 set tail_l 0.5
