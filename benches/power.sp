@@ -46,6 +46,9 @@ ccode3 code3 0 5f
 ccode4 code4 0 5f
 
 .tran {period / 100} {tstop} 0 {period / 20}
+* KLU roughly halves the run time of a whole-converter deck, whose factoring dominates
+* once the extracted slices split every multi-finger device.
+.option klu
 
 * POWER OVER WHOLE PERIODS
 .meas tran analog_current avg i(vdda) from={first_cycle * period} to={last_cycle * period}

@@ -47,6 +47,9 @@ ccode3 code3 0 5f
 ccode4 code4 0 5f
 
 .tran {period / 100} {tstop} 0 {period / 20}
+* KLU roughly halves the run time of a whole-converter deck, whose factoring dominates
+* once the extracted slices split every multi-finger device.
+.option klu
 
 .control
 save v(clk) v(rst_n) v(vin) v(code0) v(code1) v(code2) v(code3) v(code4)

@@ -148,6 +148,17 @@ made with copies of its benches. The plan was then changed for F1 and F3 and rev
      - Accepted. The budget holds at typical (94 ps), and the decision time, measured from
        the slice's own ck, holds at both slow corners and both ends of the column.
      - clkdrv bench edge_ps; decision_time row.
+   * - F3
+     - In fast mode the preamplifier lagged a fast, large input, by more for a falling
+       input than for a rising one. A 200 mV step about tap 1 at typical crossed zero
+       108 ps after a rising input and 263 ps after a falling one, and a full-scale sine
+       near 119 MHz gave a third harmonic near -24 dBc.
+     - serious
+     - The pair is shortened from 40/0.5 um to 28/0.35 um at the same W/L, which halves its
+       gate capacitance on the common source node (9.8 um2 of gate, about 2.5 mV of pair
+       offset). The topology is unchanged.
+     - sine bench (make sine, 128 samples, 61 cycles, typical, fast mode) and preamp_step
+       bench; figures in the README and doc/notes/preamp-large-signal.md.
    * - G1
      - The 20 pF minimum on vbl cannot hold the 10 mV kick, which scales as
        1/(C + 1.5 pF).
@@ -161,3 +172,18 @@ made with copies of its benches. The plan was then changed for F1 and F3 and rev
      - Each tail copy in the fixture (benches/slice_fixture.spice) carries the slice's
        vbl and vbp shares, one column pitch (5 ohm) apart.
      - decision bench, vbl_kick_mv and vbl_kick_far_mv.
+   * - G3
+     - Current or load resistance alone cannot reach 29 dB of SNDR near Nyquist inside
+       15 mW without taking the offset sigma to about 6 mV.
+     - moderate
+     - SNDR on transistors is a recorded figure aimed at 29 dB, not a row. The pair's
+       capacitance on the common source node was the lever tried, within three recorded
+       attempts.
+     - sine bench; doc/notes/preamp-large-signal.md.
+   * - G4
+     - A model with a linear preamplifier pole would read about 31.5 dB near Nyquist while
+       the transistors read far less.
+     - moderate
+     - The model takes the rising and falling lag against input slope from a step
+       simulation at its corner and prints its SNDR beside the sine bench's.
+     - model bench (not built yet, listed in signoff/pending).
