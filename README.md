@@ -2,7 +2,7 @@
 
 Sesfla is a 5-bit flash ADC hard macro in SKY130 for the equalizer front end of an optical-link receiver. It converts a single-ended input between 0.75 V and 1.55 V (1 LSB = 25 mV) at 250 MS/s, or at 62.5 MS/s when the static `lowpower` pin is high. Each of 31 comparator slices holds one segment of a res_high_po reference ladder, an lvt preamplifier, a StrongARM latch and an SR latch. A thermometer-to-Gray encoder on sky130_fd_sc_hd turns their outputs into a binary code, so that a bubble or a metastable slice costs at most one LSB.
 
-The whole converter is hand-written SPICE on the kit's devices, with the encoder as synthesised sky130_fd_sc_hd cells simulated as the kit's transistors. The comparator slice is also drawn, by a Magic script from the kit's device generators, and its extracted netlist is held to the decision-time row on its own.
+The whole converter is hand-written SPICE on the kit's devices, with the encoder as synthesised sky130_fd_sc_hd cells simulated as the kit's transistors. The comparator slice is also drawn, by a Magic script from the kit's device generators, and every bench simulates its extracted netlist. The bias generator, the clock driver and the encoder are simulated from their SPICE.
 
 ## Block diagram
 
@@ -105,6 +105,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make ramp` | builds the encoder and runs the whole-converter ramp at typical in both modes, printing its codes |
+| `make sine` | runs the whole converter on a full-scale sine near Nyquist at typical in fast mode, printing SNDR, SFDR, HD2 and HD3 |
 | `make check` | installs pytest, builds everything, runs the short tests, then `signoff run signoff/sesfla.toml` and `signoff run signoff/slice.toml` |
 | `make layout` | draws the slice into build/layout/sesfla_slice.gds |
 | `make signoff-slice` | draws the slice and runs `signoff run signoff/slice.toml` (DRC, LVS, extraction, decision time, the layout fault) |
@@ -128,4 +129,4 @@ CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `s
 
 - doc/design_review.rst holds the review of the plan, each case with its fix and the run that covers it.
 - doc/notes/ holds one short note for each design failure met so far, with its cause and fix.
-- doc/open_findings.md lists what block runs showed and what is not yet acted on.
+- doc/crossings.md records the runs at the crossings of the supply, temperature, process and resistor ranges.
