@@ -37,8 +37,8 @@ that covers it now, or the later part that will.
      - With low resistors at the slow corner the gain falls and the offset sigma rises.
      - moderate
      - Gain budget set at low resistors; crossing run at ss_cold with low resistors.
-     - Crossing run before the corners close (later part); a project row if its margin
-       is under 0.5 mV.
+     - Offset runs at ss_cold and at typical with low resistors (doc/crossings.md): sigma
+       at most 3.06 mV, a margin of 0.94 mV, so no project row is needed.
    * - R5
      - The preamplifier tail has no headroom at tap 1 at ss_cold.
      - moderate
