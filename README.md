@@ -40,37 +40,44 @@ The whole converter is hand-written SPICE on the kit's devices, with the encoder
 
 ## Results
 
-Every figure below comes from the schematic, since the main configuration does not use the drawn slice yet, with the kit's models and no mismatch unless samples are given. The rows come from `signoff run signoff/sesfla.toml` in CI, each from the bench and corner named beside it. The design figures come from `signoff sim signoff/sesfla.toml BENCH --corner tt` runs of the same benches.
+The comparator slice in every bench is the netlist that signoff extracts from the drawn slice (capacitance only). The bias generator, the clock driver and the encoder are simulated from their SPICE, the encoder as synthesised kit cells. The extracted figures come from the runs named beside them. The schematic figures are those of the previous slice (pair 40/0.5 um, wire estimates, decoupling in the bias generator), from the CI run of commit 71dab5f, and are kept for comparison. No mismatch is simulated unless samples are given.
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| Ramp, typical: missing codes | 0 | 0 | ramp, tt, both modes |
-| Ramp, typical: codes out of order | 0 | 0 | ramp, tt, both modes |
-| Ramp, every corner: missing codes | 0 | 0 | ramp, tt, ss_cold, ss_hot, ff_cold, both modes |
-| Ramp, every corner: codes out of order | 0 | 0 | ramp, tt, ss_cold, ss_hot, ff_cold, both modes |
-| Comparator offset sigma | 4.0 mV | 2.21 mV | offset, ss_hot, fast mode, sigma of 30 samples |
-| Decision time at 12.5 mV | 1.6 ns | 0.53 ns | decision, ss_hot, fast mode |
-| Power, fast mode | 15 mW | 11.71 mW | power, tt |
-| Power, low-power mode | 4.5 mW | 3.21 mW | power, tt |
-| No-missing-code yield | 99% | not built | model bench |
-| INL agreement, model against transistors | 0.15 LSB | not built | agreement bench |
-| Encoder bench failures | 0 | 0 | encoder (Icarus, RTL) |
-| Encoder outputs unknown after reset | 0 | 0 | reset (Icarus, RTL) |
-| Encoder setup slack at 250 MHz | 0 ns | 0.554 ns | flow, worst of slow and fast |
-| Encoder hold slack | 0 ns | 0.066 ns | flow, worst of slow and fast |
-| Encoder routing violations | 0 | 0 | flow |
-| Codes off by more than 1 LSB with tap 16 resolving late (project row) | 0 | 0 | late, tt, gates as transistors |
+| Row | Limit | Extracted slice | Schematic | Where |
+|---|---|---|---|---|
+| Ramp, typical: missing codes | 0 | not recorded yet | 0 | ramp, tt, both modes |
+| Ramp, typical: codes out of order | 0 | not recorded yet | 0 | ramp, tt, both modes |
+| Ramp, every corner: missing codes | 0 | not recorded yet | 0 | ramp, tt, ss_cold, ss_hot, ff_cold, both modes |
+| Ramp, every corner: codes out of order | 0 | not recorded yet | 0 | ramp, tt, ss_cold, ss_hot, ff_cold, both modes |
+| Comparator offset sigma | 4.0 mV | not recorded yet | 2.21 mV | offset, worst of ss_cold and ss_hot and both modes, sigma of 30 samples |
+| Offset sigma at the far end (project row) | 4.0 mV | not recorded yet | not run | offset, as above |
+| Decision time at 12.5 mV | 1.6 ns | 0.71 ns | 0.53 ns | decision, ss_hot, fast mode, worse end of the column |
+| vbl kick at the far end (project row, budget) | 10 mV | 8.6 mV | not run | decision, ss_hot, fast mode |
+| Power, fast mode | 15 mW | not recorded yet | 11.71 mW | power, tt |
+| Power, low-power mode | 4.5 mW | not recorded yet | 3.21 mW | power, tt |
+| No-missing-code yield | 99% | not built | | model bench |
+| INL agreement, model against transistors | 0.15 LSB | not built | | agreement bench |
+| Encoder bench failures | 0 | | 0 | encoder (Icarus, RTL) |
+| Encoder outputs unknown after reset | 0 | | 0 | reset (Icarus, RTL) |
+| Encoder setup slack at 250 MHz | 0 ns | | 0.554 ns | flow, worst of slow and fast |
+| Encoder hold slack | 0 ns | | 0.066 ns | flow, worst of slow and fast |
+| Encoder routing violations | 0 | | 0 | flow |
+| Codes off by more than 1 LSB with tap 16 resolving late (project row) | 0 | | 0 | late, tt, gates as transistors |
 
-The design figures that no row binds come from the same benches:
+The decision and kick figures come from `signoff sim signoff/sesfla.toml decision --corner ss_hot,ss_cold` on the drawn slice. The crossing runs are in doc/crossings.md.
+
+The design figures that no row binds:
 
 | Figure | Value | Where |
 |---|---|---|
-| Preamplifier gain at tap 1 | 5.6 to 7.2 (means of 30 samples) | offset, tt and slow corners |
-| vbl kick at a clock edge | 10.3 mV | decision, tt, fast mode |
+| SNDR near Nyquist, 119.1 MHz, 128 samples, fast mode | 24.3 dB (schematic, pair 28/0.35, no wire estimates); 20.6 dB with the pair 40/0.5 | sine, tt (`make sine`); the extracted run was not completed |
+| Preamplifier lag after a 200 mV step, rising and falling | 89 and 231 ps extracted, 63 and 127 ps schematic | preamp_step, tt, fast mode |
+| Preamplifier 10 to 90% rise after the step | 379 ps extracted, 184 ps schematic | preamp_step, tt, fast mode |
+| vbl kick at a clock edge, near and far end | 9.1 and 9.2 mV (extracted) | decision, tt, fast mode |
+| Decision time at 12.5 mV, typical | 0.53 ns (extracted) | decision, tt, fast mode |
 | Clock edge, 10 to 90% at the far slice | 94 ps | clkdrv, tt |
 | Clock skew along the column | 16 ps | clkdrv, tt |
-| Wake-up after power-up, bias lines within 1% | 1.57 us (fast), 1.16 us (low power) | bias, tt |
-| Mode change, bias lines within 1% | 0.30 us (to low power), 0.61 us (to fast) | bias, tt |
+| Wake-up after power-up, bias lines within 1% | 1.59 us (fast), 1.17 us (low power) | bias, tt |
+| Mode change, bias lines within 1% | 0.31 us (to low power), 0.62 us (to fast) | bias, tt |
 | Latency, sampling edge to code | 3 clock cycles | encoder |
 
 Rows not yet met or not yet built are listed with their reasons in `signoff/pending`.
@@ -110,7 +117,7 @@ Two commands do all the set-up on a fresh machine:
 | `make layout` | draws the slice into build/layout/sesfla_slice.gds |
 | `make signoff-slice` | draws the slice and runs `signoff run signoff/slice.toml` (DRC, LVS, extraction, decision time, the layout fault) |
 
-CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` beside the shared documents took 1602 s on 8 cores, almost all of it in `signoff run`.
+CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` took 1602 s on 8 cores while the slice was a schematic. With the extracted slice in every bench, a whole-converter ramp takes over 25 CPU-minutes and about 2.4 GB, so the eight ramps of a run need about 19 GB at once, and a whole run of this version has not been timed yet.
 
 ## Repository
 
