@@ -44,26 +44,26 @@ The comparator slice in every bench is the netlist that signoff extracts from th
 
 | Row | Limit | Extracted slice | Schematic | Where |
 |---|---|---|---|---|
-| Ramp, typical: missing codes | 0 | not recorded yet | 0 | ramp, tt, both modes |
-| Ramp, typical: codes out of order | 0 | not recorded yet | 0 | ramp, tt, both modes |
-| Ramp, every corner: missing codes | 0 | not recorded yet | 0 | ramp, tt, ss_cold, ss_hot, ff_cold, both modes |
-| Ramp, every corner: codes out of order | 0 | not recorded yet | 0 | ramp, tt, ss_cold, ss_hot, ff_cold, both modes |
-| Comparator offset sigma | 4.0 mV | not recorded yet | 2.21 mV | offset, worst of ss_cold and ss_hot and both modes, sigma of 30 samples |
-| Offset sigma at the far end (project row) | 4.0 mV | not recorded yet | not run | offset, as above |
+| Ramp, typical: missing codes | 0 | 0 | 0 | ramp, tt, both modes |
+| Ramp, typical: codes out of order | 0 | 0 | 0 | ramp, tt, both modes |
+| Ramp, every corner: missing codes | 0 | 0 | 0 | ramp, tt, ss_cold, ss_hot, ff_cold, both modes |
+| Ramp, every corner: codes out of order | 0 | 0 | 0 | ramp, tt, ss_cold, ss_hot, ff_cold, both modes |
+| Comparator offset sigma | 4.0 mV | 2.31 mV (ss_hot, low power) | 2.21 mV | offset, worst of ss_cold and ss_hot and both modes, sigma of 30 samples |
+| Offset sigma at the far end (project row) | 4.0 mV | 2.76 mV (ss_hot, fast) | not run | offset, as above |
 | Decision time at 12.5 mV | 1.6 ns | 0.71 ns | 0.53 ns | decision, ss_hot, fast mode, worse end of the column |
 | vbl kick at the far end (project row, budget) | 10 mV | 8.6 mV | not run | decision, ss_hot, fast mode |
-| Power, fast mode | 15 mW | not recorded yet | 11.71 mW | power, tt |
-| Power, low-power mode | 4.5 mW | not recorded yet | 3.21 mW | power, tt |
+| Power, fast mode | 15 mW | 12.22 mW | 11.71 mW | power, tt |
+| Power, low-power mode | 4.5 mW | 3.33 mW | 3.21 mW | power, tt |
 | No-missing-code yield | 99% | not built | | model bench |
 | INL agreement, model against transistors | 0.15 LSB | not built | | agreement bench |
-| Encoder bench failures | 0 | | 0 | encoder (Icarus, RTL) |
-| Encoder outputs unknown after reset | 0 | | 0 | reset (Icarus, RTL) |
-| Encoder setup slack at 250 MHz | 0 ns | | 0.554 ns | flow, worst of slow and fast |
-| Encoder hold slack | 0 ns | | 0.066 ns | flow, worst of slow and fast |
-| Encoder routing violations | 0 | | 0 | flow |
-| Codes off by more than 1 LSB with tap 16 resolving late (project row) | 0 | | 0 | late, tt, gates as transistors |
+| Encoder bench failures | 0 | 0 | 0 | encoder (Icarus, RTL) |
+| Encoder outputs unknown after reset | 0 | 0 | 0 | reset (Icarus, RTL) |
+| Encoder setup slack at 250 MHz | 0 ns | 0.554 ns | 0.554 ns | flow, worst of slow and fast |
+| Encoder hold slack | 0 ns | 0.066 ns | 0.066 ns | flow, worst of slow and fast |
+| Encoder routing violations | 0 | 0 | 0 | flow |
+| Codes off by more than 1 LSB with tap 16 resolving late (project row) | 0 | 0 | 0 | late, tt, gates as transistors |
 
-The decision and kick figures come from `signoff sim signoff/sesfla.toml decision --corner ss_hot,ss_cold` on the drawn slice. The crossing runs are in doc/crossings.md.
+The extracted figures of the rows come from the clean-clone CI run of commit 35838aa (`signoff run signoff/sesfla.toml`), and the decision and kick figures agree with `signoff sim signoff/sesfla.toml decision --corner ss_hot,ss_cold`. The encoder rows read the same as before, since the encoder did not change. The crossing runs are in doc/crossings.md.
 
 The design figures that no row binds:
 
@@ -117,7 +117,7 @@ Two commands do all the set-up on a fresh machine:
 | `make layout` | draws the slice into build/layout/sesfla_slice.gds |
 | `make signoff-slice` | draws the slice and runs `signoff run signoff/slice.toml` (DRC, LVS, extraction, decision time, the layout fault) |
 
-CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` took 1602 s on 8 cores while the slice was a schematic. With the extracted slice in every bench, a whole-converter ramp takes over 25 CPU-minutes and about 2.4 GB, so the eight ramps of a run need about 19 GB at once, and a whole run of this version has not been timed yet.
+CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` beside the shared documents took 3348 s on 8 cores (commit 35838aa), against 1602 s while the slice was a schematic, and its first 20 minutes shared the machine with other simulations. Almost all of it is `signoff run signoff/sesfla.toml`: its rows took 2762 s, set by the eight whole-converter ramps, which run side by side at about 2.4 GB each on the extracted slice, and the three circuit and logic faults took 559 s. The power runs follow the ramps. signoff/slice.toml takes under a minute.
 
 ## Repository
 
