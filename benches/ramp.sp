@@ -47,8 +47,8 @@ ccode3 code3 0 5f
 ccode4 code4 0 5f
 
 .tran {period / 100} {tstop} 0 {period / 20}
-* KLU roughly halves the run time of a whole-converter deck, whose factoring dominates
-* once the extracted slices split every multi-finger device.
+* KLU halved the run time of the sine deck, a whole converter like this one, and the
+* extracted slices split every multi-finger device into many more.
 .option klu
 
 .control
