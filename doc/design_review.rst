@@ -154,11 +154,15 @@ made with copies of its benches. The plan was then changed for F1 and F3 and rev
        108 ps after a rising input and 263 ps after a falling one, and a full-scale sine
        near 119 MHz gave a third harmonic near -24 dBc.
      - serious
-     - The pair is shortened from 40/0.5 um to 28/0.35 um at the same W/L, which halves its
-       gate capacitance on the common source node (9.8 um2 of gate, about 2.5 mV of pair
-       offset). The topology is unchanged.
+     - Three recorded attempts, with the topology unchanged. The pair is shortened from
+       40/0.5 um to 28/0.35 um at the same W/L, which halves its gate capacitance on the
+       common source node. The layout keeps the outputs short and ties the pair's dummies
+       to vssa. The latch input pair is halved to 4/0.3 um. The step lags fell to 80 and
+       180 ps extracted, but the best SNDR is 24.4 dB extracted, short of the 29 dB aim,
+       and we went on with it.
      - sine bench (make sine, 128 samples, 61 cycles, typical, fast mode) and preamp_step
-       bench; figures in the README and doc/notes/preamp-large-signal.md.
+       bench; figures in the README, doc/notes/preamp-large-signal.md and
+       doc/notes/extracted-preamp-slower.md.
    * - G1
      - The 20 pF minimum on vbl cannot hold the 10 mV kick, which scales as
        1/(C + 1.5 pF).

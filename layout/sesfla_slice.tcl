@@ -6,7 +6,7 @@ set tail_w 60
 set tail_l 0.5
 set tail_nf 8
 set load_l 16
-set latch_in_w 8
+set latch_in_w 4
 set latch_in_l 0.3
 
 # CELL
@@ -233,7 +233,11 @@ stack $lowpower_x [d xshort_n bottom]
 # Ten stripes across the cell: dummy, A B B A A B B A, dummy. A is the vin side and ends
 # in preamp_n, B ends in preamp_p. Each side is four units in series that turn at the
 # heads, so both chains start at vdda and end at the preamplifier on the right.
-set load_x0 [expr {$well_a_x1 + 1.4}]
+# The ladder segment sits left of the loads, so that the loads' output heads face the
+# pair and the preamplifier outputs stay short.
+set ladder_x0 [expr {$well_a_x1 + 1.4}]
+set ladder_x1 [expr {$ladder_x0 + 11.94}]
+set load_x0 [expr {$ladder_x1 + 1.4}]
 # Poly resistors keep 0.48 um from any diffusion, the substrate tap strip included.
 resistor xload sky130_fd_pr__res_high_po_1p41 $load_x0 1.0 $load_l 10 1
 set load_x1 [expr {$load_x0 + [dict get $dev(xload) total]}]
@@ -273,17 +277,15 @@ via1 [s xshort_n 1] $mid_n_y
 
 # PREAMPLIFIER PAIR
 # Two-finger units in ABBA order share their outer (source) stripes, with a one-finger
-# dummy at each end whose gate and both sides sit on preamp_source.
+# dummy at each end. A dummy's gate and outer side sit on vssa, so that it adds no gate
+# or junction capacitance to preamp_source.
 set pair_wf [expr {double($pair_w) / $pair_nf}]
 set pair_y1 15.4
 set pair_y0 [expr {$pair_y1 - $pair_wf}]
 set pair_step [expr {$pair_l + 0.29}]
 set units $pair_nf
 
-# ladder sits between the loads and the pair
-set ladder_x0 [expr {$load_x1 + 2.6}]
-set ladder_x1 [expr {$ladder_x0 + 11.94}]
-set pair_x0 [expr {$ladder_x1 + 1.2}]
+set pair_x0 [expr {$load_x1 + 2.6}]
 
 mos xpair_dummy_l sky130_fd_pr__nfet_01v8_lvt $pair_x0 $pair_y0 \
     [list w $pair_wf l $pair_l nf 1 topc 1 botc 0]
@@ -305,14 +307,21 @@ mos xpair_dummy_r sky130_fd_pr__nfet_01v8_lvt [expr {$pair_x0 + (1 + 2 * $units)
     $pair_y0 [list w $pair_wf l $pair_l nf 1 topc 1 botc 0]
 set pair_x1 [d xpair_dummy_r x1]
 
-set source_y 14.6
-set preamp_p_y 13.8
-set preamp_n_y 13.0
+# Outputs and source run 1.4 um apart over the pair, the tail and the latch, because
+# their coupling slows the preamplifier as much as the latch input gates do.
+set source_y 15.0
+set preamp_p_y 13.6
+set preamp_n_y 12.2
 
-foreach name {xpair_dummy_l xpair_dummy_r} {
-    rect m1 [expr {[s $name 0] - 0.115}] [expr {$pair_y1 - 0.3}] \
-        [expr {[s $name 1] + 0.115}] [expr {[d $name top] + 0.115}]
+foreach {name outer} {xpair_dummy_l 0 xpair_dummy_r 1} {
+    set x [s $name $outer]
+    set gate [g $name 0]
+    set top [d $name top]
+    rect m1 [expr {$x - 0.115}] [expr {$pair_y1 - 0.3}] [expr {$x + 0.115}] [expr {$top + 0.115}]
+    rect m1 [expr {min($x, $gate) - 0.115}] [expr {$top - 0.115}] \
+        [expr {max($x, $gate) + 0.115}] [expr {$top + 0.115}]
 }
+vwire m1 [s xpair_dummy_l 0] $vssa_y $pair_y0 0.23
 set in_first {}
 set tap_first {}
 foreach name $pair_names {
@@ -328,8 +337,6 @@ foreach name $pair_names {
         set tap_last $name
     }
 }
-via1 [s xpair_dummy_l 0] $source_y
-via1 [s xpair_dummy_r 1] $source_y
 gate_bar bottom $in_first $in_last
 gate_bar top $tap_first $tap_last
 set vin_x [expr {($pair_x0 + $pair_x1) / 2.0}]
@@ -347,8 +354,12 @@ rect m1 [expr {$ladder_x0 + 0.02}] [expr {$rlo_y - 0.9}] [expr {$ladder_x1 - 0.0
 rect m1 [expr {$ladder_x0 + 0.02}] [expr {$tap_y - 0.9}] [expr {$ladder_x1 - 0.02}] [expr {$tap_y + 0.9}]
 stack $ladder_x $rlo_y
 stack $ladder_x $tap_y
-via1 [expr {$ladder_x1 - 0.5}] $tap_y
-hwire m2 $tap_y [expr {$ladder_x1 - 0.5}] [g $tap_last 1]
+
+# tap crosses the loads on metal 3 and drops to the gate bar next to the pair
+set tap_drop_x [expr {$pair_x0 - 0.6}]
+hwire m3 $tap_y $ladder_x $tap_drop_x
+via2 $tap_drop_x $tap_y
+hwire m2 $tap_y $tap_drop_x [g $tap_last 1]
 via1 [g $tap_first 0] $tap_y
 via1 [g $tap_last 1] $tap_y
 
@@ -363,9 +374,9 @@ via1 $preamp_n_x $preamp_n_y
 via1 $preamp_p_x $preamp_p_y
 
 # VBP DECOUPLING
-set vbp_decap_y0 1.5
-mos xdecap_vbp sky130_fd_pr__nfet_01v8_lvt [expr {$ladder_x0 + 1.5}] $vbp_decap_y0 \
-    {w 5 l 4 nf 2 topc 1 botc 0}
+# Under the pair, next to the tail that it holds.
+mos xdecap_vbp sky130_fd_pr__nfet_01v8_lvt [expr {$pair_x0 + 0.5}] 0.9 \
+    {w 6 l 3.3 nf 2 topc 1 botc 0}
 foreach i {0 1 2} {
     vwire m1 [s xdecap_vbp $i] $vssa_y [d xdecap_vbp y0] 0.23
 }
@@ -386,7 +397,8 @@ for {set i 0} {$i <= $tail_nf} {incr i} {
     }
 }
 gate_bar top xpreamp_tail xpreamp_tail
-hwire m2 $source_y [s xpair_dummy_l 0] [s xpreamp_tail [expr {$tail_nf - 1 + $tail_nf % 2}]]
+hwire m2 $source_y [s $in_first 0] [s xpreamp_tail [expr {$tail_nf - 1 + $tail_nf % 2}]]
+hwire m1 11.0 [s xpair_dummy_r 1] [s xpreamp_tail 0]
 set tail_x1 [d xpreamp_tail x1]
 set vbp_x [expr {($tail_x0 + $tail_x1) / 2.0}]
 stack $vbp_x [d xpreamp_tail top]
@@ -414,8 +426,8 @@ set latch_x1 [d xcross_nn x1]
 set ck_x [g xclocked 0]
 
 set row_short [expr {min($in_wf, 4.0)}]
-set drain_y [expr {$row_y + 0.5}]
-set common_y [expr {$row_y + $row_short - 0.6}]
+set drain_y [expr {$row_y + 0.35}]
+set common_y [expr {$row_y + $row_short - 0.3}]
 set foot_via_y [expr {$row_y + $row_short / 2.0}]
 
 # latch tail, centred under the middle row

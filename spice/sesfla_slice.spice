@@ -8,6 +8,7 @@ xsegment_b rlo tap vssa sky130_fd_pr__res_high_po_5p73 l=2.2 ; two stripes halve
 * preamp_p is the drain on the tap side, so it rises when vin is above tap.
 xpair_in preamp_n vin preamp_source vssa sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; W/L 80 for gm/ID near 13, and 9.8 um2 halves the gate capacitance on preamp_source at about 2.5 mV of offset
 xpair_tap preamp_p tap preamp_source vssa sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xpair_dummy preamp_source vssa vssa vssa sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=0 as=2.03 pd=0 ps=14.58 ; a pair finger at each end, held off, its inner side counted in the pair
 xpreamp_tail preamp_source vbp vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9 ; 7.5 times the vbp diode, 150 uA fast, in 7.5 um fingers
 
 * PREAMPLIFIER LOADS
@@ -25,9 +26,9 @@ xshort_p load_p_mid lowpower vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.1
 xshort_n load_n_mid lowpower vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * STRONGARM LATCH
-xlatch_in_p drain_p preamp_p common vssa sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2.4 um2, about 4 mV, the largest latch offset term
-xlatch_in_n drain_n preamp_n common vssa sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcross_np latch_p latch_n drain_p vssa sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half the input pair, regenerates fast with little mismatch
+xlatch_in_p drain_p preamp_p common vssa sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.2 um2, the smallest gate that keeps the offset row, since its capacitance loads the preamplifier
+xlatch_in_n drain_n preamp_n common vssa sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcross_np latch_p latch_n drain_p vssa sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as wide as the input pair, regenerates fast with little mismatch
 xcross_nn latch_n latch_p drain_n vssa sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcross_pp latch_p latch_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches the nfet half of the cross pair
 xcross_pn latch_n latch_p vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -58,6 +59,6 @@ xreset_n2 reset_stack q vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 * column is held as firmly as the end at the bias generator. Lvt gates stay inverted down
 * to the low-power line voltage, about 6.5 fF/um2.
 xdecap_vbl vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; 160 um2, about 1 pF, 32 pF on vbl over the column
-xdecap_vbp vssa vbp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 40 um2, about 8 pF on vbp over the column
+xdecap_vbp vssa vbp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=3.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 40 um2 under the pair, about 8 pF on vbp over the column
 
 .ends sesfla_slice

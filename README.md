@@ -86,15 +86,15 @@ Rows not yet met or not yet built are listed with their reasons in `signoff/pend
 
 ![sesfla_slice layout](doc/sesfla_slice_layout.png)
 
-The slice is 98.06 um wide and 20 um high (1961 um2), so that 31 slices abut in a column 620 um high. From left to right it holds the two shorting switches in their own well, the load array, the ladder segment with the vbp decoupling under it, the input pair with its tail, the StrongARM latch with its tail below and its pfets in the well along the top, the SR latch and the vbl decoupling. q leaves on the right edge towards the encoder.
+The slice is 98.26 um wide and 20 um high (1965 um2), so that 31 slices abut in a column 620 um high. From left to right it holds the two shorting switches in their own well, the ladder segment, the load array, the input pair with the vbp decoupling under it and its tail, the StrongARM latch with its tail below and its pfets in the well along the top, the SR latch and the vbl decoupling. q leaves on the right edge towards the encoder.
 
-The loads are ten 1.41 um stripes across the cell in the order dummy, A B B A A B B A, dummy, and each side's four units turn at the heads. The input pair is drawn as two-finger units in ABBA order with a dummy finger at each end. The ladder tap, vin, ck, vbp, vbl, lowpower, vdda and vssa run vertically on metal 3 at the same x on both edges, and tap at the top edge meets rlo of the slice above.
+The loads are ten 1.41 um stripes across the cell in the order dummy, A B B A A B B A, dummy, and each side's four units turn at the heads. The input pair is drawn as two-finger units in ABBA order with a dummy finger at each end, whose gate and outer side sit on vssa. The ladder tap, vin, ck, vbp, vbl, lowpower, vdda and vssa run vertically on metal 3 at the same x on both edges, and tap at the top edge meets rlo of the slice above.
 
 | Check | Result | Where |
 |---|---|---|
 | DRC errors, KLayout deck and Magic full rules | 0 | signoff/slice.toml |
-| LVS | 37 devices and 10 ports match | signoff/slice.toml |
-| Wiring capacitance | 180 fF | extraction |
+| LVS | 38 devices and 10 ports match | signoff/slice.toml |
+| Wiring capacitance | 175 fF | extraction |
 | Layout fault, missing load via | caught by LVS | signoff/slice.toml |
 
 In signoff/slice.toml the decision row stays open until the bias generator and the clock driver are drawn, because its bench still runs them as schematics. The same row is met on the extracted slice in signoff/sesfla.toml, where undrawn blocks are simulated from their SPICE. The pair, tail, load and latch-input sizes are variables at the top of layout/sesfla_slice.tcl.

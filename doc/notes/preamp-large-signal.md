@@ -14,11 +14,11 @@ We kept the topology and the currents and shortened the pair to 28/0.35 um. W/L 
 |---|---|---|---|
 | sine, typical, fast mode | schematic | 40/0.5 | SNDR 20.6 dB, HD2 -28.4 dBc, HD3 -22.2 dBc |
 | sine, typical, fast mode | schematic | 28/0.35 | SNDR 24.3 dB, HD2 -32.2 dBc, HD3 -26.7 dBc |
-| sine, typical, fast mode | extracted slice | 28/0.35 | see the README |
+| sine, typical, fast mode | extracted slice, latch input 4/0.3 | 28/0.35 | SNDR 24.4 dB, HD2 -31.9 dBc, HD3 -26.7 dBc |
 | preamp_step, typical, fast mode | schematic | 28/0.35 | lags 63 ps rising, 127 ps falling, rise 184 ps |
 | preamp_step, typical, fast mode | extracted slice | 28/0.35 | lags 89 ps rising, 231 ps falling, rise 379 ps |
 | offset, ss_cold, fast mode, 30 samples | schematic | 28/0.35 | sigma 2.90 mV |
 
-The sine runs are `make sine` (128 samples, 61 cycles, 119.1 MHz). The schematic sine runs were made before the slice's layout key was set, and the preamp_step schematic figures with `--schematic`.
+The sine runs use the deck of `make sine` (128 samples, 61 cycles, 119.1 MHz). The schematic sine runs were made with `make sine` before the slice's layout key was set, and the extracted one in a copy of its run folder, as doc/notes/extracted-preamp-slower.md says. The preamp_step schematic figures come with `--schematic`.
 
-This is one recorded attempt of the three that the aim of 29 dB allows. The extracted slice gives back much of what the pair won, because its wiring and the pair's dummies add capacitance at the same nodes (doc/notes/extracted-preamp-slower.md). The next attempts are a layout that ties the dummies to vssa and keeps the loads next to the pair, then a smaller latch input pair, which loads the preamplifier outputs.
+This was the first of three recorded attempts at the aim of 29 dB. The extracted slice gave back much of what the pair won, because its wiring and the pair's dummies added capacitance at the same nodes. The second attempt redrew the slice so that the outputs stay short and the dummies sit on vssa, and the third halved the latch input pair. Both are in doc/notes/extracted-preamp-slower.md. The best figure is 24.4 dB on the extracted slice, short of 29 dB, and we go on with it.
