@@ -69,9 +69,9 @@ The design figures that no row binds:
 
 | Figure | Value | Where |
 |---|---|---|
-| SNDR near Nyquist, 119.1 MHz, 128 samples, fast mode | 24.3 dB (schematic, pair 28/0.35, no wire estimates); 20.6 dB with the pair 40/0.5 | sine, tt (`make sine`); the extracted run was not completed |
-| Preamplifier lag after a 200 mV step, rising and falling | 89 and 231 ps extracted, 63 and 127 ps schematic | preamp_step, tt, fast mode |
-| Preamplifier 10 to 90% rise after the step | 379 ps extracted, 184 ps schematic | preamp_step, tt, fast mode |
+| SNDR near Nyquist, 119.1 MHz, 128 samples, fast mode | 24.4 dB extracted; 24.3 dB schematic (pair 28/0.35, latch input 8/0.3, no wire estimates); 20.6 dB with the pair 40/0.5 | sine, tt (`make sine`); doc/notes/extracted-preamp-slower.md |
+| Preamplifier lag after a 200 mV step, rising and falling | 80 and 180 ps extracted, 53 and 114 ps schematic | preamp_step, tt, fast mode |
+| Preamplifier 10 to 90% rise after the step | 286 ps extracted, 125 ps schematic | preamp_step, tt, fast mode |
 | vbl kick at a clock edge, near and far end | 9.1 and 9.2 mV (extracted) | decision, tt, fast mode |
 | Decision time at 12.5 mV, typical | 0.53 ns (extracted) | decision, tt, fast mode |
 | Clock edge, 10 to 90% at the far slice | 94 ps | clkdrv, tt |

@@ -17,6 +17,8 @@ The clock driver and the bias generator hold no kit resistor or capacitor, so tt
 
 The far-slice clock edge is 94.2 ps at both typical crossings, against its budget of 100 ps. At ss_cold_low_r it is 117.7 ps and at ff_hot_low_vdd 102.3 ps. The budget applies at typical only, and no row binds the edge, so neither is a case. The skew along the column stays between 14.3 and 15.9 ps.
 
+The clock driver bench models each slice's clock load by its clocked device and four reset switches, which did not change with the last slice, so its runs were not repeated. The bias runs were repeated on the final slice's decoupling and read the same figures.
+
 The bias lines settle within 1% in at most 1.65 us after power-up (ff_hot_low_vdd, fast mode), against 1.59 us at typical. A change to fast mode settles in at most 0.70 us (ff_hot_low_vdd), and a change to low power in at most 0.35 us. No budget binds these times, and the datasheet takes its figures from these runs and the locked corners.
 
 At ss_cold_low_r in fast mode the preamplifier tail at slice 1 carries 127.8 uA with 0.141 V on its drain, and 142.8 uA mid-column. The latch tail carries 270.7 uA at ss_cold_low_r and 272.0 uA at ff_hot_low_vdd, against 302.3 uA at typical. Both lower currents come from the 1.62 V supply, and the decision runs below show what they cost.
@@ -33,35 +35,48 @@ At ss_cold_low_r in fast mode the preamplifier tail at slice 1 carries 127.8 uA 
 | clkdrv | tt_high_r | low power | edge 94.2 ps, skew 15.9 ps | edge 100 ps, skew 20 ps | 5.8 ps, 4.1 ps | same run |
 | clkdrv | tt_low_r | fast | edge 94.2 ps, skew 15.9 ps | edge 100 ps, skew 20 ps | 5.8 ps, 4.1 ps | `signoff sim benches/crossings.toml clkdrv --corner tt_low_r --at lowpower=0,1 -j 2 --out build/crossings/clkdrv-tt_low_r` |
 | clkdrv | tt_low_r | low power | edge 94.2 ps, skew 15.9 ps | edge 100 ps, skew 20 ps | 5.8 ps, 4.1 ps | same run |
-| bias | ss_cold_low_r | fast | wake-up 1.54 us, change to low power 0.26 us | none | | `signoff sim benches/crossings.toml bias --corner ss_cold_low_r --at lowpower=0,1 -j 2 --out build/crossings/bias-ss_cold_low_r` |
+| bias | ss_cold_low_r | fast | wake-up 1.54 us, change to low power 0.26 us | none | | `signoff sim benches/crossings.toml bias --corner ss_cold_low_r --at lowpower=0,1 -j 1 --out build/crossings/bias-ss_cold_low_r` |
 | bias | ss_cold_low_r | low power | wake-up 1.18 us, change to fast 0.53 us | none | | same run |
-| bias | ff_hot_low_vdd | fast | wake-up 1.65 us, change to low power 0.35 us | none | | `signoff sim benches/crossings.toml bias --corner ff_hot_low_vdd --at lowpower=0,1 -j 2 --out build/crossings/bias-ff_hot_low_vdd` |
+| bias | ff_hot_low_vdd | fast | wake-up 1.65 us, change to low power 0.35 us | none | | `signoff sim benches/crossings.toml bias --corner ff_hot_low_vdd --at lowpower=0,1 -j 1 --out build/crossings/bias-ff_hot_low_vdd` |
 | bias | ff_hot_low_vdd | low power | wake-up 1.20 us, change to fast 0.70 us | none | | same run |
-| bias | tt_high_r | fast | wake-up 1.59 us, change to low power 0.31 us | none | | `signoff sim benches/crossings.toml bias --corner tt_high_r --at lowpower=0,1 -j 2 --out build/crossings/bias-tt_high_r` |
+| bias | tt_high_r | fast | wake-up 1.59 us, change to low power 0.31 us | none | | `signoff sim benches/crossings.toml bias --corner tt_high_r --at lowpower=0,1 -j 1 --out build/crossings/bias-tt_high_r` |
 | bias | tt_high_r | low power | wake-up 1.17 us, change to fast 0.62 us | none | | same run |
-| bias | tt_low_r | fast | wake-up 1.59 us, change to low power 0.31 us | none | | `signoff sim benches/crossings.toml bias --corner tt_low_r --at lowpower=0,1 -j 2 --out build/crossings/bias-tt_low_r` |
+| bias | tt_low_r | fast | wake-up 1.59 us, change to low power 0.31 us | none | | `signoff sim benches/crossings.toml bias --corner tt_low_r --at lowpower=0,1 -j 1 --out build/crossings/bias-tt_low_r` |
 | bias | tt_low_r | low power | wake-up 1.17 us, change to fast 0.62 us | none | | same run |
-| decision | ss_cold_low_r | fast | 0.664 ns (far end), kick 7.3 mV far | 1.6 ns (the row binds fast mode), kick 10 mV | 0.94 ns | `signoff sim benches/crossings.toml decision --corner ss_cold_low_r --at lowpower=0,1 -j 2 --out build/crossings/decision-ss_cold_low_r` |
-| decision | ss_cold_low_r | low power | 1.250 ns (far end), kick 5.8 mV far | 1.6 ns (the row binds fast mode), kick 10 mV | 0.35 ns | same run |
-| decision | ff_hot_low_vdd | fast | 0.570 ns (near end), kick 9.3 mV far | 1.6 ns (the row binds fast mode), kick 10 mV | 1.03 ns | `signoff sim benches/crossings.toml decision --corner ff_hot_low_vdd --at lowpower=0,1 -j 2 --out build/crossings/decision-ff_hot_low_vdd` |
-| decision | ff_hot_low_vdd | low power | 0.935 ns (near end), kick 7.7 mV far | 1.6 ns (the row binds fast mode), kick 10 mV | 0.67 ns | same run |
-| decision | tt_high_r | fast | 0.523 ns (near end), kick 9.2 mV far | 1.6 ns (the row binds fast mode), kick 10 mV | 1.08 ns | `signoff sim benches/crossings.toml decision --corner tt_high_r --at lowpower=0,1 -j 2 --out build/crossings/decision-tt_high_r` |
-| decision | tt_high_r | low power | 0.955 ns (near end), kick 7.5 mV far | 1.6 ns (the row binds fast mode), kick 10 mV | 0.65 ns | same run |
-| decision | tt_low_r | fast | 0.539 ns (near end), kick 9.3 mV far | 1.6 ns (the row binds fast mode), kick 10 mV | 1.06 ns | `signoff sim benches/crossings.toml decision --corner tt_low_r --at lowpower=0,1 -j 2 --out build/crossings/decision-tt_low_r` |
-| decision | tt_low_r | low power | 0.963 ns (near end), kick 7.5 mV far | 1.6 ns (the row binds fast mode), kick 10 mV | 0.64 ns | same run |
-| offset, 30 samples | ss_cold_low_r | fast | sigma 2.36 mV near, 2.79 mV far | 4.0 mV | 1.21 mV | `signoff sim benches/crossings.toml offset --corner ss_cold_low_r --at lowpower=0,1 --samples 30 -j 2 --out build/crossings/offset-ss_cold_low_r` |
-| offset, 30 samples | ss_cold_low_r | low power | sigma 2.32 mV near, 2.62 mV far | 4.0 mV | 1.38 mV | same run |
-| offset, 30 samples | ff_hot_low_vdd | fast | sigma 2.50 mV near, 2.87 mV far | 4.0 mV | 1.13 mV | `signoff sim benches/crossings.toml offset --corner ff_hot_low_vdd --at lowpower=0,1 --samples 30 -j 2 --out build/crossings/offset-ff_hot_low_vdd` |
-| offset, 30 samples | ff_hot_low_vdd | low power | sigma 2.50 mV near, 2.68 mV far | 4.0 mV | 1.32 mV | same run |
-| offset, 30 samples | tt_high_r | fast | sigma 2.36 mV near, 2.81 mV far | 4.0 mV | 1.19 mV | `signoff sim benches/crossings.toml offset --corner tt_high_r --at lowpower=0,1 --samples 30 -j 2 --out build/crossings/offset-tt_high_r` |
-| offset, 30 samples | tt_high_r | low power | sigma 2.27 mV near, 2.50 mV far | 4.0 mV | 1.50 mV | same run |
-| offset, 30 samples | tt_low_r | fast | sigma 2.50 mV near, 3.06 mV far | 4.0 mV | 0.94 mV | `signoff sim benches/crossings.toml offset --corner tt_low_r --at lowpower=0,1 --samples 30 -j 2 --out build/crossings/offset-tt_low_r` |
-| offset, 30 samples | tt_low_r | low power | sigma 2.33 mV near, 2.63 mV far | 4.0 mV | 1.37 mV | same run |
+| decision | ss_cold_low_r | fast | 0.669 ns (far end), kick 7.2 mV far | 1.6 ns (the row binds fast mode), kick 10 mV | 0.93 ns | `signoff sim benches/crossings.toml decision --corner ss_cold_low_r --at lowpower=0,1 -j 1 --out build/crossings/decision-ss_cold_low_r` |
+| decision | ss_cold_low_r | low power | 1.118 ns (near end), kick 5.8 mV far | 1.6 ns (the row binds fast mode), kick 10 mV | 0.48 ns | same run |
+| decision | ff_hot_low_vdd | fast | 0.593 ns (near end), kick 9.2 mV far | 1.6 ns (the row binds fast mode), kick 10 mV | 1.01 ns | `signoff sim benches/crossings.toml decision --corner ff_hot_low_vdd --at lowpower=0,1 -j 1 --out build/crossings/decision-ff_hot_low_vdd` |
+| decision | ff_hot_low_vdd | low power | 0.885 ns (near end), kick 7.6 mV far | 1.6 ns (the row binds fast mode), kick 10 mV | 0.71 ns | same run |
+| decision | tt_high_r | fast | 0.527 ns (near end), kick 9.0 mV far | 1.6 ns (the row binds fast mode), kick 10 mV | 1.07 ns | `signoff sim benches/crossings.toml decision --corner tt_high_r --at lowpower=0,1 -j 1 --out build/crossings/decision-tt_high_r` |
+| decision | tt_high_r | low power | 0.883 ns (near end), kick 7.5 mV far | 1.6 ns (the row binds fast mode), kick 10 mV | 0.72 ns | same run |
+| decision | tt_low_r | fast | 0.542 ns (near end), kick 9.1 mV far | 1.6 ns (the row binds fast mode), kick 10 mV | 1.06 ns | `signoff sim benches/crossings.toml decision --corner tt_low_r --at lowpower=0,1 -j 1 --out build/crossings/decision-tt_low_r` |
+| decision | tt_low_r | low power | 0.892 ns (near end), kick 7.5 mV far | 1.6 ns (the row binds fast mode), kick 10 mV | 0.71 ns | same run |
+| offset, 30 samples | ss_cold_low_r | fast | sigma 2.83 mV near, 2.38 mV far | 4.0 mV | 1.17 mV | `signoff sim benches/crossings.toml offset --corner ss_cold_low_r --at lowpower=0,1 --samples 30 -j 1 --out build/crossings/offset-ss_cold_low_r` |
+| offset, 30 samples | ss_cold_low_r | low power | sigma 3.02 mV near, 2.03 mV far | 4.0 mV | 0.98 mV | same run |
+| offset, 30 samples | ff_hot_low_vdd | fast | sigma 2.97 mV near, 2.24 mV far | 4.0 mV | 1.03 mV | `signoff sim benches/crossings.toml offset --corner ff_hot_low_vdd --at lowpower=0,1 --samples 30 -j 1 --out build/crossings/offset-ff_hot_low_vdd` |
+| offset, 30 samples | ff_hot_low_vdd | low power | sigma 3.34 mV near, 2.38 mV far | 4.0 mV | 0.66 mV | same run |
+| offset, 30 samples | tt_high_r | fast | sigma 3.04 mV near, 2.23 mV far | 4.0 mV | 0.96 mV | `signoff sim benches/crossings.toml offset --corner tt_high_r --at lowpower=0,1 --samples 30 -j 1 --out build/crossings/offset-tt_high_r` |
+| offset, 30 samples | tt_high_r | low power | sigma 2.94 mV near, 2.08 mV far | 4.0 mV | 1.06 mV | same run |
+| offset, 30 samples | tt_low_r | fast | sigma 3.29 mV near, 2.36 mV far | 4.0 mV | 0.71 mV | `signoff sim benches/crossings.toml offset --corner tt_low_r --at lowpower=0,1 --samples 30 -j 1 --out build/crossings/offset-tt_low_r` |
+| offset, 30 samples | tt_low_r | low power | sigma 3.05 mV near, 2.22 mV far | 4.0 mV | 0.95 mV | same run |
 
 ## Slice
 
-The decision time stays under 1.3 ns at every crossing in both modes, and the vbl kick under 10 mV at both ends of the column. The lowest preamplifier gain is at ff_hot_low_vdd (4.3 to 4.9 over 30 samples) and tt_low_r (4.5 to 5.2), not at ss_cold_low_r (4.8 to 5.7). The largest offset sigma is 3.06 mV, at the far end at tt_low_r in fast mode, which leaves 0.94 mV against the 4.0 mV row. No crossing leaves less than 0.5 mV of offset margin, so none becomes a row of its own.
+The decision and offset runs above were made on the slice as drawn with the latch input pair at 4/0.3 um, after the last preamplifier attempt. The decision time stays under 1.12 ns at every crossing in both modes, and the vbl kick under 10 mV at both ends of the column. The lowest preamplifier gain is at ff_hot_low_vdd (4.35 to 4.92 over 30 samples in fast mode) and tt_low_r (4.49 to 5.16), not at ss_cold_low_r (4.80 to 5.65). The largest offset sigma is 3.34 mV, at the near end at ff_hot_low_vdd in low-power mode, which leaves 0.66 mV against the 4.0 mV row. No crossing leaves less than 0.5 mV of offset margin, so none becomes a row of its own.
 
-## Not run
+## Ramp
 
-The whole-converter ramp was not run at the crossings. On the extracted slice a ramp takes about 2.4 GB and over 25 CPU-minutes, and the runs that were started ran out of memory beside the CI runs on the same machine, so no figure came from them. The crossing item stays in signoff/pending until they are run.
+The whole-converter ramp ran at each crossing in both modes, on the same slice. Each run holds 145 samples over the full scale.
+
+| Crossing | Mode | Missing codes | Codes out of order | Limit | Command |
+|---|---|---|---|---|---|
+| ss_cold_low_r | fast | 0 | 0 | 0 and 0 | `signoff sim benches/crossings.toml ramp --corner ss_cold_low_r --at lowpower=0,1 -j 2 --out build/crossings/ramp-ss_cold_low_r` |
+| ss_cold_low_r | low power | 0 | 0 | 0 and 0 | same run |
+| ff_hot_low_vdd | fast | 0 | 0 | 0 and 0 | `signoff sim benches/crossings.toml ramp --corner ff_hot_low_vdd --at lowpower=0,1 -j 2 --out build/crossings/ramp-ff_hot_low_vdd` |
+| ff_hot_low_vdd | low power | 0 | 0 | 0 and 0 | same run |
+| tt_high_r | fast | 0 | 0 | 0 and 0 | `signoff sim benches/crossings.toml ramp --corner tt_high_r --at lowpower=0,1 -j 2 --out build/crossings/ramp-tt_high_r` |
+| tt_high_r | low power | 0 | 0 | 0 and 0 | same run |
+| tt_low_r | fast | 0 | 0 | 0 and 0 | `signoff sim benches/crossings.toml ramp --corner tt_low_r --at lowpower=0,1 -j 2 --out build/crossings/ramp-tt_low_r` |
+| tt_low_r | low power | 0 | 0 | 0 and 0 | same run |
+
+Each ramp run took about 2.4 GB and 11 to 14 minutes of wall time, beside other simulations on the same machine.
