@@ -31,14 +31,14 @@ that covers it now, or the later part that will.
    * - R3
      - The IR budget used a wrong threshold, so the gain needed an impractical pair.
      - moderate
-     - IR drop up to 0.45 V with high resistors, pair W/L of 80 (40 um / 0.5 um).
+     - IR drop up to 0.45 V with high resistors, pair W/L of 80 (28 um / 0.35 um since F3).
      - offset_sigma row; preamp_gain printed by the offset bench.
    * - R4
      - With low resistors at the slow corner the gain falls and the offset sigma rises.
      - moderate
      - Gain budget set at low resistors; crossing run at ss_cold with low resistors.
-     - Offset runs at ss_cold and at typical with low resistors (doc/crossings.md): sigma
-       at most 3.06 mV, a margin of 0.94 mV, so no project row is needed.
+     - Offset runs at the four crossings (doc/crossings.md): sigma at most 3.34 mV, at
+       ff_hot_low_vdd in low-power mode, a margin of 0.66 mV, so no project row is needed.
    * - R5
      - The preamplifier tail has no headroom at tap 1 at ss_cold.
      - moderate
@@ -133,8 +133,8 @@ made with copies of its benches. The plan was then changed for F1 and F3 and rev
      - The latch tail is in triode at ss_hot in fast mode (251 uA), because the latch
        input pair at 1.22 V of common mode leaves it about 0.15 V.
      - minor
-     - Accepted. A slower latch costs decision time only, and the worst decision time is
-       a third of the 1.6 ns row.
+     - Accepted. A slower latch costs decision time only, and the worst decision time in
+       fast mode, 0.74 ns, is under half of the 1.6 ns row.
      - decision_time row at ss_hot.
    * - F2.4
      - All bias decoupling sat in the bias block at the slice 1 end.
@@ -168,7 +168,7 @@ made with copies of its benches. The plan was then changed for F1 and F3 and rev
        1/(C + 1.5 pF).
      - moderate
      - 160 um2 of lvt gate on vbl in every slice, about 32 pF over the column.
-     - vbl_kick row: 8.6 mV at the far end at ss_hot, extracted slice.
+     - vbl_kick row: 8.5 mV at the far end at ss_hot, extracted slice.
    * - G2
      - Once the decoupling moves into the slices, a slice fixture without it would read a
        kick near 120 mV and starve every latch tail it measures.

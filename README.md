@@ -48,12 +48,12 @@ The comparator slice in every bench is the netlist that signoff extracts from th
 | Ramp, typical: codes out of order | 0 | 0 | 0 | ramp, tt, both modes |
 | Ramp, every corner: missing codes | 0 | 0 | 0 | ramp, tt, ss_cold, ss_hot, ff_cold, both modes |
 | Ramp, every corner: codes out of order | 0 | 0 | 0 | ramp, tt, ss_cold, ss_hot, ff_cold, both modes |
-| Comparator offset sigma | 4.0 mV | 2.31 mV (ss_hot, low power) | 2.21 mV | offset, worst of ss_cold and ss_hot and both modes, sigma of 30 samples |
-| Offset sigma at the far end (project row) | 4.0 mV | 2.76 mV (ss_hot, fast) | not run | offset, as above |
-| Decision time at 12.5 mV | 1.6 ns | 0.71 ns | 0.53 ns | decision, ss_hot, fast mode, worse end of the column |
-| vbl kick at the far end (project row, budget) | 10 mV | 8.6 mV | not run | decision, ss_hot, fast mode |
-| Power, fast mode | 15 mW | 12.22 mW | 11.71 mW | power, tt |
-| Power, low-power mode | 4.5 mW | 3.33 mW | 3.21 mW | power, tt |
+| Comparator offset sigma | 4.0 mV | 2.92 mV (ss_cold, low power) | 2.21 mV | offset, worst of ss_cold and ss_hot and both modes, sigma of 30 samples |
+| Offset sigma at the far end (project row) | 4.0 mV | 2.23 mV (ss_cold, fast) | not run | offset, as above |
+| Decision time at 12.5 mV | 1.6 ns | 0.74 ns | 0.53 ns | decision, ss_hot, fast mode, worse end of the column |
+| vbl kick at the far end (project row, budget) | 10 mV | 8.5 mV | not run | decision, ss_hot, fast mode |
+| Power, fast mode | 15 mW | 11.77 mW | 11.71 mW | power, tt |
+| Power, low-power mode | 4.5 mW | 3.21 mW | 3.21 mW | power, tt |
 | No-missing-code yield | 99% | not built | | model bench |
 | INL agreement, model against transistors | 0.15 LSB | not built | | agreement bench |
 | Encoder bench failures | 0 | 0 | 0 | encoder (Icarus, RTL) |
@@ -72,7 +72,7 @@ The design figures that no row binds:
 | SNDR near Nyquist, 119.1 MHz, 128 samples, fast mode | 24.4 dB extracted; 24.3 dB schematic (pair 28/0.35, latch input 8/0.3, no wire estimates); 20.6 dB with the pair 40/0.5 | sine, tt (`make sine`); doc/notes/extracted-preamp-slower.md |
 | Preamplifier lag after a 200 mV step, rising and falling | 80 and 180 ps extracted, 53 and 114 ps schematic | preamp_step, tt, fast mode |
 | Preamplifier 10 to 90% rise after the step | 286 ps extracted, 125 ps schematic | preamp_step, tt, fast mode |
-| vbl kick at a clock edge, near and far end | 9.1 and 9.2 mV (extracted) | decision, tt, fast mode |
+| vbl kick at a clock edge, near and far end | 8.9 and 9.1 mV (extracted) | decision, tt, fast mode |
 | Decision time at 12.5 mV, typical | 0.53 ns (extracted) | decision, tt, fast mode |
 | Clock edge, 10 to 90% at the far slice | 94 ps | clkdrv, tt |
 | Clock skew along the column | 16 ps | clkdrv, tt |
