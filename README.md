@@ -63,7 +63,7 @@ The comparator slice in every bench is the netlist that signoff extracts from th
 | Encoder routing violations | 0 | 0 | 0 | flow |
 | Codes off by more than 1 LSB with tap 16 resolving late (project row) | 0 | 0 | 0 | late, tt, gates as transistors |
 
-The extracted figures of the rows come from the clean-clone CI run of commit 35838aa (`signoff run signoff/sesfla.toml`), and the decision and kick figures agree with `signoff sim signoff/sesfla.toml decision --corner ss_hot,ss_cold`. The encoder rows read the same as before, since the encoder did not change. The crossing runs are in doc/crossings.md.
+The extracted figures of the rows come from the clean-clone CI run of commit 25523b2 (`signoff run signoff/sesfla.toml`), and agree with `signoff sim signoff/sesfla.toml offset --corner ss_hot,ss_cold`, the same for decision, and `signoff sim signoff/sesfla.toml power --corner tt`. The encoder rows read the same as before, since the encoder did not change. The crossing runs are in doc/crossings.md.
 
 The design figures that no row binds:
 
@@ -117,7 +117,7 @@ Two commands do all the set-up on a fresh machine:
 | `make layout` | draws the slice into build/layout/sesfla_slice.gds |
 | `make signoff-slice` | draws the slice and runs `signoff run signoff/slice.toml` (DRC, LVS, extraction, decision time, the layout fault) |
 
-CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` beside the shared documents took 3348 s on 8 cores (commit 35838aa), against 1602 s while the slice was a schematic, and its first 20 minutes shared the machine with other simulations. Almost all of it is `signoff run signoff/sesfla.toml`: its rows took 2762 s, set by the eight whole-converter ramps, which run side by side at about 2.4 GB each on the extracted slice, and the three circuit and logic faults took 559 s. The power runs follow the ramps. signoff/slice.toml takes under a minute.
+CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` beside the shared documents took 1437 s on 8 cores (commit 25523b2), within the 30 minute aim, and for about five of its last minutes it shared the machine with one other simulation. Almost all of it is `signoff run signoff/sesfla.toml`: its rows took 1228 s, set by the eight whole-converter ramps, which run side by side at about 2.4 GB each on the extracted slice, and the three circuit and logic faults took 197 s. The power runs follow the ramps. signoff/slice.toml takes under a minute. An earlier run of commit 35838aa took 3348 s because other simulations filled the machine for its first 20 minutes.
 
 ## Repository
 
