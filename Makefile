@@ -11,7 +11,7 @@ include layout/layout.mk
 
 # PYTHON PACKAGES
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy scipy
 
 # SHORT TESTS
 test: deps all
