@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/sesfla.toml
 
-.PHONY: all deps test ramp sine signoff check clean
+.PHONY: all deps test ramp sine model agreement signoff check clean
 
 all: encoder layout
 
@@ -26,6 +26,13 @@ ramp: all
 sine: all
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt --at lowpower=0 --out build/sine
 	@grep -hE '^(sndr_db|sfdr_db|hd2_dbc|hd3_dbc) = ' build/sine/spec/sine/*/post.log
+
+# MODEL
+model: all
+	$(SIGNOFF) sim model/model.toml model --corner tt --at lowpower=0 --samples 2 -j 2 --out build/model
+
+agreement: all
+	$(SIGNOFF) sim model/model.toml agreement --corner tt --at lowpower=0 --out build/agreement
 
 # SIGN-OFF
 signoff: all

@@ -188,6 +188,10 @@ made with copies of its benches. The plan was then changed for F1 and F3 and rev
      - A model with a linear preamplifier pole would read about 31.5 dB near Nyquist while
        the transistors read far less.
      - moderate
-     - The model takes the rising and falling lag against input slope from a step
-       simulation at its corner and prints its SNDR beside the sine bench's.
-     - model bench (not built yet, listed in signoff/pending).
+     - The model takes each slice's rising and falling lag against input slope from
+       full-scale ramps of the column at its corner. Mismatch-free at typical it reads
+       22.7 to 23.0 dB against 24.4 dB from the extracted sine bench. With every slice
+       given the median lag it would read about 30 dB, so the spread of the lag along
+       the column is what the model finds.
+     - model and agreement benches, run from model/model.toml and not yet in CI;
+       doc/notes/model-first-runs.md.

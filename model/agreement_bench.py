@@ -160,6 +160,9 @@ def main():
     print(f"transistor_worst_inl_lsb = {np.max(np.abs(transistor_inl)):.4f}")
     print(f"model_worst_inl_lsb = {np.max(np.abs(model_inl)):.4f}")
     print(f"inl_error_lsb = {np.max(np.abs(transistor_inl - model_inl)):.4f}")
+    # The sine bench runs the same record on a mismatch-free converter, so this is the
+    # model's figure to set beside it.
+    print(f"model_sndr_db = {model.instance_sndr_db(parameters, model.measured_transitions(parameters), rng):.2f}")
     return 0
 
 

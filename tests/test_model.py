@@ -158,3 +158,22 @@ def test_lag_table_a_row_a_slice():
     values["lag_fall_ps"] = [[0.0, 150.0]] * 30
     with pytest.raises(model.ParameterError):
         model.check_parameters(values)
+
+
+# BENCH HELPERS
+def test_midpoint_transitions():
+    import agreement_bench
+
+    inputs = 0.75 + 0.025 / 16 * np.arange(200)
+    codes = np.floor((inputs - 0.75) / 0.025 + 0.5).astype(int)
+    found = agreement_bench.transitions_at_midpoints(codes, inputs, 1, 5)
+    assert np.allclose(found, 0.75 + 0.025 * (np.arange(1, 6) - 0.5), atol=0.025 / 32)
+
+
+def test_crossings_interpolate():
+    import model_bench
+
+    times = np.arange(5.0)
+    values = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert np.allclose(model_bench.crossings(times, values, 0.5, True), [0.5, 2.5])
+    assert np.allclose(model_bench.crossings(times, values, 0.5, False), [1.5, 3.5])

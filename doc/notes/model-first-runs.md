@@ -1,8 +1,24 @@
 # First runs of the model bench
 
-The behavioural model (model/sesfla_model.py) takes its parameters from block simulations of the column, which model/model_bench.py runs on the extracted slice. The model is not a row yet. This note records what its decks gave on their first runs at typical in fast mode, on the mismatch draw of sample 1 of `signoff sim signoff/sesfla.toml model --corner tt --at lowpower=0 --samples 2`.
+The behavioural model (model/sesfla_model.py) takes its parameters from block simulations of the column, which model/model_bench.py runs on the extracted slice. The agreement bench (model/agreement_bench.py) sets a mismatch-free transistor ramp against the model replaying the same input samples. Both run from model/model.toml and are not yet in CI. This note records their first whole runs at typical in fast mode:
 
-## Parameters of the draw
+- `signoff sim model/model.toml model --corner tt --at lowpower=0 --samples 2 -j 2`
+- `signoff sim model/model.toml agreement --corner tt --at lowpower=0`
+
+Each took about 23 minutes of wall time with the two side by side, most of it in the lag deck and the ramp parts.
+
+## Results
+
+| Figure | Row | Sample 1 | Sample 2 | Mismatch-free |
+|---|---|---|---|---|
+| Yield over 2000 instances | at least 99% | 100% | 100% | |
+| Instances with every DNL within 0.5 LSB (stretch) | at least 50% | 91.2% | 99.7% | |
+| SNDR near Nyquist, median of 50 instances (stretch) | at least 29 dB | 23.1 dB | 23.0 dB | 22.7 to 23.0 dB |
+| Largest INL difference, model against transistor ramp | at most 0.15 LSB | | | 0.062 LSB |
+
+The mismatch-free SNDR comes from the model replaying the agreement bench's parameters over three noise draws and sine phases. The extracted transistor sine bench reads 24.4 dB for the same record, so the model is 1.4 to 1.7 dB low. The worst INL of the transistor ramp is 0.118 LSB and that of the model 0.112 LSB.
+
+## Parameters of sample 1
 
 | Parameter | Value | Deck |
 |---|---|---|
@@ -11,23 +27,24 @@ The behavioural model (model/sesfla_model.py) takes its parameters from block si
 | Ladder segment sigma | 0.79% | offsets (taps from the operating point) |
 | Preamplifier gain | 5.3 to 5.8 | linear (operating points 1 mV either side of each tap) |
 | Preamplifier bandwidth, slice 16 | 1.12 GHz | linear (.ac) |
-| Output noise, slice 16, 1 kHz to 100 GHz | 1.66 mV rms | noise (.noise) |
-| Input-referred noise | 0.30 mV rms | output noise over the gain |
+| Input-referred noise, slice 16 | 0.29 mV rms | noise (.noise of the output, 1 kHz to 100 GHz, over the gain) |
 | Regeneration time constant | 34 ps | decisions (growth of latch_n - latch_p from 50 to 500 mV) |
 | Lag at 0.3 V/ns, median of 31 slices | 327 ps rising, 393 ps falling | lags (full-scale ramps, clock running) |
 
 The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It covers the preamplifier, its loads and the ladder, not the latch.
 
+The mismatch-free column still spreads its offsets by 0.66 mV about a mean of -5.61 mV, so most of the mean is systematic.
+
 ## The lag spread sets the SNDR
 
-The lag of the preamplifier output behind vin depends on the slice. At 0.3 V/ns, slice 1 lags by about 150 to 200 ps, slice 16 by about 400 to 480 ps, and slice 31 by about 200 ps. With these lags a slice by slice, the model gives an SNDR of 22.7 dB (median of 50 instances) against 24.4 dB from the extracted transistor sine bench. With every slice given the median lag, the same draw gives 29.0 dB. So the spread of the lag along the column, more than the difference between a rising and a falling input, is what costs SNDR near Nyquist. The step bench at tap 1 could not show this.
+The lag of the preamplifier output behind vin depends on the slice. In the mismatch-free run at 0.3 V/ns, slice 1 lags by 149 ps rising and 201 ps falling, slice 16 by 387 and 486 ps, and slice 31 by 223 and 179 ps. With every slice given the median lag, the mismatch-free model reads 29.7 to 30.0 dB instead of 22.7 to 23.0 dB. So the spread of the lag along the column, more than the difference between a rising and a falling input, is what costs SNDR near Nyquist. The step bench at tap 1 could not show this.
 
 ## Bisected trip points against a moving input
 
-A first version of the regeneration deck stepped each input 1, 4 or 16 mV above the trip point that the bisection had found, after a cycle 20 mV below it. Many slices still decided low at 1 mV, and slices 16 to 18 still did at 4 mV. The bisection holds the input still from an operating point for two cycles, and a moving input sees a trip point several millivolts higher in the middle of the column. The lag deck points the same way, since at the slowest slope the mid-column lag reads as an input offset of about 10 mV. The mean offset of -5.65 mV may be part of the same effect. The cause is not found yet. The regeneration deck now reads tau from the growth of the latch's differential output, which needs no exact overdrive.
+A first version of the regeneration deck stepped each input 1, 4 or 16 mV above the trip point that the bisection had found, after a cycle 20 mV below it. Many slices still decided low at 1 mV, and slices 16 to 18 still did at 4 mV. The bisection holds the input still from an operating point for two cycles, and a moving input sees a trip point several millivolts higher in the middle of the column. The lag deck points the same way, since at the slowest slope the mid-column lag reads as an input offset of about 10 mV. The cause is not found yet. The regeneration deck now reads tau from the growth of the latch's differential output, which needs no exact overdrive. The agreement row holds all the same, because the endpoint INL takes out a shift common to the column.
 
 ## Not yet done
 
-- The model bench was not yet run whole through signoff at every corner of the yield and stretch rows, and it takes about 20 minutes a run, most of it in the lag deck.
-- The agreement bench (model/agreement_bench.py) splits the mismatch-free ramp into four parts that run side by side.
-- The rows of yield and agreement, the model fault and the datasheet stay in signoff/pending.
+- The benches join signoff/sesfla.toml once their runs fit the CI budget. The yield and stretch rows need twelve model runs at four corners, and each run takes about 23 minutes on the extracted column.
+- The yield row has not been run at ss_cold and ss_hot, its own corners.
+- The model fault and the datasheet are not built.
