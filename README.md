@@ -54,8 +54,8 @@ The comparator slice in every bench is the netlist that signoff extracts from th
 | vbl kick at the far end (project row, budget) | 10 mV | 8.5 mV | not run | decision, ss_hot, fast mode |
 | Power, fast mode | 15 mW | 11.77 mW | 11.71 mW | power, tt |
 | Power, low-power mode | 4.5 mW | 3.21 mW | 3.21 mW | power, tt |
-| No-missing-code yield | 99% | not built | | model bench |
-| INL agreement, model against transistors | 0.15 LSB | not built | | agreement bench |
+| No-missing-code yield | 99% | 100% at typical (model, two draws); not yet run at its corners | | model bench, model/model.toml |
+| INL agreement, model against transistors | 0.15 LSB | 0.062 LSB | | agreement bench, model/model.toml, tt |
 | Encoder bench failures | 0 | 0 | 0 | encoder (Icarus, RTL) |
 | Encoder outputs unknown after reset | 0 | 0 | 0 | reset (Icarus, RTL) |
 | Encoder setup slack at 250 MHz | 0 ns | 0.554 ns | 0.554 ns | flow, worst of slow and fast |
@@ -81,6 +81,17 @@ The design figures that no row binds:
 | Latency, sampling edge to code | 3 clock cycles | encoder |
 
 Rows not yet met or not yet built are listed with their reasons in `signoff/pending`.
+
+## Model
+
+The behavioural model in model/sesfla_model.py places transition k at ladder tap k plus the offset of slice k, adds the input-referred noise, lets each slice see vin through its preamplifier's rising or falling lag at the input's slope, and lets a latch left with too little overdrive resolve at random, which the majority filter bounds to 1 LSB. It gives yield, DNL, INL and SNDR. Its parameters come from the model bench, which simulates the extracted column at the corner it runs at. Both model benches run from model/model.toml and not yet in CI, because the model rows need twelve runs of about 23 minutes. Their first runs are in doc/notes/model-first-runs.md.
+
+| Figure (model, typical, fast mode) | Value | Where |
+|---|---|---|
+| SNDR near Nyquist, stretch row 29 dB | 23.0 and 23.1 dB on two draws, 22.7 to 23.0 dB mismatch-free | `make model`, `make agreement` |
+| Instances with every DNL within 0.5 LSB, stretch row 50% | 91.2 and 99.7% | `make model` |
+| Input-referred noise, estimate from .noise | 0.29 mV rms | `make model` |
+| Regeneration time constant | 33 to 36 ps | `make model` |
 
 ## Slice layout
 
@@ -116,6 +127,8 @@ Two commands do all the set-up on a fresh machine:
 | `make check` | installs pytest, builds everything, runs the short tests, then `signoff run signoff/sesfla.toml` and `signoff run signoff/slice.toml` |
 | `make layout` | draws the slice into build/layout/sesfla_slice.gds |
 | `make signoff-slice` | draws the slice and runs `signoff run signoff/slice.toml` (DRC, LVS, extraction, decision time, the layout fault) |
+| `make model` | runs the model bench at typical in fast mode on two mismatch draws, printing the model's parameters, yield, SNDR and DNL share |
+| `make agreement` | runs the agreement bench, a mismatch-free transistor ramp in four parts against the model |
 
 CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` beside the shared documents took 1437 s on 8 cores (commit 25523b2), within the 30 minute aim, and for about five of its last minutes it shared the machine with one other simulation. Almost all of it is `signoff run signoff/sesfla.toml`: its rows took 1228 s, set by the eight whole-converter ramps, which run side by side at about 2.4 GB each on the extracted slice, and the three circuit and logic faults took 197 s. The power runs follow the ramps. signoff/slice.toml takes under a minute. An earlier run of commit 35838aa took 3348 s because other simulations filled the machine for its first 20 minutes.
 
@@ -127,6 +140,7 @@ CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `s
 | rtl/ | the encoder, its synthesis script and its SPICE writer |
 | layout/ | the Magic script of the slice, its make rules and its plot script |
 | benches/ | ngspice decks and the benches' own scripts |
+| model/ | the behavioural model, its command benches and their configuration |
 | flow/ | ORFS configuration, SDC and the flow script of the encoder |
 | signoff/ | sesfla.toml, slice.toml, the copied limits, pending |
 | tests/ | short tests of the project's own measurements, the encoder benches |
