@@ -54,7 +54,7 @@ The comparator slice in every bench is the netlist that signoff extracts from th
 | vbl kick at the far end (project row, budget) | 10 mV | 8.5 mV | not run | decision, ss_hot, fast mode |
 | Power, fast mode | 15 mW | 11.77 mW | 11.71 mW | power, tt |
 | Power, low-power mode | 4.5 mW | 3.21 mW | 3.21 mW | power, tt |
-| No-missing-code yield | 99% | 100% at typical (model, two draws); not yet run at its corners | | model bench, model/model.toml |
+| No-missing-code yield | 99% | 100% (model, ss_cold and ss_hot, both modes, two draws) | | model bench, model/model.toml |
 | INL agreement, model against transistors | 0.15 LSB | 0.062 LSB | | agreement bench, model/model.toml, tt |
 | Encoder bench failures | 0 | 0 | 0 | encoder (Icarus, RTL) |
 | Encoder outputs unknown after reset | 0 | 0 | 0 | reset (Icarus, RTL) |

@@ -4,8 +4,9 @@ The behavioural model (model/sesfla_model.py) takes its parameters from block si
 
 - `signoff sim model/model.toml model --corner tt --at lowpower=0 --samples 2 -j 2`
 - `signoff sim model/model.toml agreement --corner tt --at lowpower=0`
+- `signoff sim model/model.toml model --corner ss_hot,ss_cold --at lowpower=0,1 --samples 2 -j 8`, the yield row's own corners and modes
 
-Each took about 23 minutes of wall time with the two side by side, most of it in the lag deck and the ramp parts.
+The typical runs took about 23 minutes of wall time with the two side by side, most of it in the lag deck and the ramp parts. The eight slow-corner runs, side by side, took up to 28 minutes each.
 
 ## Results
 
@@ -15,6 +16,8 @@ Each took about 23 minutes of wall time with the two side by side, most of it in
 | Instances with every DNL within 0.5 LSB (stretch) | at least 50% | 91.2% | 99.7% | |
 | SNDR near Nyquist, median of 50 instances (stretch) | at least 29 dB | 23.1 dB | 23.0 dB | 22.7 to 23.0 dB |
 | Largest INL difference, model against transistor ramp | at most 0.15 LSB | | | 0.062 LSB |
+
+At ss_hot and ss_cold, in both modes and on both draws, the yield is 100%, the DNL share 83 to 99.9%, and the offset sigma of the 31 slices 2.1 to 3.3 mV. The SNDR in fast mode reads 21.9 to 22.7 dB there. The regeneration time constant is 46 to 47 ps at ss_hot and 34 to 36 ps at ss_cold in fast mode, and about 76 to 97 ps in low-power mode.
 
 The mismatch-free SNDR comes from the model replaying the agreement bench's parameters over three noise draws and sine phases. The extracted transistor sine bench reads 24.4 dB for the same record, so the model is 1.4 to 1.7 dB low. The worst INL of the transistor ramp is 0.118 LSB and that of the model 0.112 LSB.
 
@@ -45,6 +48,6 @@ A first version of the regeneration deck stepped each input 1, 4 or 16 mV above 
 
 ## Not yet done
 
-- The benches join signoff/sesfla.toml once their runs fit the CI budget. The yield and stretch rows need twelve model runs at four corners, and each run takes about 23 minutes on the extracted column.
-- The yield row has not been run at ss_cold and ss_hot, its own corners.
+- The benches join signoff/sesfla.toml once their runs fit the CI budget. The yield and stretch rows need twelve model runs at four corners, and each run takes 23 to 28 minutes on the extracted column.
+- The stretch rows have not been run at ff_cold.
 - The model fault and the datasheet are not built.
