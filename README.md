@@ -130,7 +130,7 @@ Two commands do all the set-up on a fresh machine:
 | `make model` | runs the model bench at typical in fast mode on two mismatch draws, printing the model's parameters, yield, SNDR and DNL share |
 | `make agreement` | runs the agreement bench, a mismatch-free transistor ramp in four parts against the model |
 
-CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` beside the shared documents took 1437 s on 8 cores (commit 25523b2), within the 30 minute aim, and for about five of its last minutes it shared the machine with one other simulation. Almost all of it is `signoff run signoff/sesfla.toml`: its rows took 1228 s, set by the eight whole-converter ramps, which run side by side at about 2.4 GB each on the extracted slice, and the three circuit and logic faults took 197 s. The power runs follow the ramps. signoff/slice.toml takes under a minute. An earlier run of commit 35838aa took 3348 s because other simulations filled the machine for its first 20 minutes.
+CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` beside the shared documents took 1629 s on 8 cores (commit a5c9010) with nothing else running, within the 30 minute aim. Almost all of it is `signoff run signoff/sesfla.toml`: its rows took 1369 s, set by the eight whole-converter ramps, which run side by side at about 2.4 GB each on the extracted slice, and the three circuit and logic faults took 242 s. The power runs follow the ramps. signoff/slice.toml takes under a minute. The rows' figures above come from the run of commit 25523b2 (1437 s), and the slice and its benches did not change after it. The model benches are not in CI yet.
 
 ## Repository
 
