@@ -57,6 +57,7 @@ The comparator slice in every bench is the netlist that signoff extracts from th
 | No-missing-code yield | 99% | 100% (model, ss_cold and ss_hot, both modes, two draws) | | model bench, model/model.toml |
 | INL agreement, model against transistors | 0.15 LSB | 0.062 LSB | | agreement bench, model/model.toml, tt |
 | Encoder bench failures | 0 | 0 | 0 | encoder (Icarus, RTL) |
+| Encoder bench failures on the synthesised gates (project row) | 0 | 0 | 0 | encoder_gates (Icarus, gate-level netlist with the kit's cell models) |
 | Encoder outputs unknown after reset | 0 | 0 | 0 | reset (Icarus, RTL) |
 | Encoder setup slack at 250 MHz | 0 ns | 0.554 ns | 0.554 ns | flow, worst of slow and fast |
 | Encoder hold slack | 0 ns | 0.066 ns | 0.066 ns | flow, worst of slow and fast |
