@@ -57,7 +57,7 @@ The comparator slice in every bench is the netlist that signoff extracts from th
 | No-missing-code yield | 99% | 100% (model, ss_cold and ss_hot, both modes, two draws) | | model bench, model/model.toml |
 | INL agreement, model against transistors | 0.15 LSB | 0.062 LSB | | agreement bench, model/model.toml, tt |
 | Encoder bench failures | 0 | 0 | 0 | encoder (Icarus, RTL) |
-| Encoder bench failures on the synthesised gates (project row) | 0 | 0 | 0 | encoder_gates (Icarus, gate-level netlist with the kit's cell models) |
+| Encoder bench failures on the synthesised gates (project row) | 0 | 0 | not run | encoder_gates (Icarus, gate-level netlist with the kit's cell models) |
 | Encoder outputs unknown after reset | 0 | 0 | 0 | reset (Icarus, RTL) |
 | Encoder setup slack at 250 MHz | 0 ns | 0.554 ns | 0.554 ns | flow, worst of slow and fast |
 | Encoder hold slack | 0 ns | 0.066 ns | 0.066 ns | flow, worst of slow and fast |
@@ -131,7 +131,7 @@ Two commands do all the set-up on a fresh machine:
 | `make model` | runs the model bench at typical in fast mode on two mismatch draws, printing the model's parameters, yield, SNDR and DNL share |
 | `make agreement` | runs the agreement bench, a mismatch-free transistor ramp in four parts against the model |
 
-CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` beside the shared documents took 1629 s on 8 cores (commit a5c9010) with nothing else running, within the 30 minute aim. Almost all of it is `signoff run signoff/sesfla.toml`: its rows took 1369 s, set by the eight whole-converter ramps, which run side by side at about 2.4 GB each on the extracted slice, and the three circuit and logic faults took 242 s. The power runs follow the ramps. signoff/slice.toml takes under a minute. The rows' figures above come from the run of commit 25523b2 (1437 s), and the slice and its benches did not change after it. The model benches are not in CI yet.
+CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` beside the shared documents took 1474 s on 8 cores (commit 1223cff) with nothing else running, within the 30 minute aim. Almost all of it is `signoff run signoff/sesfla.toml`: its rows took 1302 s, set by the eight whole-converter ramps, which run side by side at about 2.4 GB each on the extracted slice, and the three circuit and logic faults took 155 s. The power runs follow the ramps. signoff/slice.toml takes under a minute. The rows' figures above come from the run of commit 25523b2 and read the same in the later runs. The model benches are not in CI yet.
 
 ## Repository
 
