@@ -19,8 +19,9 @@ SEARCH_MV = 40.0
 SEARCH_STEPS = 12
 
 # REGENERATION
-# The latch's differential output is timed between these two levels.
 OVERDRIVE_MV = 25.0
+
+# The latch's differential output is timed between these two levels.
 REGENERATION_FROM_V = 0.05
 REGENERATION_TO_V = 0.5
 
