@@ -218,7 +218,7 @@ def linear(settings, taps):
     printed = run(settings, "noise", deck("Sesfla preamplifier noise", settings, body, control))
     noise = printed_values(printed, "output_noise_v").get("output_noise_v")
     if len(gains) != SLICES or len(zeros) != SLICES or noise is None or not noise > 0:
-        raise BenchError("the gain or noise run printed too little; see linear.log")
+        raise BenchError("the gain or noise run printed too little; see linear.log and noise.log")
     frequency, magnitude = read_columns(settings["folder"] / "ac_gain.txt", 2)
     corner = magnitude[0] / math.sqrt(2)
     below = np.nonzero(magnitude < corner)[0]
@@ -286,7 +286,7 @@ def regeneration(settings, trips):
 
 # PREAMPLIFIER LAG
 def ramp_points():
-    """PWL of full-scale ramps up and down at each slope, and the times at which each starts."""
+    """PWL points of full-scale ramps up and down at each slope, and the time at which they end."""
     low, high = VREFN - LAG_OVERRANGE_V, VREFP + LAG_OVERRANGE_V
     time, words = 0.0, [0.0, low]
     for slope in LAG_SLOPES_V_PER_NS:
