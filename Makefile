@@ -29,10 +29,10 @@ sine: all
 
 # MODEL
 model: all
-	$(SIGNOFF) sim model/model.toml model --corner tt --at lowpower=0 --samples 2 -j 2 --out build/model
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at lowpower=0 --samples 2 -j 2 --out build/model
 
 agreement: all
-	$(SIGNOFF) sim model/model.toml agreement --corner tt --at lowpower=0 --out build/agreement
+	$(SIGNOFF) sim $(CONFIG) agreement --corner tt --at lowpower=0 --out build/agreement
 
 # SIGN-OFF
 signoff: all

@@ -1,6 +1,5 @@
 import json
 import os
-import subprocess
 import sys
 from concurrent import futures
 from pathlib import Path
@@ -118,11 +117,7 @@ def transitions_at_midpoints(codes, inputs, first, last):
 
 def run_part(settings, first, last):
     name = f"ramp_part{first}"
-    (settings["folder"] / f"{name}.sp").write_text(ramp_deck(settings, first, last))
-    with open(settings["folder"] / f"{name}.log", "w") as output:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=settings["folder"], stdout=output, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise model_bench.BenchError(f"ngspice failed on {name}.sp; see {name}.log")
+    model_bench.run(settings, name, ramp_deck(settings, first, last))
     try:
         return sampled_codes(settings["folder"] / f"{name}.txt", settings["vdd"])
     except ramp_codes.WaveError as error:

@@ -16,10 +16,16 @@ VREFP = 1.55
 
 # OFFSET SEARCH
 SEARCH_MV = 40.0
-SEARCH_STEPS = 12
+SEARCH_STEPS = 10
 
 # REGENERATION
 OVERDRIVE_MV = 25.0
+REGENERATION_STEP_PS = 10
+
+# Low-power mode is timed on the fast-mode clock too. Its latch decides in about 1 ns at
+# this overdrive, inside the 2 ns half period, and its own clock's long reset phases
+# would only cost time steps.
+REGENERATION_PERIOD_NS = 4.0
 
 # The latch's differential output is timed between these two levels.
 REGENERATION_FROM_V = 0.05
@@ -29,10 +35,13 @@ REGENERATION_TO_V = 0.5
 REGISTER_SETUP_PS = 150.0
 
 # PREAMPLIFIER LAG
-# Full-scale ramps up and down at each slope, with the clock running.
-LAG_SLOPES_V_PER_NS = (0.05, 0.1, 0.2, 0.3)
+# Full-scale ramps up and down at each slope, with the clock running. A sine near Nyquist
+# crosses the end slices at about 0.1 V/ns, so no slower ramp is needed. The lag is taken
+# in fast mode only, where the sine rows are.
+LAG_SLOPES_V_PER_NS = (0.1, 0.2, 0.3)
 LAG_OVERRANGE_V = 0.025
-LAG_HOLD_NS = 2.0
+LAG_HOLD_NS = 1.0
+LAG_STEP_PS = 50
 
 # NOISE AND BANDWIDTH
 NOISE_SLICE = 16
@@ -241,6 +250,7 @@ def regeneration(settings, trips):
     not depend on how exactly the overdrive is known. The first cycle lies below the trip
     point and the next two above it, so that q rises on the second edge.
     """
+    settings = {**settings, "period_ns": min(settings["period_ns"], REGENERATION_PERIOD_NS)}
     period = settings["period_ns"]
     sources = []
     for k in range(1, SLICES + 1):
@@ -254,7 +264,7 @@ def regeneration(settings, trips):
         sources.append(f"vin{k}_level in_source{k} 0 pwl(" + " ".join(words) + ")")
     stop = 3.0 * period
     nodes = " ".join(f"v(xslice{k}.latch_p) v(xslice{k}.latch_n) v(q{k})" for k in range(1, SLICES + 1))
-    control = [f"save v(clk) {nodes}", f"tran 2p {stop:.4f}n 0 5p",
+    control = [f"save v(clk) {nodes}", f"tran 2p {stop:.4f}n 0 {REGENERATION_STEP_PS}p",
                "set wr_singlescale", "set wr_vecnames", f"wrdata decisions.txt v(clk) {nodes}"]
     body = column("own", "running") + [""] + sources
     run(settings, "decisions", deck("Sesfla column regeneration", settings, body, control))
@@ -309,7 +319,7 @@ def lags(settings, zeros):
     words, stop = ramp_points()
     text = " ".join(f"{value:.6g}n" if index % 2 == 0 else f"{value:.6f}" for index, value in enumerate(words))
     control = ["save v(in_source) " + " ".join(f"v(xslice{k}.preamp_p) v(xslice{k}.preamp_n)" for k in range(1, SLICES + 1)),
-               f"tran 2p {stop:.6g}n 0 5p"]
+               f"tran 2p {stop:.6g}n 0 {LAG_STEP_PS}p"]
     control += [f"let out{k} = v(xslice{k}.preamp_p) - v(xslice{k}.preamp_n)" for k in range(1, SLICES + 1)]
     control += ["set wr_singlescale", "set wr_vecnames",
                 "wrdata lags.txt v(in_source) " + " ".join(f"out{k}" for k in range(1, SLICES + 1))]
@@ -338,7 +348,6 @@ def parameters(settings):
     taps, offsets_mv = offsets(settings)
     gain, zeros, bandwidth, noise = linear(settings, taps)
     tau, intercept = regeneration(settings, taps + 1e-3 * offsets_mv)
-    rise, fall = lags(settings, zeros)
     segments = np.diff(np.concatenate([[VREFN], taps, [VREFP]]))
     values = {
         "vrefn_v": VREFN,
@@ -352,11 +361,11 @@ def parameters(settings):
         "decision_intercept_ps": intercept,
         "decision_budget_ps": 1e3 * settings["period_ns"] - REGISTER_SETUP_PS,
         "bandwidth_mhz": 1e-6 * bandwidth,
-        "lag_slope_v_per_ns": list(LAG_SLOPES_V_PER_NS),
-        "lag_rise_ps": rise.tolist(),
-        "lag_fall_ps": fall.tolist(),
         "preamp_gain": gain.tolist(),
     }
+    if settings["lowpower"] < 0.5:
+        rise, fall = lags(settings, zeros)
+        values.update({"lag_slope_v_per_ns": list(LAG_SLOPES_V_PER_NS), "lag_rise_ps": rise.tolist(), "lag_fall_ps": fall.tolist()})
     return values
 
 

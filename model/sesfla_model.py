@@ -30,6 +30,11 @@ PARAMETERS = {
     "decision_intercept_ps": float,
     "decision_budget_ps": float,
     "bandwidth_mhz": float,
+}
+
+# The lag tables come as a group or not at all. Without them the model gives the static
+# figures only, as it does in low-power mode, where no row asks for a sine.
+LAG_PARAMETERS = {
     "lag_slope_v_per_ns": list,
     "lag_rise_ps": list,
     "lag_fall_ps": list,
@@ -58,8 +63,12 @@ def check_parameters(values, source="parameters"):
     missing = sorted(set(PARAMETERS) - set(values))
     if missing:
         raise ParameterError(f"{source}: missing {', '.join(missing)}")
+    given = set(LAG_PARAMETERS) & set(values)
+    if given and given != set(LAG_PARAMETERS):
+        raise ParameterError(f"{source}: missing {', '.join(sorted(set(LAG_PARAMETERS) - given))}")
+    expected = {**PARAMETERS, **LAG_PARAMETERS} if given else PARAMETERS
     checked = dict(values)
-    for name, kind in PARAMETERS.items():
+    for name, kind in expected.items():
         value = values[name]
         if kind is float:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -77,6 +86,17 @@ def check_parameters(values, source="parameters"):
     for name in ("taps_v", "offsets_mv"):
         if len(checked[name]) != SLICES:
             raise ParameterError(f"{source}: {name} holds {len(checked[name])} values, not {SLICES}")
+    if given:
+        check_lags(checked, source)
+    for name in ("period_ns", "tau_ps", "bandwidth_mhz"):
+        if checked[name] <= 0:
+            raise ParameterError(f"{source}: {name} is not positive")
+    if checked["vrefp_v"] <= checked["vrefn_v"]:
+        raise ParameterError(f"{source}: vrefp_v is not above vrefn_v")
+    return checked
+
+
+def check_lags(checked, source):
     slopes = checked["lag_slope_v_per_ns"]
     if slopes.ndim != 1 or len(slopes) < 2:
         raise ParameterError(f"{source}: lag_slope_v_per_ns holds fewer than two slopes")
@@ -89,12 +109,10 @@ def check_parameters(values, source="parameters"):
         checked[name] = table
     if np.any(np.diff(checked["lag_slope_v_per_ns"]) <= 0):
         raise ParameterError(f"{source}: lag_slope_v_per_ns does not increase")
-    for name in ("period_ns", "tau_ps", "bandwidth_mhz"):
-        if checked[name] <= 0:
-            raise ParameterError(f"{source}: {name} is not positive")
-    if checked["vrefp_v"] <= checked["vrefn_v"]:
-        raise ParameterError(f"{source}: vrefp_v is not above vrefn_v")
-    return checked
+
+
+def has_lags(parameters):
+    return "lag_slope_v_per_ns" in parameters
 
 
 def lsb(parameters):
@@ -170,6 +188,8 @@ def preamp_lag_s(parameters, slope_v_per_s):
     The result has a row for each sample and a column for each slice. Slopes outside the
     table take its nearest end.
     """
+    if not has_lags(parameters):
+        raise ParameterError("the parameters hold no lag tables, so the model cannot convert a moving input")
     table = parameters["lag_slope_v_per_ns"]
     magnitude = np.clip(np.abs(np.asarray(slope_v_per_s, dtype=float)) * 1e-9, table[0], table[-1])
     rise = interpolate.interp1d(table, parameters["lag_rise_ps"], axis=-1)(magnitude).T
@@ -266,23 +286,28 @@ def instance_sndr_db(parameters, transitions, rng, phase=0.0):
 def results(parameters, instances=2000, seed=1, sine_instances=50):
     rng = np.random.default_rng(seed)
     drawn = draw_transitions(parameters, rng, instances)
-    ideal = ladder_taps(parameters, np.zeros(SEGMENTS))
-    sndr = [instance_sndr_db(parameters, row, rng) for row in drawn[:sine_instances]]
-    return {
+    measured = measured_transitions(parameters)
+    figures = {
         "yield_pct": yield_pct(drawn),
         "dnl_half_lsb_pct": dnl_half_lsb_pct(drawn),
-        "sndr_db": float(np.median(sndr)),
-        "sndr_ideal_ladder_db": instance_sndr_db(parameters, ideal, rng),
+    }
+    if has_lags(parameters):
+        ideal = ladder_taps(parameters, np.zeros(SEGMENTS))
+        sndr = [instance_sndr_db(parameters, row, rng) for row in drawn[:sine_instances]]
+        figures["sndr_db"] = float(np.median(sndr))
+        figures["sndr_ideal_ladder_db"] = instance_sndr_db(parameters, ideal, rng)
+    figures.update({
         "worst_dnl_lsb": float(np.max(np.abs(dnl(drawn)))),
         "worst_inl_lsb": float(np.max(np.abs(inl(drawn)))),
-        "measured_missing_codes": int(missing_codes(measured_transitions(parameters))),
-        "measured_worst_dnl_lsb": float(np.max(np.abs(dnl(measured_transitions(parameters))))),
-        "measured_worst_inl_lsb": float(np.max(np.abs(inl(measured_transitions(parameters))))),
-    }
+        "measured_missing_codes": int(missing_codes(measured)),
+        "measured_worst_dnl_lsb": float(np.max(np.abs(dnl(measured)))),
+        "measured_worst_inl_lsb": float(np.max(np.abs(inl(measured)))),
+    })
+    return figures
 
 
 def extracted(parameters):
-    return {
+    figures = {
         "offset_mean_mv": offset_mean_mv(parameters),
         "offset_sigma_mv": offset_sigma_mv(parameters),
         "segment_sigma": parameters["segment_sigma"],
@@ -290,9 +315,11 @@ def extracted(parameters):
         "tau_ps": parameters["tau_ps"],
         "late_overdrive_uv": 1e6 * late_overdrive_v(parameters),
         "bandwidth_mhz": parameters["bandwidth_mhz"],
-        "lag_rise_ps_at_full_slope": float(np.median(1e12 * preamp_lag_s(parameters, [FULL_SLOPE_V_PER_S]))),
-        "lag_fall_ps_at_full_slope": float(np.median(1e12 * preamp_lag_s(parameters, [-FULL_SLOPE_V_PER_S]))),
     }
+    if has_lags(parameters):
+        figures["lag_rise_ps_at_full_slope"] = float(np.median(1e12 * preamp_lag_s(parameters, [FULL_SLOPE_V_PER_S])))
+        figures["lag_fall_ps_at_full_slope"] = float(np.median(1e12 * preamp_lag_s(parameters, [-FULL_SLOPE_V_PER_S])))
+    return figures
 
 
 def main(arguments):

@@ -160,6 +160,28 @@ def test_lag_table_a_row_a_slice():
         model.check_parameters(values)
 
 
+def test_static_parameters_give_static_figures(tmp_path, capsys):
+    values = ideal_parameters()
+    for name in model.LAG_PARAMETERS:
+        del values[name]
+    path = tmp_path / "static.json"
+    path.write_text(json.dumps(values))
+    assert model.main([str(path), "--instances", "20"]) == 0
+    printed = capsys.readouterr().out
+    assert "\nyield_pct = 100" in "\n" + printed
+    assert "sndr_db" not in printed
+    parameters = model.read_parameters(path)
+    with pytest.raises(model.ParameterError, match="lag tables"):
+        model.instance_sndr_db(parameters, model.measured_transitions(parameters), np.random.default_rng(1))
+
+
+def test_part_of_the_lag_tables_fails():
+    values = ideal_parameters()
+    del values["lag_fall_ps"]
+    with pytest.raises(model.ParameterError, match="lag_fall_ps"):
+        model.check_parameters(values)
+
+
 # BENCH HELPERS
 def test_midpoint_transitions():
     import agreement_bench
