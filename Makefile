@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/sesfla.toml
 
-.PHONY: all deps test ramp sine model agreement signoff check clean
+.PHONY: all deps test ramp sine model agreement plots signoff check clean
 
 all: encoder layout
 
@@ -11,7 +11,7 @@ include layout/layout.mk
 
 # PYTHON PACKAGES
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy scipy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy scipy matplotlib
 
 # SHORT TESTS
 test: deps all
@@ -33,6 +33,19 @@ model: all
 
 agreement: all
 	$(SIGNOFF) sim $(CONFIG) agreement --corner tt --at lowpower=0 --out build/agreement
+
+# DATASHEET FIGURES
+# They read the runs that `make signoff` and `make sine` leave in build/, and fail if one is missing.
+SIGNOFF_RUN ?= build/signoff/sesfla
+RUNS = $(SIGNOFF_RUN)/spec
+SINE_RUN ?= build/sine/spec/sine/tt_lowpower_0.0
+
+plots: deps
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) bias --corner tt --at lowpower=0,1 -j 2 --out build/bias > build/bias.log
+	$(PYTHON) doc/plots/datasheet_plots.py --agreement $(RUNS)/agreement/tt_lowpower_0 \
+	  --model $(RUNS)/model/ss_cold_lowpower_0_sample_1 $(RUNS)/model/tt_lowpower_0_sample_1 $(RUNS)/model/ss_hot_lowpower_0_sample_1 \
+	  --sine $(SINE_RUN) --signoff $(SIGNOFF_RUN) --bias-log build/bias.log --out doc/plots
 
 # SIGN-OFF
 signoff: all

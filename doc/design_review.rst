@@ -190,8 +190,8 @@ made with copies of its benches. The plan was then changed for F1 and F3 and rev
      - moderate
      - The model takes each slice's rising and falling lag against input slope from
        full-scale ramps of the column at its corner. Mismatch-free at typical it reads
-       22.7 to 23.0 dB against 24.4 dB from the extracted sine bench. With every slice
-       given the median lag it would read about 30 dB, so the spread of the lag along
-       the column is what the model finds.
-     - model and agreement benches, run from model/model.toml and not yet in CI;
+       23.6 dB against 24.4 dB from the extracted sine bench. With every slice given the
+       median lag it would read about 30 dB, so the spread of the lag along the column
+       is what the model finds.
+     - model and agreement benches (sndr_nyquist and agreement rows);
        doc/notes/model-first-runs.md.

@@ -3,6 +3,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent import futures
 from pathlib import Path
 
 import numpy as np
@@ -155,6 +156,19 @@ def crossings(times, values, level, rising):
 
 
 # TAPS AND OFFSETS
+def ladder_taps(settings):
+    """Tap voltages at the operating point of the column, every latch in reset."""
+    control = ["op"]
+    for k in range(1, SLICES + 1):
+        control += [f"let tap{k} = v(tap{k})", f"echo tap_v{k} = $&tap{k}"]
+    body = column("own", "reset") + [""] + [f"vin{k}_level in_source{k} 0 {VREFN + 0.025 * k}" for k in range(1, SLICES + 1)]
+    printed = run(settings, "taps", deck("Sesfla ladder taps", settings, body, control))
+    taps = printed_values(printed, "tap_v")
+    if len(taps) != SLICES:
+        raise BenchError("the operating point printed too few taps; see taps.log")
+    return np.array([taps[f"tap_v{k}"] for k in range(1, SLICES + 1)])
+
+
 def offsets(settings):
     """Taps from the operating point, then the 31 trip points bisected together."""
     control = ["save " + " ".join(f"v(q{k}) v(tap{k})" for k in range(1, SLICES + 1)),
@@ -344,10 +358,30 @@ def lags(settings, zeros):
 
 
 # PARAMETERS
-def parameters(settings):
+def comparators(settings):
+    """Taps and offsets from the bisection, then regeneration at the trip points found."""
     taps, offsets_mv = offsets(settings)
-    gain, zeros, bandwidth, noise = linear(settings, taps)
     tau, intercept = regeneration(settings, taps + 1e-3 * offsets_mv)
+    return taps, offsets_mv, tau, intercept
+
+
+def preamplifiers(settings):
+    """Gain, static zero, bandwidth and noise, and in fast mode the lag tables."""
+    gain, zeros, bandwidth, noise = linear(settings, ladder_taps(settings))
+    if settings["lowpower"] > 0.5:
+        return gain, bandwidth, noise, {}
+    rise, fall = lags(settings, zeros)
+    tables = {"lag_slope_v_per_ns": list(LAG_SLOPES_V_PER_NS), "lag_rise_ps": rise.tolist(), "lag_fall_ps": fall.tolist()}
+    return gain, bandwidth, noise, tables
+
+
+def parameters(settings):
+    # The two chains share no deck, so they run side by side, one ngspice each.
+    with futures.ThreadPoolExecutor(2) as pool:
+        comparator_chain = pool.submit(comparators, settings)
+        preamplifier_chain = pool.submit(preamplifiers, settings)
+        taps, offsets_mv, tau, intercept = comparator_chain.result()
+        gain, bandwidth, noise, tables = preamplifier_chain.result()
     segments = np.diff(np.concatenate([[VREFN], taps, [VREFP]]))
     values = {
         "vrefn_v": VREFN,
@@ -362,10 +396,8 @@ def parameters(settings):
         "decision_budget_ps": 1e3 * settings["period_ns"] - REGISTER_SETUP_PS,
         "bandwidth_mhz": 1e-6 * bandwidth,
         "preamp_gain": gain.tolist(),
+        **tables,
     }
-    if settings["lowpower"] < 0.5:
-        rise, fall = lags(settings, zeros)
-        values.update({"lag_slope_v_per_ns": list(LAG_SLOPES_V_PER_NS), "lag_rise_ps": rise.tolist(), "lag_fall_ps": fall.tolist()})
     return values
 
 

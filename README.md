@@ -19,80 +19,20 @@ The whole converter is hand-written SPICE on the kit's devices, with the encoder
 | Block | File | Contents |
 |---|---|---|
 | sesfla_slice | spice/sesfla_slice.spice | ladder segment, preamplifier, StrongARM latch, SR latch |
-| sesfla_bias | spice/sesfla_bias.spice | iref mirror into vbp and vbl, x4 switched by lowpower, MOS decoupling |
+| sesfla_bias | spice/sesfla_bias.spice | iref mirror into vbp and vbl, x4 switched by lowpower (the decoupling sits in the slices) |
 | sesfla_clkdrv | spice/sesfla_clkdrv.spice | tapered inverter chain to the 31 latch clocks |
 | sesfla_encoder | rtl/sesfla_encoder.sv | therm register, majority filter, Gray register, binary, code register |
 | sesfla_adc | spice/sesfla_adc.spice | the column, ladder top segment, bias, clock driver, encoder, wire estimates |
 
-## Ports
+## Datasheet
 
-| Port | Direction | Description |
-|---|---|---|
-| vin | in | analog input, 0.75 to 1.55 V, driven from 50 ohm |
-| vrefp, vrefn | in | ladder ends, 1.55 V and 0.75 V from bench references |
-| iref | in | 20 uA bias reference current, sunk by the bias generator |
-| clk | in | sample clock, rising edge samples |
-| lowpower | in | static mode pin, high selects 62.5 MS/s |
-| rst_n | in | synchronous active-low reset of the encoder |
-| code[4:0] | out | binary code, registered, valid 3 cycles after the sampling edge |
-| vdda, vssa | supply | slices, bias generator, clock driver |
-| vddd, vssd | supply | encoder |
-
-## Results
-
-The comparator slice in every bench is the netlist that signoff extracts from the drawn slice (capacitance only). The bias generator, the clock driver and the encoder are simulated from their SPICE, the encoder as synthesised kit cells. The extracted figures come from the runs named beside them. The schematic figures are those of the previous slice (pair 40/0.5 um, wire estimates, decoupling in the bias generator), from the CI run of commit 71dab5f, and are kept for comparison. No mismatch is simulated unless samples are given.
-
-| Row | Limit | Extracted slice | Schematic | Where |
-|---|---|---|---|---|
-| Ramp, typical: missing codes | 0 | 0 | 0 | ramp, tt, both modes |
-| Ramp, typical: codes out of order | 0 | 0 | 0 | ramp, tt, both modes |
-| Ramp, every corner: missing codes | 0 | 0 | 0 | ramp, tt, ss_cold, ss_hot, ff_cold, both modes |
-| Ramp, every corner: codes out of order | 0 | 0 | 0 | ramp, tt, ss_cold, ss_hot, ff_cold, both modes |
-| Comparator offset sigma | 4.0 mV | 2.92 mV (ss_cold, low power) | 2.21 mV | offset, worst of ss_cold and ss_hot and both modes, sigma of 30 samples |
-| Offset sigma at the far end (project row) | 4.0 mV | 2.23 mV (ss_cold, fast) | not run | offset, as above |
-| Decision time at 12.5 mV | 1.6 ns | 0.74 ns | 0.53 ns | decision, ss_hot, fast mode, worse end of the column |
-| vbl kick at the far end (project row, budget) | 10 mV | 8.5 mV | not run | decision, ss_hot, fast mode |
-| Power, fast mode | 15 mW | 11.77 mW | 11.71 mW | power, tt |
-| Power, low-power mode | 4.5 mW | 3.21 mW | 3.21 mW | power, tt |
-| No-missing-code yield | 99% | 100% (model, ss_cold and ss_hot, both modes, two draws) | | model bench, model/model.toml |
-| INL agreement, model against transistors | 0.15 LSB | 0.062 LSB | | agreement bench, model/model.toml, tt |
-| Encoder bench failures | 0 | 0 | 0 | encoder (Icarus, RTL) |
-| Encoder bench failures on the synthesised gates (project row) | 0 | 0 | not run | encoder_gates (Icarus, gate-level netlist with the kit's cell models) |
-| Encoder outputs unknown after reset | 0 | 0 | 0 | reset (Icarus, RTL) |
-| Encoder setup slack at 250 MHz | 0 ns | 0.554 ns | 0.554 ns | flow, worst of slow and fast |
-| Encoder hold slack | 0 ns | 0.066 ns | 0.066 ns | flow, worst of slow and fast |
-| Encoder routing violations | 0 | 0 | 0 | flow |
-| Codes off by more than 1 LSB with tap 16 resolving late (project row) | 0 | 0 | 0 | late, tt, gates as transistors |
-
-The extracted figures of the rows come from the clean-clone CI run of commit 25523b2 (`signoff run signoff/sesfla.toml`), and agree with `signoff sim signoff/sesfla.toml offset --corner ss_hot,ss_cold`, the same for decision, and `signoff sim signoff/sesfla.toml power --corner tt`. The encoder rows read the same as before, since the encoder did not change. The crossing runs are in doc/crossings.md.
-
-The design figures that no row binds:
-
-| Figure | Value | Where |
-|---|---|---|
-| SNDR near Nyquist, 119.1 MHz, 128 samples, fast mode | 24.4 dB extracted; 24.3 dB schematic (pair 28/0.35, latch input 8/0.3, no wire estimates); 20.6 dB with the pair 40/0.5 | sine, tt (`make sine`); doc/notes/extracted-preamp-slower.md |
-| Preamplifier lag after a 200 mV step, rising and falling | 80 and 180 ps extracted, 53 and 114 ps schematic | preamp_step, tt, fast mode |
-| Preamplifier 10 to 90% rise after the step | 286 ps extracted, 125 ps schematic | preamp_step, tt, fast mode |
-| vbl kick at a clock edge, near and far end | 8.9 and 9.1 mV (extracted) | decision, tt, fast mode |
-| Decision time at 12.5 mV, typical | 0.53 ns (extracted) | decision, tt, fast mode |
-| Clock edge, 10 to 90% at the far slice | 94 ps | clkdrv, tt |
-| Clock skew along the column | 16 ps | clkdrv, tt |
-| Wake-up after power-up, bias lines within 1% | 1.59 us (fast), 1.17 us (low power) | bias, tt |
-| Mode change, bias lines within 1% | 0.31 us (to low power), 0.62 us (to fast) | bias, tt |
-| Latency, sampling edge to code | 3 clock cycles | encoder |
-
-Rows not yet met or not yet built are listed with their reasons in `signoff/pending`.
+doc/datasheet.md holds the ports, the operating conditions, every row of the specification with its figure, corner, source and run, the design figures that no row binds, and the typical curves. Rows not yet met or not yet built are listed with their reasons in `signoff/pending`.
 
 ## Model
 
-The behavioural model in model/sesfla_model.py places transition k at ladder tap k plus the offset of slice k, adds the input-referred noise, lets each slice see vin through its preamplifier's rising or falling lag at the input's slope, and lets a latch left with too little overdrive resolve at random, which the majority filter bounds to 1 LSB. It gives yield, DNL, INL and SNDR. Its parameters come from the model bench, which simulates the extracted column at the corner it runs at. Both model benches run from model/model.toml and not yet in CI, because the model rows need twelve runs of about 23 minutes. Their first runs are in doc/notes/model-first-runs.md.
+The behavioural model in model/sesfla_model.py places transition k at ladder tap k plus the offset of slice k, adds the input-referred noise, lets each slice see vin through its preamplifier's rising or falling lag at the input's slope, and lets a latch left with too little overdrive resolve at random, which the majority filter bounds to 1 LSB. It gives yield, DNL, INL and SNDR.
 
-| Figure (model, typical, fast mode) | Value | Where |
-|---|---|---|
-| SNDR near Nyquist, stretch row 29 dB | 23.0 and 23.1 dB on two draws, 22.7 to 23.0 dB mismatch-free | `make model`, `make agreement` |
-| Instances with every DNL within 0.5 LSB, stretch row 50% | 91.2 and 99.7% | `make model` |
-| Input-referred noise, estimate from .noise | 0.29 mV rms | `make model` |
-| Regeneration time constant | 33 to 36 ps | `make model` |
+Its parameters come from the model bench (model/model_bench.py), which simulates the extracted column at the corner that it runs at. It bisects the 31 trip points of one mismatch draw together, reads gain, bandwidth and noise from operating points, .ac and .noise, times the latch's regeneration, and in fast mode ramps the column at three slopes for the lag tables. The agreement bench (model/agreement_bench.py) sets a mismatch-free transistor ramp in four parts against the model replaying the same input samples. Both run in CI. The model's figures are in the datasheet, and doc/notes/model-first-runs.md records how the benches were brought to their present cost.
 
 ## Slice layout
 
@@ -130,8 +70,23 @@ Two commands do all the set-up on a fresh machine:
 | `make signoff-slice` | draws the slice and runs `signoff run signoff/slice.toml` (DRC, LVS, extraction, decision time, the layout fault) |
 | `make model` | runs the model bench at typical in fast mode on two mismatch draws, printing the model's parameters, yield, SNDR and DNL share |
 | `make agreement` | runs the agreement bench, a mismatch-free transistor ramp in four parts against the model |
+| `make plots` | draws the datasheet's curves into doc/plots/ from the runs of `make signoff` and `make sine` (SIGNOFF_RUN and SINE_RUN name other run folders) |
 
 CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` beside the shared documents took 1474 s on 8 cores (commit 1223cff) with nothing else running, within the 30 minute aim. Almost all of it is `signoff run signoff/sesfla.toml`: its rows took 1302 s, set by the eight whole-converter ramps, which run side by side at about 2.4 GB each on the extracted slice, and the three circuit and logic faults took 155 s. The power runs follow the ramps. signoff/slice.toml takes under a minute. The rows' figures above come from the run of commit 25523b2 and read the same in the later runs. The model benches are not in CI yet.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and the row beside it must fail on that copy.
+
+| Patch | Slip | Row that catches it |
+|---|---|---|
+| preamp_diode_tail_size.patch | the vbp diode drawn at the preamplifier tail's size, so each tail carries 20 uA instead of 150 uA | yield (model) |
+| latch_diode_tail_size.patch | the vbl diode drawn at the latch tail's size, so each latch runs on 20 uA | decision_time |
+| encoder_no_majority.patch | the majority filter bypassed | encoder_bench |
+| encoder_binary_before_register.patch | binary formed ahead of the Gray register | late_tap16 |
+| load_via_missing.patch | one via of the load array left out of the drawn slice | LVS (signoff/slice.toml) |
+
+With the preamplifier fault the model bench reads a preamplifier gain of 1.27 to 1.38 instead of 6.7 to 7.1 and an offset sigma of 8.4 to 8.8 mV instead of 2.2 to 3.0 mV at ss_cold in fast mode, and a yield of 48.8 and 56% on the two draws (`signoff sim signoff/sesfla.toml model --corner ss_cold --at lowpower=0 --samples 2` on a patched copy). The mismatch-free ramp at typical in fast mode still gives all 32 codes in order on that copy, so the ramp rows do not see the slip.
 
 ## Repository
 
@@ -141,11 +96,11 @@ CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `s
 | rtl/ | the encoder, its synthesis script and its SPICE writer |
 | layout/ | the Magic script of the slice, its make rules and its plot script |
 | benches/ | ngspice decks and the benches' own scripts |
-| model/ | the behavioural model, its command benches and their configuration |
+| model/ | the behavioural model and its command benches |
 | flow/ | ORFS configuration, SDC and the flow script of the encoder |
 | signoff/ | sesfla.toml, slice.toml, the copied limits, pending |
 | tests/ | short tests of the project's own measurements, the encoder benches |
-| doc/ | design review, design notes |
+| doc/ | datasheet and its plot script, design review, design notes |
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # First runs of the model bench
 
-The behavioural model (model/sesfla_model.py) takes its parameters from block simulations of the column, which model/model_bench.py runs on the extracted slice. The agreement bench (model/agreement_bench.py) sets a mismatch-free transistor ramp against the model replaying the same input samples. Both run from model/model.toml and are not yet in CI. This note records their first whole runs at typical in fast mode:
+The behavioural model (model/sesfla_model.py) takes its parameters from block simulations of the column, which model/model_bench.py runs on the extracted slice. The agreement bench (model/agreement_bench.py) sets a mismatch-free transistor ramp against the model replaying the same input samples. At first both ran from a configuration of their own, model/model.toml, outside CI. This note records their first whole runs at typical in fast mode, and how the decks were then made cheap enough for CI:
 
 - `signoff sim model/model.toml model --corner tt --at lowpower=0 --samples 2 -j 2`
 - `signoff sim model/model.toml agreement --corner tt --at lowpower=0`
@@ -46,8 +46,19 @@ The lag of the preamplifier output behind vin depends on the slice. In the misma
 
 A first version of the regeneration deck stepped each input 1, 4 or 16 mV above the trip point that the bisection had found, after a cycle 20 mV below it. Many slices still decided low at 1 mV, and slices 16 to 18 still did at 4 mV. The bisection holds the input still from an operating point for two cycles, and a moving input sees a trip point several millivolts higher in the middle of the column. The lag deck points the same way, since at the slowest slope the mid-column lag reads as an input offset of about 10 mV. The cause is not found yet. The regeneration deck now reads tau from the growth of the latch's differential output, which needs no exact overdrive. The agreement row holds all the same, because the endpoint INL takes out a shift common to the column.
 
-## Not yet done
+## Cheaper decks for CI
 
-- The benches join signoff/sesfla.toml once their runs fit the CI budget. The yield and stretch rows need twelve model runs at four corners, and each run takes 23 to 28 minutes on the extracted column.
-- The stretch rows have not been run at ff_cold.
-- The model fault and the datasheet are not built.
+The first model runs took 20 to 28 minutes each, and the rows need ten of them, which CI could not hold. At typical in fast mode the lag deck took 14 minutes, the offset search 3, the regeneration deck 2 and the rest under a minute. We changed the decks as follows, against the mismatch-free column at typical unless a corner is named:
+
+| Change | Effect | Time |
+|---|---|---|
+| Lag deck step from 5 to 20 ps, holds between ramps from 2 to 1 ns | lags within 2 ps at every slice and slope, one outlier of 159 ps at a crossing near a clock edge | 570 s to 294 s |
+| Lag deck step 50 ps, slopes 0.1, 0.2 and 0.3 V/ns | the same lags within 2 ps of the 20 ps step | 111 s to 89 s |
+| Bisection in 10 steps instead of 12 | offsets within 0.03 mV | 158 s to 129 s |
+| Regeneration deck step from 5 to 10 ps | tau 32.97 against 32.98 ps | 113 s to 79 s |
+| Low power: regeneration deck on the 4 ns clock, no lag deck | tau 2 to 3% higher at ss_cold (77.7 to 87.6 ps against 75.8 to 85.4 ps on two draws), 78.6 against 78.2 ps at typical, yield and offsets unchanged | |
+| The bisection and regeneration decks side by side with the taps, gain, noise and lag decks | every parameter the same to the last digit | whole run 339 s to 235 s in fast mode, 545 s to 293 s in low power |
+
+A shorter bisection run that read q after the first decision instead of the second moved the offsets of slices 21 to 31 by up to 0.44 mV, so each step still simulates two cycles.
+
+Dropping the 0.05 V/ns ramp gives every slice crossed slower than 0.1 V/ns the lag at 0.1 V/ns. A sine near Nyquist crosses the end slices at about that slope, and the mismatch-free model SNDR that the agreement bench prints moved from the 22.7 to 23.0 dB above to 23.6 dB, against 24.4 dB from the extracted sine bench. A whole model run now takes about 4 minutes in fast mode and 5 in low-power mode on a quiet machine, where no sine row asks for the lag tables and the model gives its static figures only. The agreement bench, with its four ramp parts and the model bench side by side, took 13 minutes and again read 0.062 LSB.
