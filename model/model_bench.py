@@ -235,7 +235,9 @@ def linear(settings, taps):
     gains = printed_values(printed, "gain")
     zeros = printed_values(printed, "zero_v")
 
-    # A noise analysis saves nothing once a save list is set, so it runs in a deck of its own.
+    # The noise is an estimate from .noise with the latches held in reset, because ngspice has
+    # no periodic noise analysis and its devices are silent in transient. A noise analysis
+    # saves nothing once a save list is set, so it runs in a deck of its own.
     control = [f"noise v(xslice{NOISE_SLICE}.preamp_p, xslice{NOISE_SLICE}.preamp_n) vin{NOISE_SLICE}_level dec 20 1e3 1e11",
                "setplot noise2", "echo output_noise_v = $&onoise_total"]
     printed = run(settings, "noise", deck("Sesfla preamplifier noise", settings, body, control))
@@ -428,6 +430,7 @@ def main():
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     print(f"preamp_gain_mean = {np.mean(values['preamp_gain']):.4g}")
+    print(f"noise_uv is an estimate from .noise of the preamplifier at slice {NOISE_SLICE}, latches in reset")
     for name, value in {**model.extracted(checked), **model.results(checked)}.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
