@@ -16,8 +16,10 @@ VREFN = 0.75
 VREFP = 1.55
 
 # OFFSET SEARCH
-SEARCH_MV = 40.0
-SEARCH_STEPS = 10
+# The range is four LSB either side, so that a column with weak preamplifiers still gets
+# a yield rather than no value. Twelve steps keep the resolution at 0.05 mV.
+SEARCH_MV = 100.0
+SEARCH_STEPS = 12
 
 # REGENERATION
 OVERDRIVE_MV = 25.0

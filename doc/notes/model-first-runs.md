@@ -55,6 +55,7 @@ The first model runs took 20 to 28 minutes each, and the rows need ten of them, 
 | Lag deck step from 5 to 20 ps, holds between ramps from 2 to 1 ns | lags within 2 ps at every slice and slope, one outlier of 159 ps at a crossing near a clock edge | 570 s to 294 s |
 | Lag deck step 50 ps, slopes 0.1, 0.2 and 0.3 V/ns | the same lags within 2 ps of the 20 ps step | 111 s to 89 s |
 | Bisection in 10 steps instead of 12 | offsets within 0.03 mV | 158 s to 129 s |
+| Bisection over plus or minus 100 mV in 12 steps (doc/notes/model-offset-range.md) | offset mean -5.607 against -5.604 mV, sigma 0.657 against 0.655 mV | whole run 235 s to 246 s in fast mode |
 | Regeneration deck step from 5 to 10 ps | tau 32.97 against 32.98 ps | 113 s to 79 s |
 | Low power: regeneration deck on the 4 ns clock, no lag deck | tau 2 to 3% higher at ss_cold (77.7 to 87.6 ps against 75.8 to 85.4 ps on two draws), 78.6 against 78.2 ps at typical, yield and offsets unchanged | |
 | The bisection and regeneration decks side by side with the taps, gain, noise and lag decks | every parameter the same to the last digit | whole run 339 s to 235 s in fast mode, 545 s to 293 s in low power |
