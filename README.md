@@ -86,7 +86,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | encoder_binary_before_register.patch | binary formed ahead of the Gray register | late_tap16 |
 | load_via_missing.patch | one via of the load array left out of the drawn slice | LVS (signoff/slice.toml) |
 
-With the preamplifier fault the model bench reads a preamplifier gain of 1.27 to 1.38 instead of 6.7 to 7.1 and an offset sigma of 8.4 to 8.8 mV instead of 2.2 to 3.0 mV at ss_cold in fast mode, and a yield of 48.8 and 56% on the two draws, and a yield of 4.4 and 7.2% at ss_hot in fast mode (`signoff sim signoff/sesfla.toml model --corner ss_cold,ss_hot --at lowpower=0 --samples 2` on a patched copy). In low-power mode the mirror shares its 20 uA among the big diode and three small ones, and the yield stays at 100%. The mismatch-free ramp at typical in fast mode still gives all 32 codes in order on that copy, so the ramp rows do not see the slip.
+With the preamplifier fault the model bench reads a preamplifier gain of 1.27 to 1.38 instead of 6.7 to 7.1 and an offset sigma of 8.4 to 8.8 mV instead of 2.2 to 3.0 mV at ss_cold in fast mode, and a yield of 48.8 and 56% on the two draws, and a yield of 4.4 and 7.2% at ss_hot in fast mode (`signoff sim signoff/sesfla.toml model --corner ss_cold,ss_hot --at lowpower=0 --samples 2` on a patched copy). In low-power mode the mirror shares its 20 uA among the big diode and three small ones, and the yield stays at 100% at ss_cold and ss_hot. The mismatch-free ramp at typical in fast mode still gives all 32 codes in order on that copy, so the ramp rows do not see the slip.
 
 ## Repository
 
