@@ -17,13 +17,17 @@ SLICES = model.SLICES
 LSB = (model_bench.VREFP - model_bench.VREFN) / model.CODES
 
 # RAMP PARTS
-# Four sweeps of at most eight transitions run side by side, each from half an LSB below
-# its first transition to half an LSB above its last, at 1/16 LSB a clock cycle.
+# Four sweeps of at most eight transitions, each from half an LSB below its first
+# transition to half an LSB above its last, at 1/16 LSB a clock cycle.
 PARTS = ((1, 8), (9, 16), (17, 24), (25, 31))
 STEPS_PER_LSB = 16
 RESET_CYCLES = 4
 SETTLING_CYCLES = 6
 TAIL_CYCLES = 6
+
+# Each part is a whole converter of about 2.4 GB. Two at a time, beside the model bench's
+# column, keep the bench within 6.5 GB while CI runs seven more jobs.
+PARTS_AT_ONCE = 2
 
 # A code registered at edge j was sampled at edge j - 3.
 LATENCY = 3
@@ -127,10 +131,10 @@ def run_part(settings, first, last):
 def main():
     try:
         settings = model_bench.settings_from_environment()
-        with futures.ThreadPoolExecutor(len(PARTS) + 1) as pool:
-            blocks = pool.submit(model_bench.parameters, settings)
-            parts = [pool.submit(run_part, settings, first, last) for first, last in PARTS]
-            values = blocks.result()
+        with futures.ThreadPoolExecutor(1) as blocks, futures.ThreadPoolExecutor(PARTS_AT_ONCE) as ramp_parts:
+            model_run = blocks.submit(model_bench.parameters, settings)
+            parts = [ramp_parts.submit(run_part, settings, first, last) for first, last in PARTS]
+            values = model_run.result()
             ramps = [part.result() for part in parts]
         path = settings["folder"] / "model_parameters.json"
         path.write_text(json.dumps(values, indent=1) + "\n")

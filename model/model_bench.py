@@ -3,7 +3,6 @@ import math
 import os
 import subprocess
 import sys
-from concurrent import futures
 from pathlib import Path
 
 import numpy as np
@@ -380,12 +379,10 @@ def preamplifiers(settings):
 
 
 def parameters(settings):
-    # The two chains share no deck, so they run side by side, one ngspice each.
-    with futures.ThreadPoolExecutor(2) as pool:
-        comparator_chain = pool.submit(comparators, settings)
-        preamplifier_chain = pool.submit(preamplifiers, settings)
-        taps, offsets_mv, tau, intercept = comparator_chain.result()
-        gain, bandwidth, noise, tables = preamplifier_chain.result()
+    # The two chains share no deck but run one after the other. Side by side they need
+    # 3 GB, and with eight runs of the column at once the machine runs out of memory.
+    taps, offsets_mv, tau, intercept = comparators(settings)
+    gain, bandwidth, noise, tables = preamplifiers(settings)
     segments = np.diff(np.concatenate([[VREFN], taps, [VREFP]]))
     values = {
         "vrefn_v": VREFN,

@@ -58,8 +58,8 @@ The first model runs took 20 to 28 minutes each, and the rows need ten of them, 
 | Bisection over plus or minus 100 mV in 12 steps (doc/notes/model-offset-range.md) | offset mean -5.607 against -5.604 mV, sigma 0.657 against 0.655 mV | whole run 235 s to 246 s in fast mode |
 | Regeneration deck step from 5 to 10 ps | tau 32.97 against 32.98 ps | 113 s to 79 s |
 | Low power: regeneration deck on the 4 ns clock, no lag deck | tau 2 to 3% higher at ss_cold (77.7 to 87.6 ps against 75.8 to 85.4 ps on two draws), 78.6 against 78.2 ps at typical, yield and offsets unchanged | |
-| The bisection and regeneration decks side by side with the taps, gain, noise and lag decks | every parameter the same to the last digit | whole run 339 s to 235 s in fast mode, 545 s to 293 s in low power |
+| The bisection and regeneration decks side by side with the taps, gain, noise and lag decks, later withdrawn (doc/notes/ci-out-of-memory.md) | every parameter the same to the last digit | whole run 339 s to 235 s in fast mode, 545 s to 293 s in low power |
 
 A shorter bisection run that read q after the first decision instead of the second moved the offsets of slices 21 to 31 by up to 0.44 mV, so each step still simulates two cycles.
 
-Dropping the 0.05 V/ns ramp gives every slice crossed slower than 0.1 V/ns the lag at 0.1 V/ns. A sine near Nyquist crosses the end slices at about that slope, and the mismatch-free model SNDR that the agreement bench prints moved from the 22.7 to 23.0 dB above to 23.6 dB, against 24.4 dB from the extracted sine bench. A whole model run now takes about 4 minutes in fast mode and 5 in low-power mode on a quiet machine, where no sine row asks for the lag tables and the model gives its static figures only. The agreement bench, with its four ramp parts and the model bench side by side, took 13 minutes and again read 0.062 LSB.
+Dropping the 0.05 V/ns ramp gives every slice crossed slower than 0.1 V/ns the lag at 0.1 V/ns. A sine near Nyquist crosses the end slices at about that slope, and the mismatch-free model SNDR that the agreement bench prints moved from the 22.7 to 23.0 dB above to 23.6 dB, against 24.4 dB from the extracted sine bench. A whole model run, its decks one after the other, takes about 6 minutes on a quiet machine in either mode. In low-power mode no sine row asks for the lag tables, and the model gives its static figures only. The agreement bench, with its four ramp parts and the model bench side by side, took 13 minutes and again read 0.062 LSB. It now runs two parts at a time.
