@@ -72,7 +72,13 @@ Two commands do all the set-up on a fresh machine:
 | `make agreement` | runs the agreement bench, a mismatch-free transistor ramp in four parts against the model |
 | `make plots` | draws the datasheet's curves into doc/plots/ from the runs of `make signoff` and `make sine` (SIGNOFF_RUN and SINE_RUN name other run folders) |
 
-CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` beside the shared documents took 1474 s on 8 cores (commit 1223cff) with nothing else running, within the 30 minute aim. Almost all of it is `signoff run signoff/sesfla.toml`: its rows took 1302 s, set by the eight whole-converter ramps, which run side by side at about 2.4 GB each on the extracted slice, and the three circuit and logic faults took 155 s. The power runs follow the ramps. signoff/slice.toml takes under a minute. The rows' figures above come from the run of commit 25523b2 and read the same in the later runs. The model benches are not in CI yet.
+CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` beside the shared documents took 4533 s on 8 cores (commit 0c8a9b5) with nothing else running, well over the 30 minute aim. `signoff run signoff/sesfla.toml` ended in SIGNOFF PASS, and signoff/slice.toml in SIGNOFF OPEN on its pending decision row. The time goes to three parts:
+
+- The rows took 2712 s. The eight whole-converter ramps run side by side first, at about 2.4 GB each, for up to 20 minutes. The ten model runs, the power runs and the agreement bench follow, and the agreement bench, whose four ramp parts run two at a time to stay within memory, ends the phase.
+- The faults took 1802 s, nearly all of it the preamplifier fault, whose yield row needs eight model runs. signoff ran them two at a time.
+- Tests, builds and signoff/slice.toml take about a minute.
+
+The model benches run their decks in turn to keep memory within the machine (doc/notes/ci-out-of-memory.md), and we found no way to bring the locked rows under 30 minutes on this machine.
 
 ## Planted faults
 

@@ -45,7 +45,7 @@ The bias lines settle within 1% of their final value in 1.59 us after power-up i
 
 Every row is judged by `signoff run signoff/sesfla.toml` in CI. The source column says what the bench simulates: the extracted slice is the netlist that signoff extracts from the drawn slice, with the bias generator and the clock driver from their SPICE and the encoder as synthesised kit cells. The model rows run the behavioural model on parameters that the model bench simulates on the extracted column at the same corner.
 
-The figures come from the clean-clone CI run of commit 6b695dd. No mismatch is simulated unless samples are named.
+The figures come from the clean-clone CI run of commit 0c8a9b5. No mismatch is simulated unless samples are named.
 
 | Row | Limit | Figure | Corner and mode | Source | Bench |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The figures come from the clean-clone CI run of commit 6b695dd. No mismatch is s
 | No-missing-code yield over 2000 instances | at least 99% | 100% | ss_cold and ss_hot, both modes, 2 samples each | model | model |
 | INL agreement, model against mismatch-free transistor ramp | at most 0.15 LSB | 0.062 LSB | tt, fast mode | model and extracted slice | agreement |
 | SNDR near Nyquist (stretch) | at least 29 dB | 23.6 and 23.8 dB, missed | tt, fast mode, 2 samples | model | model |
-| Instances with every DNL within 0.5 LSB (stretch) | at least 50% | 91.0 and 99.7% | tt, fast mode, 2 samples | model | model |
+| Instances with every DNL within 0.5 LSB (stretch) | at least 50% | 91.3 and 99.7% | tt, fast mode, 2 samples | model | model |
 | Encoder bench failures | 0 | 0 | | RTL | encoder |
 | Encoder outputs unknown after reset | 0 | 0 | | RTL | reset |
 | Encoder setup slack at 250 MHz, 5% derate | at least 0 ns | 0.554 ns | slow and fast, stock flow | routed encoder | flow |
@@ -82,7 +82,7 @@ Two more rows belong to the drawn slice alone (signoff/slice.toml): zero DRC err
 
 ## Typical characteristics
 
-The curves are made by doc/plots/datasheet_plots.py (`make plots`) from the outputs of the CI run of commit 6b695dd and of `make sine` and the bias bench at the same commit. Each plot names its source in a corner.
+The curves are made by doc/plots/datasheet_plots.py (`make plots`) from the outputs of the CI run of commit 0c8a9b5, and of `make sine` and the bias bench on the same circuits (they did not change after commit 6b695dd). Each plot names its source in a corner.
 
 ![transfer curve](plots/transfer.png)
 
