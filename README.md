@@ -78,7 +78,7 @@ CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `s
 - The faults took 1802 s, nearly all of it the preamplifier fault, whose yield row needs eight model runs. signoff ran them two at a time.
 - Tests, builds and signoff/slice.toml take about a minute.
 
-The model benches run their decks in turn to keep memory within the machine (doc/notes/ci-out-of-memory.md), and we found no way to bring the locked rows under 30 minutes on this machine.
+The model benches run their decks in turn to keep memory within the machine (doc/notes/ci-out-of-memory.md), which costs CI time. A cheaper offset search in the model bench would shorten both the rows and the faults, and it is not done yet.
 
 ## Planted faults
 
