@@ -110,7 +110,7 @@ Power at typical in both modes. The analog and digital totals come from the powe
 
 ## Design figures
 
-No row binds these figures. They come from the benches named beside them at typical, on the extracted slice.
+No row binds these figures. They come from the benches named beside them at typical, on the extracted slice. The model figures come from the CI run of commit 0c8a9b5 and the SNDR from `make sine` on the same circuits. The step, decision, kick, clock and latency figures come from `signoff sim signoff/sesfla.toml BENCH --corner tt` runs of the final slice, made before the model work and not repeated since.
 
 | Figure | Value | Bench |
 |---|---|---|
