@@ -1,6 +1,6 @@
 Sesfla whole-converter sine near Nyquist
 .include ../spice/sesfla_adc.spice
-.include ../build/encoder/sesfla_encoder.spice
+.include ../build/encoder/sesfla_encoder_logic.spice
 
 .param lowpower=0
 .param period={lowpower > 0.5 ? 16n : 4n}
@@ -55,6 +55,9 @@ ccode4 code4 0 5f
 
 .control
 save v(clk) v(rst_n) v(vin) v(code0) v(code1) v(code2) v(code3) v(code4)
+* XSPICE lowers trtol to 1 for its gates, which doubles the time points of the analog
+* column. Ngspice's own default of 7 gave the same codes.
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,4 @@
 import json
-import os
 import sys
 from concurrent import futures
 from pathlib import Path
@@ -25,9 +24,10 @@ RESET_CYCLES = 4
 SETTLING_CYCLES = 6
 TAIL_CYCLES = 6
 
-# Each part is a whole converter of about 2.4 GB. Two at a time, beside the model bench's
-# column, keep the bench within 6.5 GB while CI runs seven more jobs.
-PARTS_AT_ONCE = 2
+# Each part is a whole converter of about 1.5 GB with the encoder as logic. All four at
+# once, beside the model bench's column, keep the bench within 7.5 GB while CI runs seven
+# more jobs.
+PARTS_AT_ONCE = 4
 
 # A code registered at edge j was sampled at edge j - 3.
 LATENCY = 3
@@ -41,14 +41,12 @@ def ramp_deck(settings, first, last):
     ramp_start = (RESET_CYCLES + SETTLING_CYCLES) * period
     ramp_stop = ramp_start + cycles * period
     end = ramp_stop + (TAIL_CYCLES + LATENCY) * period
-    standard_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     lines = [
         f"Sesfla agreement ramp over transitions {first} to {last}",
         f".include {settings['header']}",
         f".include {settings['netlist']}",
-        f".include {standard_cells}",
         f".include {ROOT / 'spice/sesfla_adc.spice'}",
-        f".include {ROOT / 'build/encoder/sesfla_encoder.spice'}",
+        f".include {ROOT / 'build/encoder/sesfla_encoder_logic.spice'}",
         "",
         f".param vdd={settings['vdd']}",
         f".param lowpower={settings['lowpower']}",
@@ -83,6 +81,7 @@ def ramp_deck(settings, first, last):
         ".control",
         "set num_threads=1",
         "save v(clk) v(rst_n) v(vin) v(code0) v(code1) v(code2) v(code3) v(code4)",
+        "set xtrtol=7",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -119,6 +118,23 @@ def transitions_at_midpoints(codes, inputs, first, last):
     return found
 
 
+def replay_transitions(parameters, ramps, rng):
+    """Transitions of the transistor ramps, and of the model replaying the same input samples.
+
+    ramps holds (first, last, codes, inputs) for each part.
+    """
+    transistor, replayed = [], []
+    for first, last, codes, inputs in ramps:
+        transistor += transitions_at_midpoints(codes, inputs, first, last)
+        times = 1e-9 * parameters["period_ns"] * np.arange(len(inputs))
+        slope = np.gradient(inputs, times)
+        replay = model.convert(parameters, model.measured_transitions(parameters), times,
+                               lambda moment: np.interp(moment, times, inputs),
+                               lambda moment: np.interp(moment, times, slope), rng)
+        replayed += transitions_at_midpoints(replay, inputs, first, last)
+    return np.array(transistor), np.array(replayed)
+
+
 def run_part(settings, first, last):
     name = f"ramp_part{first}"
     model_bench.run(settings, name, ramp_deck(settings, first, last))
@@ -139,21 +155,14 @@ def main():
         path = settings["folder"] / "model_parameters.json"
         path.write_text(json.dumps(values, indent=1) + "\n")
         parameters = model.read_parameters(path)
-        transistor, replayed = [], []
         rng = np.random.default_rng(1)
-        for (first, last), (codes, inputs) in zip(PARTS, ramps):
-            transistor += transitions_at_midpoints(codes, inputs, first, last)
-            times = 1e-9 * settings["period_ns"] * np.arange(len(inputs))
-            slope = np.gradient(inputs, times)
-            replay = model.convert(parameters, model.measured_transitions(parameters), times,
-                                   lambda moment: np.interp(moment, times, inputs),
-                                   lambda moment: np.interp(moment, times, slope), rng)
-            replayed += transitions_at_midpoints(replay, inputs, first, last)
+        transistor, replayed = replay_transitions(
+            parameters, [(first, last, *ramp) for (first, last), ramp in zip(PARTS, ramps)], rng)
     except (model_bench.BenchError, model.ParameterError) as error:
         print(f"agreement bench: {error}", file=sys.stderr)
         return 1
-    transistor_inl = model.inl(np.array(transistor))
-    model_inl = model.inl(np.array(replayed))
+    transistor_inl = model.inl(transistor)
+    model_inl = model.inl(replayed)
     print("transistor_inl_lsb: " + " ".join(f"{value:.3f}" for value in transistor_inl))
     print("model_inl_lsb: " + " ".join(f"{value:.3f}" for value in model_inl))
     print(f"transistor_worst_inl_lsb = {np.max(np.abs(transistor_inl)):.4f}")

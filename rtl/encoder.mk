@@ -1,12 +1,14 @@
 ENCODER_BUILD := build/encoder
 ENCODER_RTL := rtl/sesfla_encoder.sv
 ENCODER_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+ENCODER_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON ?= python3
 YOSYS ?= yosys
 
 .PHONY: encoder encoder-check encoder-flow
 
-encoder: $(ENCODER_BUILD)/sesfla_encoder_gates.v $(ENCODER_BUILD)/sesfla_encoder.spice $(ENCODER_BUILD)/late_tap16.spice
+encoder: $(ENCODER_BUILD)/sesfla_encoder_gates.v $(ENCODER_BUILD)/sesfla_encoder.spice $(ENCODER_BUILD)/sesfla_encoder_logic.spice \
+	$(ENCODER_BUILD)/late_tap16.spice
 
 # GATES
 # abc stalls under a long TMPDIR, so synthesis runs with TMPDIR=/tmp.
@@ -19,6 +21,13 @@ $(ENCODER_BUILD)/sesfla_encoder_gates.v: $(ENCODER_RTL) rtl/encoder_synth.tcl
 $(ENCODER_BUILD)/sesfla_encoder.spice: $(ENCODER_BUILD)/sesfla_encoder_gates.v rtl/netlist_to_spice.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	$(PYTHON) rtl/netlist_to_spice.py $< $(ENCODER_CELLS) $@
+
+# LOGIC VIEW
+# The same gates as XSPICE logic, for the long whole-converter runs. The power bench keeps
+# the transistors, because the encoder's power counts there.
+$(ENCODER_BUILD)/sesfla_encoder_logic.spice: $(ENCODER_BUILD)/sesfla_encoder_gates.v rtl/netlist_to_xspice.py rtl/netlist_to_spice.py
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	$(PYTHON) rtl/netlist_to_xspice.py $< $(ENCODER_CELLS) $(ENCODER_LIBERTY) $@
 
 # LATE TAP 16 FIXTURE
 $(ENCODER_BUILD)/late_tap16.spice: $(ENCODER_BUILD)/sesfla_encoder.spice benches/late_tap16_fixture.py

@@ -109,21 +109,6 @@ def agreement_ramps(folder):
     return ramps
 
 
-def agreement_transitions(parameters, ramps):
-    """Transistor and replayed transitions, found as the agreement bench finds them."""
-    transistor, replayed = [], []
-    rng = np.random.default_rng(1)
-    for first, last, codes, inputs in ramps:
-        transistor += agreement.transitions_at_midpoints(codes, inputs, first, last)
-        times = 1e-9 * parameters["period_ns"] * np.arange(len(inputs))
-        slope = np.gradient(inputs, times)
-        replay = model.convert(parameters, model.measured_transitions(parameters), times,
-                               lambda moment: np.interp(moment, times, inputs),
-                               lambda moment: np.interp(moment, times, slope), rng)
-        replayed += agreement.transitions_at_midpoints(replay, inputs, first, last)
-    return np.array(transistor), np.array(replayed)
-
-
 def instance_spread(parameters):
     drawn = model.draw_transitions(parameters, np.random.default_rng(1), INSTANCES)
     return {
@@ -380,7 +365,7 @@ def main(arguments):
     try:
         agreement_parameters = parameters_of(options.agreement)
         ramps = agreement_ramps(options.agreement)
-        transistor, replayed = agreement_transitions(agreement_parameters, ramps)
+        transistor, replayed = agreement.replay_transitions(agreement_parameters, ramps, np.random.default_rng(1))
         models = []
         for folder in options.model:
             corner, mode, sample = run_folder(folder)
