@@ -15,6 +15,7 @@ ccode3 code3 0 5f
 ccode4 code4 0 5f
 
 .tran 40p {late_stop} 0 200p
+.option klu
 
 .control
 save v(clk) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4)

@@ -2,6 +2,7 @@ Sesfla slice offset at tap 1 by bisection, both ends of the column
 .include slice_fixture.spice
 
 .param period={lowpower > 0.5 ? 16n : 4n}
+.option klu
 .param cycles=2
 .csparam tstop={cycles * period}
 .csparam tmax={period / 40}

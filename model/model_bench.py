@@ -20,9 +20,13 @@ VREFP = 1.55
 SEARCH_MV = 100.0
 SEARCH_STEPS = 12
 
+# Between decisions nothing in the column moves, and a step of a tenth of the period moved
+# no trip point by more than one bisection step against a fortieth.
+SEARCH_STEP_SHARE = 0.1
+
 # REGENERATION
 OVERDRIVE_MV = 25.0
-REGENERATION_STEP_PS = 10
+REGENERATION_STEP_PS = 20
 
 # Low-power mode is timed on the fast-mode clock too. Its latch decides in about 1 ns at
 # this overdrive, inside the 2 ns half period, and its own clock's long reset phases
@@ -104,8 +108,10 @@ def column(inputs, clock):
     return lines
 
 
-def deck(title, settings, body, control):
+def deck(title, settings, body, control, solver="klu"):
     lines = [title, f".include {settings['header']}", f".include {settings['netlist']}", ""]
+    if solver == "klu":
+        lines += [".option klu", ""]
     lines += [f".param vdd={settings['vdd']}", f".param lowpower={settings['lowpower']}",
               f".param period={settings['period_ns']}n", f".csparam period={settings['period_ns']}n",
               f".csparam vdd_level={settings['vdd']}", ""]
@@ -157,23 +163,10 @@ def crossings(times, values, level, rising):
 
 
 # TAPS AND OFFSETS
-def ladder_taps(settings):
-    """Tap voltages at the operating point of the column, every latch in reset."""
-    control = ["op"]
-    for k in range(1, SLICES + 1):
-        control += [f"let tap{k} = v(tap{k})", f"echo tap_v{k} = $&tap{k}"]
-    body = column("own", "reset") + [""] + [f"vin{k}_level in_source{k} 0 {VREFN + 0.025 * k}" for k in range(1, SLICES + 1)]
-    printed = run(settings, "taps", deck("Sesfla ladder taps", settings, body, control))
-    taps = printed_values(printed, "tap_v")
-    if len(taps) != SLICES:
-        raise BenchError("the operating point printed too few taps; see taps.log")
-    return np.array([taps[f"tap_v{k}"] for k in range(1, SLICES + 1)])
-
-
 def offsets(settings):
     """Taps from the operating point, then the 31 trip points bisected together."""
     control = ["save " + " ".join(f"v(q{k}) v(tap{k})" for k in range(1, SLICES + 1)),
-               "let tstop = 2 * period", "let tmax = period / 40", "let half = vdd_level / 2",
+               "let tstop = 2 * period", f"let tmax = period * {SEARCH_STEP_SHARE}", "let half = vdd_level / 2",
                "op"]
     for k in range(1, SLICES + 1):
         control += [f"let tap{k} = v(tap{k})", f'set tap{k} = "$&tap{k}"']
@@ -241,7 +234,7 @@ def linear(settings, taps):
     # saves nothing once a save list is set, so it runs in a deck of its own.
     control = [f"noise v(xslice{NOISE_SLICE}.preamp_p, xslice{NOISE_SLICE}.preamp_n) vin{NOISE_SLICE}_level dec 20 1e3 1e11",
                "setplot noise2", "echo output_noise_v = $&onoise_total"]
-    printed = run(settings, "noise", deck("Sesfla preamplifier noise", settings, body, control))
+    printed = run(settings, "noise", deck("Sesfla preamplifier noise", settings, body, control, solver="sparse"))
     noise = printed_values(printed, "output_noise_v").get("output_noise_v")
     if len(gains) != SLICES or len(zeros) != SLICES or noise is None or not noise > 0:
         raise BenchError("the gain or noise run printed too little; see linear.log and noise.log")
@@ -368,9 +361,9 @@ def comparators(settings):
     return taps, offsets_mv, tau, intercept
 
 
-def preamplifiers(settings):
-    """Gain, static zero, bandwidth and noise, and in fast mode the lag tables."""
-    gain, zeros, bandwidth, noise = linear(settings, ladder_taps(settings))
+def preamplifiers(settings, taps):
+    """Gain, static zero, bandwidth and noise at the taps found, and in fast mode the lag tables."""
+    gain, zeros, bandwidth, noise = linear(settings, taps)
     if settings["lowpower"] > 0.5:
         return gain, bandwidth, noise, {}
     rise, fall = lags(settings, zeros)
@@ -379,10 +372,10 @@ def preamplifiers(settings):
 
 
 def parameters(settings):
-    # The two chains share no deck but run one after the other. Side by side they need
-    # 3 GB, and with eight runs of the column at once the machine runs out of memory.
+    # The decks run one after the other. Side by side they need 3 GB, and with eight runs
+    # of the column at once the machine runs out of memory.
     taps, offsets_mv, tau, intercept = comparators(settings)
-    gain, bandwidth, noise, tables = preamplifiers(settings)
+    gain, bandwidth, noise, tables = preamplifiers(settings, taps)
     segments = np.diff(np.concatenate([[VREFN], taps, [VREFP]]))
     values = {
         "vrefn_v": VREFN,
