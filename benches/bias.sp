@@ -218,8 +218,8 @@ xdecap31 vbp31 vbl31 vssa slice_decoupling
 
 .subckt slice_decoupling vbp vbl vssa
 * The slice's own sizes.
-xdecap_vbl vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xdecap_vbp vssa vbp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=3.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xdecap_vbl vbl vssa sky130_fd_pr__cap_mim_m3_2 w=38.5 l=17.5
+xdecap_vbp vbp vssa sky130_fd_pr__cap_mim_m3_2 w=9.6 l=17.5
 .ends slice_decoupling
 
 * PREAMPLIFIER TAILS

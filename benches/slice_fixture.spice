@@ -193,6 +193,6 @@ cvbl vbl vssa 3f
 * are the slice's own sizes.
 xclocked vdda ck foot vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlatch_tail foot vbl vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-xdecap_vbl vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xdecap_vbp vssa vbp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=3.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xdecap_vbl vbl vssa sky130_fd_pr__cap_mim_m3_2 w=38.5 l=17.5
+xdecap_vbp vbp vssa sky130_fd_pr__cap_mim_m3_2 w=9.6 l=17.5
 .ends fixture_tail

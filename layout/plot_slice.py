@@ -8,6 +8,7 @@ COLOURS = {
     (68, 20): 0x4060ff,
     (69, 20): 0xd070d0,
     (70, 20): 0x20b0b0,
+    (97, 44): 0xe08000,
 }
 
 view = pya.LayoutView()
@@ -24,8 +25,10 @@ while not layer.at_end():
     if colour is not None:
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 1 if props.source_layer in (69, 70) else 0
+        props.dither_pattern = 1 if props.source_layer in (69, 70, 97) else 0
         props.transparent = True
+        if props.source_layer == 97:
+            props.width = 3
     view.set_layer_properties(layer, props)
     layer.next()
 

@@ -8,6 +8,9 @@ set tail_nf 8
 set load_l 16
 set latch_in_w 4
 set latch_in_l 0.3
+set vbl_cap_w 38.5
+set vbp_cap_w 9.6
+set cap_l 17.5
 
 # CELL
 set pitch 20.0
@@ -63,6 +66,16 @@ proc via1 {x y} {
 proc via2 {x y} {
     centred_box $x $y 0.28
     sky130::via2_draw
+}
+
+proc via3 {x y} {
+    centred_box $x $y 0.32
+    sky130::via3_draw
+}
+
+proc via4 {x y} {
+    centred_box $x $y 1.18
+    sky130::via4_draw
 }
 
 proc stack {x y} {
@@ -180,6 +193,43 @@ proc tie_heads {name first last end} {
         [expr {$centre + 1.06}] [expr {max($a, $b) + $half}]
 }
 
+# A MIM capacitor is placed by the lower left corner of its cap layer, and its record
+# holds the cap layer's extent. The generator puts the bottom plate contact 3.2 um to the
+# right of the cap layer, or to the left when flipped, and that contact's metal 5 reaches
+# 0.405 um above and below it.
+proc mim {name x y w l flipped} {
+    global dev
+    set p [sky130::sky130_fd_pr__cap_mim_m3_2_defaults]
+    dict set p w $w
+    dict set p l $l
+    # The generator stops at 30 um a side unless told otherwise. The kit's model has no such limit.
+    dict set p wmax [expr {max($w, [dict get $p wmax])}]
+    dict set p lmax [expr {max($l, [dict get $p lmax])}]
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_2 $name {*}$p
+    select cell $name
+    if {$flipped} {
+        sideways
+    }
+    move to [um [expr {$flipped ? $x - 3.2 : $x - 0.4}]] [um [expr {$y - 0.405}]]
+    select clear
+    # The generator's fixed bounding box would be written as a boundary shape inside
+    # the slice, so it is dropped once the device is in place.
+    cellname property [instance list celldef $name] FIXED_BBOX ""
+    set dev($name) [dict create x0 $x x1 [expr {$x + $w}] y0 $y y1 [expr {$y + $l}]]
+}
+
+# Brings a top plate down to metal 3 beside its bottom plate: an arm of metal 5 from the
+# plate's edge to a metal 4 island, via4 at y and via3 at via3_y.
+proc plate_drop {edge x y via3_y} {
+    set reach [expr {$x > $edge ? 0.8 : -0.8}]
+    rect m5 [expr {$edge - $reach}] [expr {$y - 0.8}] [expr {$x + $reach}] [expr {$y + 0.8}]
+    rect m4 [expr {$x - 0.59}] [expr {min($y - 0.59, $via3_y - 0.165)}] \
+        [expr {$x + 0.59}] [expr {max($y + 0.59, $via3_y + 0.165)}]
+    via4 $x $y
+    via3 $x $via3_y
+}
+
 # SUPPLY RAILS AND TAPS
 proc ptap_strip {x0 x1 y} {
     box [um $x0] [um [expr {$y - 0.09}]] [um $x1] [um [expr {$y + 0.09}]]
@@ -275,6 +325,35 @@ set mid_n_y [expr {$short_y + 3.4}]
 hwire m2 $mid_n_y [s xshort_n 1] $left
 via1 [s xshort_n 1] $mid_n_y
 
+# DECOUPLING
+# Both capacitors take their bottom plate from vssa. The vbl capacitor is flipped so that
+# its top plate and the vbp capacitor's face each other across a gap that carries the vssa
+# and vbl straps and the vbp drop. Plates keep 0.85 um from the top and bottom edges, so
+# that the metal 4 and metal 5 of abutting slices stay apart.
+set cap_y0 [expr {($pitch - $cap_l) / 2.0}]
+set plate_y0 [expr {$cap_y0 - 0.4}]
+set plate_y1 [expr {$cap_y0 + $cap_l + 0.4}]
+set gap_x0 [expr {max(0.6 + 3.2 + $vbl_cap_w, $load_x1 + 1.4)}]
+mim xdecap_vbl [expr {$gap_x0 - $vbl_cap_w}] $cap_y0 $vbl_cap_w $cap_l 1
+mim xdecap_vbp [expr {$gap_x0 + 4.9}] $cap_y0 $vbp_cap_w $cap_l 0
+set vssa_x [expr {$gap_x0 + 0.7}]
+set vbl_x [expr {$gap_x0 + 2.0}]
+set vbp_drop_x [expr {$gap_x0 + 2.9}]
+set vbp_track_y 7.2
+
+# bottom plates to the vssa strap
+rect m4 [expr {$gap_x0 + 0.3}] $plate_y0 [expr {$gap_x0 + 1.0}] $plate_y1
+rect m4 [expr {$gap_x0 + 0.3}] $plate_y0 [expr {[d xdecap_vbp x0] - 0.3}] [expr {$plate_y0 + 1.0}]
+for {set y 2.0} {$y < $plate_y1 - 0.5} {set y [expr {$y + 2.0}]} {
+    via3 $vssa_x $y
+}
+
+# top plates
+plate_drop [d xdecap_vbl x1] $vbl_x 14.0 13.0
+plate_drop [d xdecap_vbp x0] $vbp_drop_x 5.0 6.0
+vwire m3 $vbp_drop_x 6.0 $vbp_track_y
+via2 $vbp_drop_x $vbp_track_y
+
 # PREAMPLIFIER PAIR
 # Two-finger units in ABBA order share their outer (source) stripes, with a one-finger
 # dummy at each end. A dummy's gate and outer side sit on vssa, so that it adds no gate
@@ -285,7 +364,7 @@ set pair_y0 [expr {$pair_y1 - $pair_wf}]
 set pair_step [expr {$pair_l + 0.29}]
 set units $pair_nf
 
-set pair_x0 [expr {$load_x1 + 2.6}]
+set pair_x0 [expr {$gap_x0 + 4.0}]
 
 mos xpair_dummy_l sky130_fd_pr__nfet_01v8_lvt $pair_x0 $pair_y0 \
     [list w $pair_wf l $pair_l nf 1 topc 1 botc 0]
@@ -356,7 +435,7 @@ stack $ladder_x $rlo_y
 stack $ladder_x $tap_y
 
 # tap crosses the loads on metal 3 and drops to the gate bar next to the pair
-set tap_drop_x [expr {$pair_x0 - 0.6}]
+set tap_drop_x [expr {$load_x1 + 1.0}]
 hwire m3 $tap_y $ladder_x $tap_drop_x
 via2 $tap_drop_x $tap_y
 hwire m2 $tap_y $tap_drop_x [g $tap_last 1]
@@ -372,17 +451,6 @@ vwire m1 $preamp_n_x [ly 1] $preamp_n_y
 vwire m1 $preamp_p_x [ly 2] $preamp_p_y
 via1 $preamp_n_x $preamp_n_y
 via1 $preamp_p_x $preamp_p_y
-
-# VBP DECOUPLING
-# Under the pair, next to the tail that it holds.
-mos xdecap_vbp sky130_fd_pr__nfet_01v8_lvt [expr {$pair_x0 + 0.5}] 0.9 \
-    {w 6 l 3.3 nf 2 topc 1 botc 0}
-foreach i {0 1 2} {
-    vwire m1 [s xdecap_vbp $i] $vssa_y [d xdecap_vbp y0] 0.23
-}
-gate_bar top xdecap_vbp xdecap_vbp
-set vbp_track_y [d xdecap_vbp top]
-via1 [s xdecap_vbp 1] $vbp_track_y
 
 # PREAMPLIFIER TAIL
 set tail_wf [expr {double($tail_w) / $tail_nf}]
@@ -402,7 +470,7 @@ hwire m1 11.0 [s xpair_dummy_r 1] [s xpreamp_tail 0]
 set tail_x1 [d xpreamp_tail x1]
 set vbp_x [expr {($tail_x0 + $tail_x1) / 2.0}]
 stack $vbp_x [d xpreamp_tail top]
-hwire m2 $vbp_track_y [s xdecap_vbp 1] $vbp_x
+hwire m2 $vbp_track_y $vbp_drop_x $vbp_x
 via2 $vbp_x $vbp_track_y
 
 # STRONGARM LATCH
@@ -611,29 +679,15 @@ set band_x1 [expr {$sr_x1 + 0.8}]
 rect nwell $band_x0 13.3 $band_x1 19.95
 ntap_strip [expr {$band_x0 + 0.4}] [expr {$band_x1 - 0.4}] 19.585
 
-# VBL DECOUPLING
-set vbl_decap_x0 [expr {$sr_x1 + 2.0}]
-mos xdecap_vbl_a sky130_fd_pr__nfet_01v8_lvt $vbl_decap_x0 1.3 {w 5 l 4 nf 4 topc 1 botc 0}
-mos xdecap_vbl_b sky130_fd_pr__nfet_01v8_lvt $vbl_decap_x0 9.2 {w 5 l 4 nf 4 topc 1 botc 0}
-set decap_vssa_y [expr {9.2 + 0.6}]
-for {set i 0} {$i <= 4} {incr i} {
-    vwire m1 [s xdecap_vbl_a $i] $vssa_y [d xdecap_vbl_a y0] 0.23
-    via1 [s xdecap_vbl_b $i] $decap_vssa_y
-}
-hwire m2 $decap_vssa_y [s xdecap_vbl_b 0] [s xdecap_vbl_b 4]
-gate_bar top xdecap_vbl_a xdecap_vbl_a
-gate_bar top xdecap_vbl_b xdecap_vbl_b
-set cell_x1 [expr {[d xdecap_vbl_a x1] + 1.0}]
-set vbl_x [expr {[s xdecap_vbl_a 1] + 0.8}]
-set vssa_x [expr {[s xdecap_vbl_a 3] - 0.8}]
-set vdda_x [expr {($sr_x1 + $vbl_decap_x0) / 2.0}]
-stack $vbl_x [d xdecap_vbl_a top]
-stack $vbl_x [d xdecap_vbl_b top]
+# VBL TO THE LATCH TAIL
+# vbl runs under the pair and the tail to the left end of the latch tail's gate bar.
 set vbl_track_y [d xlatch_tail top]
-via1 [expr {[s xlatch_tail $tail_fingers] - 0.3}] $vbl_track_y
-hwire m2 $vbl_track_y [expr {[s xlatch_tail $tail_fingers] - 0.3}] $vbl_x
+set vbl_tap_x [expr {[s xlatch_tail 0] + 0.3}]
+via1 $vbl_tap_x $vbl_track_y
+hwire m2 $vbl_track_y $vbl_x $vbl_tap_x
 via2 $vbl_x $vbl_track_y
-via2 $vssa_x $decap_vssa_y
+set vdda_x [expr {$sr_x1 + 1.0}]
+set cell_x1 [expr {$vdda_x + 1.0}]
 
 # q leaves on the right
 rect m2 [expr {[s xset_n1 0] - 0.15}] [expr {$q_y - 0.15}] $cell_x1 [expr {$q_y + 0.15}]

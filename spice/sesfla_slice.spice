@@ -56,9 +56,9 @@ xreset_n2 reset_stack q vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 
 * DECOUPLING
 * Each slice carries its share of the bias line decoupling, so that the far end of the
-* column is held as firmly as the end at the bias generator. Lvt gates stay inverted down
-* to the low-power line voltage, about 6.5 fF/um2.
-xdecap_vbl vssa vbl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; 160 um2, about 1 pF, 32 pF on vbl over the column
-xdecap_vbp vssa vbp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=3.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 40 um2 under the pair, about 8 pF on vbp over the column
+* column is held as firmly as the end at the bias generator. MIM capacitors over the slice
+* are linear and one element each in simulation.
+xdecap_vbl vbl vssa sky130_fd_pr__cap_mim_m3_2 w=38.5 l=17.5 ; 1.2 pF at low cap, the most that an lvt gate of 160 um2 holds at the vbl voltage
+xdecap_vbp vbp vssa sky130_fd_pr__cap_mim_m3_2 w=9.6 l=17.5 ; 0.3 pF at low cap, the most that an lvt gate of 40 um2 holds at the vbp voltage
 
 .ends sesfla_slice

@@ -38,7 +38,14 @@ Its parameters come from the model bench (model/model_bench.py), which simulates
 
 ![sesfla_slice layout](doc/sesfla_slice_layout.png)
 
-The slice is 98.26 um wide and 20 um high (1965 um2), so that 31 slices abut in a column 620 um high. From left to right it holds the two shorting switches in their own well, the ladder segment, the load array, the input pair with the vbp decoupling under it and its tail, the StrongARM latch with its tail below and its pfets in the well along the top, the SR latch and the vbl decoupling. q leaves on the right edge towards the encoder.
+The slice is 84.75 um wide and 20 um high (1695 um2), so that 31 slices abut in a column 620 um high. From left to right it holds the two shorting switches in their own well, the ladder segment, the load array, the input pair and its tail, the StrongARM latch with its tail below and its pfets in the well along the top, and the SR latch. q leaves on the right edge towards the encoder.
+
+The bias line decoupling is two MIM capacitors (sky130_fd_pr__cap_mim_m3_2, metal 4 under metal 5) over the devices, with their bottom plates on vssa:
+
+- vbl, 38.5 x 17.5 um, over the switches, the ladder and the loads
+- vbp, 9.6 x 17.5 um, over the input pair and its tail
+
+The two top plates face each other across a gap between the loads and the pair, which carries the vssa and vbl straps and the drop from the vbp plate. Metal 4 and metal 5 keep 0.85 um from the top and bottom edges, so that abutting slices stay apart on both layers.
 
 The loads are ten 1.41 um stripes across the cell in the order dummy, A B B A A B B A, dummy, and each side's four units turn at the heads. The input pair is drawn as two-finger units in ABBA order with a dummy finger at each end, whose gate and outer side sit on vssa. The ladder tap, vin, ck, vbp, vbl, lowpower, vdda and vssa run vertically on metal 3 at the same x on both edges, and tap at the top edge meets rlo of the slice above.
 
@@ -46,10 +53,10 @@ The loads are ten 1.41 um stripes across the cell in the order dummy, A B B A A 
 |---|---|---|
 | DRC errors, KLayout deck and Magic full rules | 0 | signoff/slice.toml |
 | LVS | 38 devices and 10 ports match | signoff/slice.toml |
-| Wiring capacitance | 175 fF | extraction |
+| Wiring capacitance | 247 fF | extraction |
 | Layout fault, missing load via | caught by LVS | signoff/slice.toml |
 
-In signoff/slice.toml the decision row stays open until the bias generator and the clock driver are drawn, because its bench still runs them as schematics. The same row is met on the extracted slice in signoff/sesfla.toml, where undrawn blocks are simulated from their SPICE. The pair, tail, load and latch-input sizes are variables at the top of layout/sesfla_slice.tcl.
+In signoff/slice.toml the decision row stays open until the bias generator and the clock driver are drawn, because its bench still runs them as schematics. The same row is met on the extracted slice in signoff/sesfla.toml, where undrawn blocks are simulated from their SPICE. The pair, tail, load, latch-input and capacitor sizes are variables at the top of layout/sesfla_slice.tcl.
 
 ## Tools
 

@@ -17,9 +17,9 @@ The clock driver and the bias generator hold no kit resistor or capacitor, so tt
 
 The far-slice clock edge is 94.2 ps at both typical crossings, against its budget of 100 ps. At ss_cold_low_r it is 117.7 ps and at ff_hot_low_vdd 102.3 ps. The budget applies at typical only, and no row binds the edge, so neither is a case. The skew along the column stays between 14.3 and 15.9 ps.
 
-The clock driver bench models each slice's clock load by its clocked device and four reset switches, which did not change with the last slice, so its runs were not repeated. The bias runs were repeated on the final slice's decoupling and read the same figures.
+The clock driver bench models each slice's clock load by its clocked device and four reset switches, which did not change with the last slice, so its runs were not repeated. The bias runs in the results table were made on the MOS decoupling.
 
-The bias lines settle within 1% in at most 1.65 us after power-up (ff_hot_low_vdd, fast mode), against 1.59 us at typical. A change to fast mode settles in at most 0.70 us (ff_hot_low_vdd), and a change to low power in at most 0.35 us. No budget binds these times, and the datasheet takes its figures from these runs and the locked corners.
+With the MOS decoupling, the bias lines settled within 1% in at most 1.65 us after power-up (ff_hot_low_vdd, fast mode), against 1.59 us at typical. The MIM decoupling holds its full capacitance from 0 V, where a MOS gate holds little, so the lines now take longer to wake (see MIM decoupling below). No budget binds these times, and the datasheet takes its figures from these runs and the locked corners.
 
 At ss_cold_low_r in fast mode the preamplifier tail at slice 1 carries 127.8 uA with 0.141 V on its drain, and 142.8 uA mid-column. The latch tail carries 270.7 uA at ss_cold_low_r and 272.0 uA at ff_hot_low_vdd, against 302.3 uA at typical. Both lower currents come from the 1.62 V supply, and the decision runs below show what they cost.
 
@@ -63,6 +63,23 @@ At ss_cold_low_r in fast mode the preamplifier tail at slice 1 carries 127.8 uA 
 ## Slice
 
 The decision and offset runs above were made on the slice as drawn with the latch input pair at 4/0.3 um, after the last preamplifier attempt. The decision time stays under 1.12 ns at every crossing in both modes, and the vbl kick under 10 mV at both ends of the column. The lowest preamplifier gain is at ff_hot_low_vdd (4.35 to 4.92 over 30 samples in fast mode) and tt_low_r (4.49 to 5.16), not at ss_cold_low_r (4.80 to 5.65). The largest offset sigma is 3.34 mV, at the near end at ff_hot_low_vdd in low-power mode, which leaves 0.66 mV against the 4.0 mV row. No crossing leaves less than 0.5 mV of offset margin, so none becomes a row of its own.
+
+## MIM decoupling
+
+The decision and bias runs were repeated once the slice's decoupling became MIM capacitors, sized to hold at least the MOS gates' capacitance at the low capacitance corner. The kick is lower or equal at every crossing, and the decision times move by less than 0.02 ns. The wake-up grows, because a MOS gate charges through depletion with little capacitance and the MIM holds all of it from 0 V.
+
+| Crossing | Mode | Decision time | Kick far | Wake-up | Change of mode |
+|---|---|---|---|---|---|
+| ss_cold_low_r | fast | 0.658 ns | 7.1 mV | 2.12 us | 0.26 us |
+| ss_cold_low_r | low power | 1.102 ns | 5.7 mV | 1.75 us | 0.53 us |
+| ff_hot_low_vdd | fast | 0.580 ns | 8.8 mV | 2.07 us | 0.37 us |
+| ff_hot_low_vdd | low power | 0.877 ns | 7.3 mV | 1.61 us | 0.73 us |
+| tt_high_r | fast | 0.521 ns | 7.2 mV | 2.59 us | 0.40 us |
+| tt_high_r | low power | 0.891 ns | 6.0 mV | 2.06 us | 0.80 us |
+| tt_low_r | fast | 0.535 ns | 8.9 mV | 2.07 us | 0.32 us |
+| tt_low_r | low power | 0.887 ns | 7.2 mV | 1.65 us | 0.64 us |
+
+The commands are those of the results table, with decision and bias as the bench. The offset and ramp runs were not repeated.
 
 ## Ramp
 

@@ -10,7 +10,7 @@ Sesfla is a 5-bit flash ADC hard macro in SKY130 that converts a single-ended in
 - no missing code on transistors at typical, at the slow and fast corners and at the crossings of the supply and temperature ranges, in both modes
 - 100% no-missing-code yield in the model at slow process and 1.62 V, at both temperature ends
 - code valid 3 clock cycles after the sampling edge
-- comparator slice 98.26 um x 20 um, drawn and extracted, 31 slices abut in a column 620 um high
+- comparator slice 84.75 um x 20 um, drawn and extracted, 31 slices abut in a column 620 um high
 
 ## Ports
 
@@ -39,7 +39,7 @@ Sesfla is a 5-bit flash ADC hard macro in SKY130 that converts a single-ended in
 | Sample rate, low-power mode | | | 62.5 | MS/s |
 | Input source resistance | | 50 | | ohm |
 
-The bias lines settle within 1% of their final value in 1.59 us after power-up in fast mode and in 1.17 us in low-power mode (bias bench, tt). After a change of `lowpower` they settle in 0.31 us towards low power and in 0.62 us towards fast mode. The worst of the crossing runs in doc/crossings.md is 1.65 us after power-up and 0.70 us after a change. Codes follow the input once the bias lines have settled, and each code leaves the encoder 3 cycles after the edge that sampled it.
+The bias lines settle within 1% of their final value in 2.32 us after power-up in fast mode and in 1.85 us in low-power mode (bias bench, tt). After a change of `lowpower` they settle in 0.36 us towards low power and in 0.72 us towards fast mode. The worst of the crossing runs in doc/crossings.md is 2.59 us after power-up and 0.80 us after a change. Codes follow the input once the bias lines have settled, and each code leaves the encoder 3 cycles after the edge that sampled it.
 
 ## Rows of the specification
 
@@ -110,7 +110,7 @@ Power at typical in both modes. The analog and digital totals come from the powe
 
 ## Design figures
 
-No row binds these figures. They come from the benches named beside them at typical, on the extracted slice. The model figures come from the CI run of commit 0c8a9b5 and the SNDR from `make sine` on the same circuits. The step, decision, kick, clock and latency figures come from `signoff sim signoff/sesfla.toml BENCH --corner tt` runs of the final slice, made before the model work and not repeated since.
+No row binds these figures. They come from the benches named beside them at typical, on the extracted slice. The model figures come from the CI run of commit 0c8a9b5 and the SNDR from `make sine` on the same circuits. The step, decision, clock and latency figures come from `signoff sim signoff/sesfla.toml BENCH --corner tt` runs of the final slice, made before the model work and not repeated since. The kick figures come from the same bench, run again once the decoupling became MIM capacitors.
 
 | Figure | Value | Bench |
 |---|---|---|
@@ -121,7 +121,7 @@ No row binds these figures. They come from the benches named beside them at typi
 | Preamplifier lag after a 200 mV step, rising and falling | 80 and 180 ps | preamp_step, fast mode |
 | Preamplifier 10 to 90% rise after the step | 286 ps | preamp_step, fast mode |
 | Decision time at 12.5 mV | 0.53 ns | decision, fast mode |
-| vbl kick at a clock edge, near and far end | 8.9 and 9.1 mV | decision, fast mode |
+| vbl kick at a clock edge, near and far end | 7.9 and 8.0 mV | decision, fast mode |
 | Clock edge at the far slice, 10 to 90% | 94 ps | clkdrv |
 | Clock skew along the column | 16 ps | clkdrv |
 | Latency, sampling edge to code | 3 clock cycles | encoder |
@@ -134,4 +134,4 @@ The input-referred noise is an estimate from .noise of the preamplifier at slice
 
 ![sesfla_slice layout](sesfla_slice_layout.png)
 
-The slice is 98.26 um wide and 20 um high (1965 um2). From left to right it holds the shorting switches, the ladder segment, the load array, the common-centroid input pair over its vbp decoupling and its tail, the StrongARM latch, the SR latch and the vbl decoupling. The ladder tap, vin, ck, vbp, vbl, lowpower and the supplies run vertically on metal 3 at the same x on both edges, so the slices abut. The bias generator, the clock driver and the encoder are not drawn yet.
+The slice is 84.75 um wide and 20 um high (1695 um2). From left to right it holds the shorting switches, the ladder segment, the load array, the common-centroid input pair and its tail, the StrongARM latch and the SR latch. The vbl and vbp decoupling are MIM capacitors on metal 4 and 5 over the devices. The ladder tap, vin, ck, vbp, vbl, lowpower and the supplies run vertically on metal 3 at the same x on both edges, so the slices abut. The bias generator, the clock driver and the encoder are not drawn yet.
