@@ -58,12 +58,12 @@ class BenchError(Exception):
 
 
 # COLUMN
-def column(inputs, clock):
+def column(levels):
     """31 slices on their ladder, with the bias generator, the clock driver and the column wires.
 
-    inputs is "own" for a source of its own at each slice, in_source1 to in_source31 through
-    50 ohm, or "shared" for every slice fed through its own 50 ohm from in_source. clock is
-    "running" for the sample clock or "reset" to hold every latch in reset.
+    Each slice's input is its own level, vin{k}_level at levels[k - 1], plus one pattern
+    that all of them share, and reaches vin{k} through 50 ohm. The decks alter the levels,
+    the pattern and the clock between analyses.
     """
     lines = [
         "* SUPPLIES AND REFERENCES",
@@ -75,9 +75,18 @@ def column(inputs, clock):
         "vlowpower lowpower 0 {lowpower * vdd}",
         "",
         "* CLOCK",
-        "vclock clock_source 0 pulse(0 {vdd} {period / 2} 100p 100p {period / 2 - 100p} {period})"
-        if clock == "running" else "vclock clock_source 0 0",
+        "vclock clock_source 0 pulse(0 {vdd} {period / 2} 100p 100p {period / 2 - 100p} {period})",
         "rclock clock_source clk 50",
+        "",
+        "* INPUTS",
+        "vpattern pattern 0 pwl(0 0 1 0)",
+    ]
+    # The sum is a behavioural source. With the 31 level sources stacked on the pattern
+    # source instead, KLU took twenty times as long over each transient.
+    for k in range(1, SLICES + 1):
+        lines += [f"vin{k}_level level{k} 0 dc {levels[k - 1]:.6f}" + (" ac 1" if k == NOISE_SLICE else ""),
+                  f"bin{k} in_source{k} 0 v = v(level{k}) + v(pattern)"]
+    lines += [
         "",
         "* BIAS, CLOCK DRIVER AND LADDER ENDS",
         "xbias iref lowpower vbp0 vbl0 vdda vssa sesfla_bias",
@@ -89,9 +98,8 @@ def column(inputs, clock):
         "* SLICES",
     ]
     for k in range(1, SLICES + 1):
-        source = f"in_source{k}" if inputs == "own" else "in_source"
         lines += [
-            f"rin{k} {source} vin{k} 50",
+            f"rin{k} in_source{k} vin{k} 50",
             f"cvin{k} vin{k} vssa 2f",
             f"rck{k} ck{k - 1} ck{k} 2.5",
             f"rvbp{k} vbp{k - 1} vbp{k} 5",
@@ -106,6 +114,9 @@ def column(inputs, clock):
             f"cq{k} q{k} vssa 10f",
         ]
     return lines
+
+
+NOMINAL_TAPS = [VREFN + 0.025 * k for k in range(1, SLICES + 1)]
 
 
 def deck(title, settings, body, control, solver="klu"):
@@ -144,6 +155,12 @@ def printed_values(text, prefix):
     return values
 
 
+def per_slice(values, prefix, what):
+    if len(values) != SLICES:
+        raise BenchError(f"the column run printed {len(values)} of {SLICES} {what}; see column.log")
+    return np.array([values[f"{prefix}{k}"] for k in range(1, SLICES + 1)])
+
+
 def read_columns(path, count):
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
@@ -162,17 +179,34 @@ def crossings(times, values, level, rising):
     return times[found] + share * (times[found + 1] - times[found])
 
 
+def set_levels(values):
+    """Control lines that move every slice's source to the vector expression values(k)."""
+    lines = []
+    for k in range(1, SLICES + 1):
+        lines += [f"let level = {values(k)}", f"alter vin{k}_level dc = level"]
+    return lines
+
+
+def keep(names):
+    """Control lines that carry vectors of the current plot into const and clear the plots."""
+    lines = [f'set {name} = "$&{name}"' for name in names]
+    lines += ["setplot const", "destroy all"]
+    return lines + [f"let {name} = ${name}" for name in names]
+
+
 # TAPS AND OFFSETS
-def offsets(settings):
-    """Taps from the operating point, then the 31 trip points bisected together."""
-    control = ["save " + " ".join(f"v(q{k}) v(tap{k})" for k in range(1, SLICES + 1)),
-               "let tstop = 2 * period", f"let tmax = period * {SEARCH_STEP_SHARE}", "let half = vdd_level / 2",
-               "op"]
+def search_control():
+    """Taps from the operating point, then the 31 trip points bisected together.
+
+    Every step starts from an operating point and reads q after the second decision at its
+    level, because a slice remembers its earlier decisions for several cycles
+    (doc/notes/comparator-memory.md).
+    """
+    control = ["let tstop = 2 * period", f"let tmax = period * {SEARCH_STEP_SHARE}", "let half = vdd_level / 2", "op"]
+    control += [f"let tap{k} = v(tap{k})" for k in range(1, SLICES + 1)]
+    control += keep([f"tap{k}" for k in range(1, SLICES + 1)])
     for k in range(1, SLICES + 1):
-        control += [f"let tap{k} = v(tap{k})", f'set tap{k} = "$&tap{k}"']
-    control += ["setplot const", "destroy all"]
-    for k in range(1, SLICES + 1):
-        control += [f"let tap{k} = $tap{k}", f"let low{k} = -{SEARCH_MV}m", f"let high{k} = {SEARCH_MV}m"]
+        control += [f"let low{k} = -{SEARCH_MV}m", f"let high{k} = {SEARCH_MV}m"]
     control += ["let failures = 0", f"repeat {SEARCH_STEPS}"]
     for k in range(1, SLICES + 1):
         control += [f"  let middle{k} = (low{k} + high{k}) / 2", f"  let level{k} = tap{k} + middle{k}",
@@ -185,110 +219,115 @@ def offsets(settings):
         control += [f"  if $q{k}_end > half", f"    let high{k} = middle{k}", "  else", f"    let low{k} = middle{k}", "  end"]
     control += ["  destroy all", "end", "echo search_failures = $&failures"]
     for k in range(1, SLICES + 1):
-        control += [f"let offset{k} = (low{k} + high{k}) / 2 * 1000",
+        control += [f"let trip{k} = tap{k} + (low{k} + high{k}) / 2", f"let offset{k} = (low{k} + high{k}) / 2 * 1000",
                     f"let bracketed{k} = (low{k} gt -{SEARCH_MV}m) * (high{k} lt {SEARCH_MV}m)",
                     f"echo tap_v{k} = $&tap{k}", f"echo offset_mv{k} = $&offset{k}", f"echo bracketed{k} = $&bracketed{k}"]
-    body = column("own", "running") + [""] + [f"vin{k}_level in_source{k} 0 {VREFN + 0.025 * k}" for k in range(1, SLICES + 1)]
-    printed = run(settings, "offsets", deck("Sesfla column offsets by bisection", settings, body, control))
+    return control
+
+
+def read_search(printed):
     failures = printed_values(printed, "search_failures").get("search_failures")
     if failures is None or failures != 0:
-        raise BenchError("the offset search lost the transient in some steps; see offsets.log")
-    taps = printed_values(printed, "tap_v")
-    found = printed_values(printed, "offset_mv")
-    bracketed = printed_values(printed, "bracketed")
-    if len(taps) != SLICES or len(found) != SLICES or len(bracketed) != SLICES:
-        raise BenchError("the offset search printed too few taps or offsets; see offsets.log")
-    if not all(bracketed.values()):
-        raise BenchError(f"a trip point lies outside plus or minus {SEARCH_MV:g} mV; see offsets.log")
-    return (np.array([taps[f"tap_v{k}"] for k in range(1, SLICES + 1)]),
-            np.array([found[f"offset_mv{k}"] for k in range(1, SLICES + 1)]))
+        raise BenchError("the offset search lost the transient in some steps; see column.log")
+    taps = per_slice(printed_values(printed, "tap_v"), "tap_v", "taps")
+    offsets_mv = per_slice(printed_values(printed, "offset_mv"), "offset_mv", "offsets")
+    bracketed = per_slice(printed_values(printed, "bracketed"), "bracketed", "bracket flags")
+    if not np.all(bracketed):
+        raise BenchError(f"a trip point lies outside plus or minus {SEARCH_MV:g} mV; see column.log")
+    return taps, offsets_mv
 
 
-# GAIN, BANDWIDTH AND NOISE
-def linear(settings, taps):
-    """Preamplifier gain and static zero of every slice, and the bandwidth and input-referred noise of one."""
+# GAIN AND BANDWIDTH
+def linear_control():
+    """Preamplifier gain and static zero of every slice from operating points 1 mV either side
+    of its tap, and the small-signal response of one, with the latches in reset."""
     differences = [f"v(xslice{k}.preamp_p) - v(xslice{k}.preamp_n)" for k in range(1, SLICES + 1)]
-    control = ["save " + " ".join(f"v(xslice{k}.preamp_p) v(xslice{k}.preamp_n)" for k in range(1, SLICES + 1))]
-    for side, shift in (("below", -1e-3), ("above", 1e-3)):
-        control += [f"alter vin{k}_level dc = {taps[k - 1] + shift:.6f}" for k in range(1, SLICES + 1)]
-        control += ["op"]
-        control += [f"let {side}{k} = {difference}" for k, difference in enumerate(differences, start=1)]
-        control += [f'set {side}{k} = "$&{side}{k}"' for k in range(1, SLICES + 1)]
-        control += ["setplot const", "destroy all"]
-        control += [f"let {side}{k} = ${side}{k}" for k in range(1, SLICES + 1)]
+    control = []
+    for side, shift in (("below", "- 1m"), ("above", "+ 1m")):
+        control += set_levels(lambda k: f"tap{k} {shift}")
+        control += ["op"] + [f"let {side}{k} = {difference}" for k, difference in enumerate(differences, start=1)]
+        control += keep([f"{side}{k}" for k in range(1, SLICES + 1)])
     for k in range(1, SLICES + 1):
-        control += [f"let gain{k} = (above{k} - below{k}) / 2m", f"let zero{k} = {taps[k - 1]:.6f} - (above{k} + below{k}) / 2 / gain{k}",
+        control += [f"let gain{k} = (above{k} - below{k}) / 2m", f"let zero{k} = tap{k} - (above{k} + below{k}) / 2 / gain{k}",
                     f"echo gain{k} = $&gain{k}", f"echo zero_v{k} = $&zero{k}"]
-    control += [f"alter vin{k}_level dc = {taps[k - 1]:.6f}" for k in range(1, SLICES + 1)]
+    control += set_levels(lambda k: f"tap{k}")
     control += ["ac dec 20 1e6 1e11", "set wr_singlescale", "set wr_vecnames",
-                f"let gain_ac = mag({differences[NOISE_SLICE - 1]})", "wrdata ac_gain.txt gain_ac"]
-    sources = [f"vin{k}_level in_source{k} 0 dc {taps[k - 1]:.6f}" + (" ac 1" if k == NOISE_SLICE else "")
-               for k in range(1, SLICES + 1)]
-    body = column("own", "reset") + [""] + sources
-    printed = run(settings, "linear", deck("Sesfla column gain and bandwidth", settings, body, control))
-    gains = printed_values(printed, "gain")
-    zeros = printed_values(printed, "zero_v")
+                f"let gain_ac = mag({differences[NOISE_SLICE - 1]})", "wrdata ac_gain.txt gain_ac", "setplot const", "destroy all"]
+    return control
 
-    # The noise is an estimate from .noise with the latches held in reset, because ngspice has
-    # no periodic noise analysis and its devices are silent in transient. A noise analysis
-    # saves nothing once a save list is set, so it runs in a deck of its own.
-    control = [f"noise v(xslice{NOISE_SLICE}.preamp_p, xslice{NOISE_SLICE}.preamp_n) vin{NOISE_SLICE}_level dec 20 1e3 1e11",
-               "setplot noise2", "echo output_noise_v = $&onoise_total"]
-    printed = run(settings, "noise", deck("Sesfla preamplifier noise", settings, body, control, solver="sparse"))
-    noise = printed_values(printed, "output_noise_v").get("output_noise_v")
-    if len(gains) != SLICES or len(zeros) != SLICES or noise is None or not noise > 0:
-        raise BenchError("the gain or noise run printed too little; see linear.log and noise.log")
-    frequency, magnitude = read_columns(settings["folder"] / "ac_gain.txt", 2)
+
+def read_linear(printed, folder):
+    gain = per_slice(printed_values(printed, "gain"), "gain", "gains")
+    zeros = per_slice(printed_values(printed, "zero_v"), "zero_v", "static zeros")
+    frequency, magnitude = read_columns(folder / "ac_gain.txt", 2)
     corner = magnitude[0] / math.sqrt(2)
     below = np.nonzero(magnitude < corner)[0]
     if not below.size or below[0] == 0:
         raise BenchError("the preamplifier gain does not fall 3 dB between 1 MHz and 100 GHz")
     last = below[0]
     bandwidth = float(np.interp(corner, magnitude[[last, last - 1]], frequency[[last, last - 1]]))
-    gain = np.array([gains[f"gain{k}"] for k in range(1, SLICES + 1)])
-    zero = np.array([zeros[f"zero_v{k}"] for k in range(1, SLICES + 1)])
-    # The latch compares the preamplifier output, so its noise is read at the output and
-    # referred back through the gain at low frequency.
-    return gain, zero, bandwidth, noise / gain[NOISE_SLICE - 1]
+    return gain, zeros, bandwidth
+
+
+# NOISE
+def noise(settings, taps):
+    """Input-referred noise of one preamplifier, estimated from .noise with the latches in reset.
+
+    ngspice has no periodic noise analysis and its devices are silent in transient. A noise
+    analysis saves nothing once a save list is set, and KLU breaks it, so it runs in a deck
+    of its own on the default solver.
+    """
+    control = [f"noise v(xslice{NOISE_SLICE}.preamp_p, xslice{NOISE_SLICE}.preamp_n) vin{NOISE_SLICE}_level dec 20 1e3 1e11",
+               "setplot noise2", "echo output_noise_v = $&onoise_total"]
+    printed = run(settings, "noise", deck("Sesfla preamplifier noise", settings, column(taps), control, solver="sparse"))
+    value = printed_values(printed, "output_noise_v").get("output_noise_v")
+    if value is None or not value > 0:
+        raise BenchError("the noise run printed no output noise; see noise.log")
+    return value
 
 
 # REGENERATION
-def regeneration(settings, trips):
+def regeneration_period(settings):
+    return min(settings["period_ns"], REGENERATION_PERIOD_NS)
+
+
+def regeneration_control(settings):
+    """Every slice below its trip point for one cycle and above it for two, so that q rises on
+    the second edge.
+
+    The pattern changes just after the falling edge, while the latches are in reset.
+    """
+    period, vdd, overdrive = regeneration_period(settings), settings["vdd"], 1e-3 * OVERDRIVE_MV
+    control = []
+    if period != settings["period_ns"]:
+        control += [f"alter @vclock[pulse] = [ 0 {vdd} {period / 2}n 100p 100p {period / 2 - 0.1}n {period}n ]"]
+    control += set_levels(lambda k: f"trip{k}")
+    control += [f"alter @vpattern[pwl] = [ 0 {-overdrive} {period}n {-overdrive} {period + 0.05}n {overdrive} "
+                f"{3 * period}n {overdrive} ]"]
+    nodes = " ".join(f"v(xslice{k}.latch_p) v(xslice{k}.latch_n) v(q{k})" for k in range(1, SLICES + 1))
+    control += [f"tran 2p {3 * period:.4f}n 0 {REGENERATION_STEP_PS}p", "set wr_singlescale", "set wr_vecnames",
+                f"wrdata decisions.txt v(clk) {nodes}", "setplot const", "destroy all"]
+    return control
+
+
+def read_regeneration(settings):
     """Regeneration time constant and decision time of every slice, as medians over the column.
 
     tau is read from the exponential growth of the latch's differential output, which does
-    not depend on how exactly the overdrive is known. The first cycle lies below the trip
-    point and the next two above it, so that q rises on the second edge.
+    not depend on how exactly the overdrive is known.
     """
-    settings = {**settings, "period_ns": min(settings["period_ns"], REGENERATION_PERIOD_NS)}
-    period = settings["period_ns"]
-    sources = []
-    for k in range(1, SLICES + 1):
-        levels = [trips[k - 1] - 1e-3 * OVERDRIVE_MV] + [trips[k - 1] + 1e-3 * OVERDRIVE_MV] * 2
-        # Level i is sampled by the clock edge at i + 0.5 periods and changes at the falling
-        # edge after it, while the latch is in reset.
-        words = []
-        for index, level in enumerate(levels):
-            start = index * period + (0.05 if index else 0.0)
-            words += [f"{start:.4f}n", f"{level:.6f}", f"{(index + 1) * period:.4f}n", f"{level:.6f}"]
-        sources.append(f"vin{k}_level in_source{k} 0 pwl(" + " ".join(words) + ")")
-    stop = 3.0 * period
-    nodes = " ".join(f"v(xslice{k}.latch_p) v(xslice{k}.latch_n) v(q{k})" for k in range(1, SLICES + 1))
-    control = [f"save v(clk) {nodes}", f"tran 2p {stop:.4f}n 0 {REGENERATION_STEP_PS}p",
-               "set wr_singlescale", "set wr_vecnames", f"wrdata decisions.txt v(clk) {nodes}"]
-    body = column("own", "running") + [""] + sources
-    run(settings, "decisions", deck("Sesfla column regeneration", settings, body, control))
+    period = regeneration_period(settings)
     columns = read_columns(settings["folder"] / "decisions.txt", 3 * SLICES + 2)
     times, clock = columns[0], columns[1]
     half = settings["vdd"] / 2
     edges = crossings(times, clock, half, True)
     if len(edges) < 3:
-        raise BenchError("the decision run shows too few clock edges; see decisions.log")
+        raise BenchError("the decision run shows too few clock edges; see column.log")
 
     def first_after(moments, edge, k, what):
         found = moments[(moments > edge) & (moments < edge + 1e-9 * period / 2)]
         if not found.size:
-            raise BenchError(f"slice {k}: {what} did not happen within half a period of the edge at {edge:.4g} s; see decisions.log")
+            raise BenchError(f"slice {k}: {what} did not happen within half a period of the edge at {edge:.4g} s; see column.log")
         return found[0]
 
     taus, decisions = [], []
@@ -321,21 +360,23 @@ def ramp_points():
     return words, time
 
 
-def lags(settings, zeros):
+def lag_control():
+    """Every slice driven by the same full-scale ramps, through its own 50 ohm."""
+    words, stop = ramp_points()
+    text = " ".join(f"{value:.6g}n" if index % 2 == 0 else f"{value:.6f}" for index, value in enumerate(words))
+    control = set_levels(lambda k: "0") + [f"alter @vpattern[pwl] = [ {text} ]", f"tran 2p {stop:.6g}n 0 {LAG_STEP_PS}p"]
+    control += [f"let out{k} = v(xslice{k}.preamp_p) - v(xslice{k}.preamp_n)" for k in range(1, SLICES + 1)]
+    control += ["set wr_singlescale", "set wr_vecnames",
+                "wrdata lags.txt v(pattern) " + " ".join(f"out{k}" for k in range(1, SLICES + 1))]
+    return control
+
+
+def read_lags(folder, zeros):
     """Lag of each preamplifier's output zero crossing behind vin's crossing of its static zero.
 
     Taking the crossing at the static zero keeps the preamplifier's offset out of the lag.
     """
-    words, stop = ramp_points()
-    text = " ".join(f"{value:.6g}n" if index % 2 == 0 else f"{value:.6f}" for index, value in enumerate(words))
-    control = ["save v(in_source) " + " ".join(f"v(xslice{k}.preamp_p) v(xslice{k}.preamp_n)" for k in range(1, SLICES + 1)),
-               f"tran 2p {stop:.6g}n 0 {LAG_STEP_PS}p"]
-    control += [f"let out{k} = v(xslice{k}.preamp_p) - v(xslice{k}.preamp_n)" for k in range(1, SLICES + 1)]
-    control += ["set wr_singlescale", "set wr_vecnames",
-                "wrdata lags.txt v(in_source) " + " ".join(f"out{k}" for k in range(1, SLICES + 1))]
-    body = column("shared", "running") + ["", f"vramp in_source 0 pwl({text})"]
-    run(settings, "lags", deck("Sesfla preamplifier lag against slope", settings, body, control))
-    columns = read_columns(settings["folder"] / "lags.txt", SLICES + 2)
+    columns = read_columns(folder / "lags.txt", SLICES + 2)
     times, vin, outputs = columns[0], columns[1], columns[2:]
     rise = np.zeros((SLICES, len(LAG_SLOPES_V_PER_NS)))
     fall = np.zeros_like(rise)
@@ -344,47 +385,52 @@ def lags(settings, zeros):
             inputs = crossings(times, vin, zeros[k], direction)
             outs = crossings(times, output, 0.0, direction)
             if len(inputs) != len(LAG_SLOPES_V_PER_NS):
-                raise BenchError(f"slice {k + 1}: the ramps did not cross its zero once each; see lags.log")
+                raise BenchError(f"slice {k + 1}: the ramps did not cross its zero once each; see column.log")
             for index, moment in enumerate(inputs):
                 later = outs[outs >= moment - 50e-12]
                 if not later.size:
-                    raise BenchError(f"slice {k + 1}: its output never followed ramp {index + 1}; see lags.log")
+                    raise BenchError(f"slice {k + 1}: its output never followed ramp {index + 1}; see column.log")
                 table[k, index] = 1e12 * (later[0] - moment)
     return rise, fall
 
 
 # PARAMETERS
-def comparators(settings):
-    """Taps and offsets from the bisection, then regeneration at the trip points found."""
-    taps, offsets_mv = offsets(settings)
-    tau, intercept = regeneration(settings, taps + 1e-3 * offsets_mv)
-    return taps, offsets_mv, tau, intercept
-
-
-def preamplifiers(settings, taps):
-    """Gain, static zero, bandwidth and noise at the taps found, and in fast mode the lag tables."""
-    gain, zeros, bandwidth, noise = linear(settings, taps)
-    if settings["lowpower"] > 0.5:
-        return gain, bandwidth, noise, {}
-    rise, fall = lags(settings, zeros)
-    tables = {"lag_slope_v_per_ns": list(LAG_SLOPES_V_PER_NS), "lag_rise_ps": rise.tolist(), "lag_fall_ps": fall.tolist()}
-    return gain, bandwidth, noise, tables
-
-
 def parameters(settings):
-    # The decks run one after the other. Side by side they need 3 GB, and with eight runs
-    # of the column at once the machine runs out of memory.
-    taps, offsets_mv, tau, intercept = comparators(settings)
-    gain, bandwidth, noise, tables = preamplifiers(settings, taps)
+    """The column's parameters at one corner, mode and draw.
+
+    One deck runs the offset search, the gain and bandwidth, the regeneration and, in fast
+    mode, the lag ramps in turn on the same column, so that the kit's models are read once.
+    The noise deck follows on its own.
+    """
+    fast = settings["lowpower"] < 0.5
+    nodes = [f"v(q{k}) v(tap{k}) v(xslice{k}.preamp_p) v(xslice{k}.preamp_n) v(xslice{k}.latch_p) v(xslice{k}.latch_n)"
+             for k in range(1, SLICES + 1)]
+    control = ["save v(clk) v(pattern) " + " ".join(nodes)]
+    control += search_control() + linear_control() + regeneration_control(settings)
+    if fast:
+        control += lag_control()
+    printed = run(settings, "column", deck("Sesfla column parameters", settings, column(NOMINAL_TAPS), control))
+    taps, offsets_mv = read_search(printed)
+    gain, zeros, bandwidth = read_linear(printed, settings["folder"])
+    tau, intercept = read_regeneration(settings)
+    tables = {}
+    if fast:
+        rise, fall = read_lags(settings["folder"], zeros)
+        tables = {"lag_slope_v_per_ns": list(LAG_SLOPES_V_PER_NS), "lag_rise_ps": rise.tolist(), "lag_fall_ps": fall.tolist()}
+
+    # The latch compares the preamplifier output, so its noise is read at the output and
+    # referred back through the gain at low frequency.
+    noise_v = noise(settings, taps) / gain[NOISE_SLICE - 1]
+
     segments = np.diff(np.concatenate([[VREFN], taps, [VREFP]]))
-    values = {
+    return {
         "vrefn_v": VREFN,
         "vrefp_v": VREFP,
         "period_ns": settings["period_ns"],
         "taps_v": taps.tolist(),
         "segment_sigma": float(np.std(segments / np.mean(segments), ddof=1)),
         "offsets_mv": offsets_mv.tolist(),
-        "noise_uv": 1e6 * noise,
+        "noise_uv": 1e6 * noise_v,
         "tau_ps": tau,
         "decision_intercept_ps": intercept,
         "decision_budget_ps": 1e3 * settings["period_ns"] - REGISTER_SETUP_PS,
@@ -392,7 +438,6 @@ def parameters(settings):
         "preamp_gain": gain.tolist(),
         **tables,
     }
-    return values
 
 
 def settings_from_environment():
