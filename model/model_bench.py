@@ -61,9 +61,9 @@ class BenchError(Exception):
 def column(levels):
     """31 slices on their ladder, with the bias generator, the clock driver and the column wires.
 
-    Each slice's input is its own level, vin{k}_level at levels[k - 1], plus one pattern
-    that all of them share, and reaches vin{k} through 50 ohm. The decks alter the levels,
-    the pattern and the clock between analyses.
+    Each slice has a source of its own, vin{k}_level, which reaches vin{k} through 50 ohm.
+    Its dc value serves the operating points and its PWL the transients, and the decks alter
+    both, and the clock, between analyses.
     """
     lines = [
         "* SUPPLIES AND REFERENCES",
@@ -79,13 +79,9 @@ def column(levels):
         "rclock clock_source clk 50",
         "",
         "* INPUTS",
-        "vpattern pattern 0 pwl(0 0 1 0)",
     ]
-    # The sum is a behavioural source. With the 31 level sources stacked on the pattern
-    # source instead, KLU took twenty times as long over each transient.
-    for k in range(1, SLICES + 1):
-        lines += [f"vin{k}_level level{k} 0 dc {levels[k - 1]:.6f}" + (" ac 1" if k == NOISE_SLICE else ""),
-                  f"bin{k} in_source{k} 0 v = v(level{k}) + v(pattern)"]
+    lines += [f"vin{k}_level in_source{k} 0 dc {levels[k - 1]:.6f}" + (" ac 1" if k == NOISE_SLICE else "")
+              + f" pwl(0 {levels[k - 1]:.6f} 1 {levels[k - 1]:.6f})" for k in range(1, SLICES + 1)]
     lines += [
         "",
         "* BIAS, CLOCK DRIVER AND LADDER ENDS",
@@ -179,11 +175,16 @@ def crossings(times, values, level, rising):
     return times[found] + share * (times[found + 1] - times[found])
 
 
+def hold(k, level):
+    """Control lines that hold slice k's source at the vector level, in dc and in its PWL."""
+    return [f"alter vin{k}_level dc = {level}", f"alter @vin{k}_level[pwl] = [ 0 $&{level} 1 $&{level} ]"]
+
+
 def set_levels(values):
-    """Control lines that move every slice's source to the vector expression values(k)."""
+    """Control lines that hold every slice's source at the vector expression values(k)."""
     lines = []
     for k in range(1, SLICES + 1):
-        lines += [f"let level = {values(k)}", f"alter vin{k}_level dc = level"]
+        lines += [f"let level = {values(k)}"] + hold(k, "level")
     return lines
 
 
@@ -209,8 +210,8 @@ def search_control():
         control += [f"let low{k} = -{SEARCH_MV}m", f"let high{k} = {SEARCH_MV}m"]
     control += ["let failures = 0", f"repeat {SEARCH_STEPS}"]
     for k in range(1, SLICES + 1):
-        control += [f"  let middle{k} = (low{k} + high{k}) / 2", f"  let level{k} = tap{k} + middle{k}",
-                    f"  alter vin{k}_level dc = level{k}"]
+        control += [f"  let middle{k} = (low{k} + high{k}) / 2", f"  let level{k} = tap{k} + middle{k}"]
+        control += ["  " + line for line in hold(k, f"level{k}")]
     control += ["  tran 10p $&tstop 0 $&tmax", "  let time_end = time[length(time) - 1]", '  set time_end = "$&time_end"']
     for k in range(1, SLICES + 1):
         control += [f"  let q{k}_end = v(q{k})[length(time) - 1]", f'  set q{k}_end = "$&q{k}_end"']
@@ -295,15 +296,15 @@ def regeneration_control(settings):
     """Every slice below its trip point for one cycle and above it for two, so that q rises on
     the second edge.
 
-    The pattern changes just after the falling edge, while the latches are in reset.
+    The level changes just after the falling edge, while the latches are in reset.
     """
     period, vdd, overdrive = regeneration_period(settings), settings["vdd"], 1e-3 * OVERDRIVE_MV
     control = []
     if period != settings["period_ns"]:
         control += [f"alter @vclock[pulse] = [ 0 {vdd} {period / 2}n 100p 100p {period / 2 - 0.1}n {period}n ]"]
-    control += set_levels(lambda k: f"trip{k}")
-    control += [f"alter @vpattern[pwl] = [ 0 {-overdrive} {period}n {-overdrive} {period + 0.05}n {overdrive} "
-                f"{3 * period}n {overdrive} ]"]
+    for k in range(1, SLICES + 1):
+        control += [f"let below = trip{k} - {overdrive}", f"let above = trip{k} + {overdrive}", f"alter vin{k}_level dc = below",
+                    f"alter @vin{k}_level[pwl] = [ 0 $&below {period}n $&below {period + 0.05}n $&above {3 * period}n $&above ]"]
     nodes = " ".join(f"v(xslice{k}.latch_p) v(xslice{k}.latch_n) v(q{k})" for k in range(1, SLICES + 1))
     control += [f"tran 2p {3 * period:.4f}n 0 {REGENERATION_STEP_PS}p", "set wr_singlescale", "set wr_vecnames",
                 f"wrdata decisions.txt v(clk) {nodes}", "setplot const", "destroy all"]
@@ -361,13 +362,16 @@ def ramp_points():
 
 
 def lag_control():
-    """Every slice driven by the same full-scale ramps, through its own 50 ohm."""
+    """Every slice's source playing the same full-scale ramps, through its own 50 ohm."""
     words, stop = ramp_points()
     text = " ".join(f"{value:.6g}n" if index % 2 == 0 else f"{value:.6f}" for index, value in enumerate(words))
-    control = set_levels(lambda k: "0") + [f"alter @vpattern[pwl] = [ {text} ]", f"tran 2p {stop:.6g}n 0 {LAG_STEP_PS}p"]
+    control = []
+    for k in range(1, SLICES + 1):
+        control += [f"alter vin{k}_level dc = {words[1]:.6f}", f"alter @vin{k}_level[pwl] = [ {text} ]"]
+    control += [f"tran 2p {stop:.6g}n 0 {LAG_STEP_PS}p"]
     control += [f"let out{k} = v(xslice{k}.preamp_p) - v(xslice{k}.preamp_n)" for k in range(1, SLICES + 1)]
     control += ["set wr_singlescale", "set wr_vecnames",
-                "wrdata lags.txt v(pattern) " + " ".join(f"out{k}" for k in range(1, SLICES + 1))]
+                "wrdata lags.txt v(in_source1) " + " ".join(f"out{k}" for k in range(1, SLICES + 1))]
     return control
 
 
@@ -405,7 +409,7 @@ def parameters(settings):
     fast = settings["lowpower"] < 0.5
     nodes = [f"v(q{k}) v(tap{k}) v(xslice{k}.preamp_p) v(xslice{k}.preamp_n) v(xslice{k}.latch_p) v(xslice{k}.latch_n)"
              for k in range(1, SLICES + 1)]
-    control = ["save v(clk) v(pattern) " + " ".join(nodes)]
+    control = ["save v(clk) v(in_source1) " + " ".join(nodes)]
     control += search_control() + linear_control() + regeneration_control(settings)
     if fast:
         control += lag_control()
