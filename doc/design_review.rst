@@ -195,3 +195,49 @@ made with copies of its benches. The plan was then changed for F1 and F3 and rev
        is what the model finds.
      - model and agreement benches (sndr_nyquist and agreement rows);
        doc/notes/model-first-runs.md.
+
+Review of the converter as built
+--------------------------------
+
+The landed converter was read again, with a few runs on copies of its benches, and the plan
+was changed for the tap decoupling, the supplies, the drawn blocks and CI's budget, then
+reviewed once more (I1 to I4). The rows below are closed. H1, H2 and H4, with I1, I3 and
+I4, are not closed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - H3
+     - CI took 4533 s on 8 cores, and 340 CPU-minutes in a second run, so it would not end
+       within two hours on a machine with 2 cores.
+     - serious
+     - The ramp, agreement and sine decks simulate the encoder as XSPICE logic from its
+       gate-level netlist, and the power and late decks keep the kit transistors. The bias
+       decoupling in the slice is two MIM capacitors instead of ten MOS fingers. The model
+       bench runs its column decks in one ngspice session, and the model, offset and late
+       decks use KLU. Clean-clone CI of commit 9edf73e then took 1692 s on 8 cores and
+       154.9 CPU-minutes, every row and fault kept.
+     - CI wall time and CPU time printed by .ci/run; the cost table in the README;
+       doc/notes/ci-budget.md.
+   * - H5
+     - The model bench ran an operating point only to read taps that its offset search
+       already returns, and the datasheet plots repeated the agreement bench's replay loop.
+     - minor
+     - The taps come from the offset search, and agreement_bench.replay_transitions serves
+       the bench and the plots.
+     - tests/test_model.py and tests/test_datasheet_plots.py. The model run at tt in fast
+       mode read the same noise, bandwidth and lags as before, and offset mean and sigma
+       and tau within 0.01 mV and 0.02 ps (doc/notes/ci-budget.md).
+   * - I2
+     - The plan's own costs sum to about 220 CPU-minutes with the faults, and the measured
+       ones to far more.
+     - moderate
+     - Each bench's cost a run is measured in a clean-clone CI run and tabled in the
+       README with its run counts, and the levers of H3 bring the sum within 180.
+     - As H3.

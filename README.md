@@ -2,7 +2,7 @@
 
 Sesfla is a 5-bit flash ADC hard macro in SKY130 for the equalizer front end of an optical-link receiver. It converts a single-ended input between 0.75 V and 1.55 V (1 LSB = 25 mV) at 250 MS/s, or at 62.5 MS/s when the static `lowpower` pin is high. Each of 31 comparator slices holds one segment of a res_high_po reference ladder, an lvt preamplifier, a StrongARM latch and an SR latch. A thermometer-to-Gray encoder on sky130_fd_sc_hd turns their outputs into a binary code, so that a bubble or a metastable slice costs at most one LSB.
 
-The whole converter is hand-written SPICE on the kit's devices, with the encoder as synthesised sky130_fd_sc_hd cells simulated as the kit's transistors. The comparator slice is also drawn, by a Magic script from the kit's device generators, and every bench simulates its extracted netlist. The bias generator, the clock driver and the encoder are simulated from their SPICE.
+The analog blocks are hand-written SPICE on the kit's devices. The encoder is synthesised onto sky130_fd_sc_hd. The power and late benches simulate its cells as the kit's transistors, and the long whole-converter runs (ramp, agreement, sine) simulate the same gate-level netlist as XSPICE logic (rtl/netlist_to_xspice.py). The comparator slice is also drawn, by a Magic script from the kit's device generators, and every bench simulates its extracted netlist. The bias generator and the clock driver are simulated from their SPICE.
 
 ## Block diagram
 
@@ -24,6 +24,22 @@ The whole converter is hand-written SPICE on the kit's devices, with the encoder
 | sesfla_encoder | rtl/sesfla_encoder.sv | therm register, majority filter, Gray register, binary, code register |
 | sesfla_adc | spice/sesfla_adc.spice | the column, ladder top segment, bias, clock driver, encoder, wire estimates |
 
+## Main results
+
+The figures come from the clean-clone CI run of commit 9edf73e. The datasheet holds every row, with its corners and modes.
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| Ramp at tt, ss_cold, ss_hot and ff_cold, both modes | 32 codes in order | 0 missing, 0 reversals | extracted slice |
+| Comparator offset sigma, worst corner and mode | at most 4 mV | 2.63 mV (ss_hot, fast) | extracted slice, 30 samples |
+| Decision time at 12.5 mV, worst corner | at most 1.6 ns | 0.73 ns (ss_hot) | extracted slice |
+| Power, fast mode, tt | at most 15 mW | 11.75 mW | extracted slice, encoder as transistors |
+| Power, low-power mode, tt | at most 4.5 mW | 3.21 mW | extracted slice, encoder as transistors |
+| No-missing-code yield, ss_cold and ss_hot | at least 99% | 100% | model, 2 draws each |
+| INL agreement, model against transistors | at most 0.15 LSB | 0.060 LSB | model and extracted slice |
+| SNDR near Nyquist (stretch) | at least 29 dB | 23.7 and 23.9 dB, missed | model, 2 draws |
+| Encoder setup and hold slack at 250 MHz | at least 0 ns | 0.554 and 0.066 ns | routed encoder |
+
 ## Datasheet
 
 doc/datasheet.md holds the ports, the operating conditions, every row of the specification with its figure, corner, source and run, the design figures that no row binds, and the typical curves. Rows not yet met or not yet built are listed with their reasons in `signoff/pending`.
@@ -32,7 +48,7 @@ doc/datasheet.md holds the ports, the operating conditions, every row of the spe
 
 The behavioural model in model/sesfla_model.py places transition k at ladder tap k plus the offset of slice k, adds the input-referred noise, lets each slice see vin through its preamplifier's rising or falling lag at the input's slope, and lets a latch left with too little overdrive resolve at random, which the majority filter bounds to 1 LSB. It gives yield, DNL, INL and SNDR.
 
-Its parameters come from the model bench (model/model_bench.py), which simulates the extracted column at the corner that it runs at. It bisects the 31 trip points of one mismatch draw together, reads gain, bandwidth and noise from operating points, .ac and .noise, times the latch's regeneration, and in fast mode ramps the column at three slopes for the lag tables. The agreement bench (model/agreement_bench.py) sets a mismatch-free transistor ramp in four parts against the model replaying the same input samples. Both run in CI. The model's figures are in the datasheet, and doc/notes/model-first-runs.md records how the benches were brought to their present cost.
+Its parameters come from the model bench (model/model_bench.py), which simulates the extracted column at the corner that it runs at. In one ngspice session it bisects the 31 trip points of one mismatch draw together, reads gain and bandwidth from operating points and .ac, times the latch's regeneration, and in fast mode ramps the column at three slopes for the lag tables. A second session estimates the noise with .noise. The agreement bench (model/agreement_bench.py) sets a mismatch-free transistor ramp in four parts, run at once, against the model replaying the same input samples. Both run in CI. The model's figures are in the datasheet. doc/notes/model-first-runs.md and doc/notes/ci-budget.md record how the benches were brought to their present cost.
 
 ## Slice layout
 
@@ -79,13 +95,28 @@ Two commands do all the set-up on a fresh machine:
 | `make agreement` | runs the agreement bench, a mismatch-free transistor ramp in four parts against the model |
 | `make plots` | draws the datasheet's curves into doc/plots/ from the runs of `make signoff` and `make sine` (SIGNOFF_RUN and SINE_RUN name other run folders) |
 
-CI runs `bash .ci/run`, which checks the tools, calls `make check` and prints `signoff/pending`. A clean-clone run of `.ci/run` beside the shared documents took 4533 s on 8 cores (commit 0c8a9b5) with nothing else running, well over the 30 minute aim. `signoff run signoff/sesfla.toml` ended in SIGNOFF PASS, and signoff/slice.toml in SIGNOFF OPEN on its pending decision row. The time goes to three parts:
+## CI and its cost
 
-- The rows took 2712 s. The eight whole-converter ramps run side by side first, at about 2.4 GB each, for up to 20 minutes. The ten model runs, the power runs and the agreement bench follow, and the agreement bench, whose four ramp parts run two at a time to stay within memory, ends the phase.
-- The faults took 1802 s, nearly all of it the preamplifier fault, whose yield row needs eight model runs. signoff ran them two at a time.
-- Tests, builds and signoff/slice.toml take about a minute.
+CI runs `bash .ci/run`, which checks the tools, calls `make check`, prints its wall time and the CPU time of every process that it started, and prints `signoff/pending`. The budget is 30 minutes on 8 cores and 180 CPU-minutes in all, so that CI also ends within two hours on a machine with 2 cores.
 
-The model benches run their decks in turn to keep memory within the machine (doc/notes/ci-out-of-memory.md), which costs CI time. A cheaper offset search in the model bench would shorten both the rows and the faults, and it is not done yet.
+The clean-clone run of commit 9edf73e beside the shared documents took 1692 s on 8 cores and 154.9 CPU-minutes, with nothing else running. `signoff run signoff/sesfla.toml` ended in SIGNOFF PASS, with the rows in 1136 s and the faults in 541 s, and signoff/slice.toml in SIGNOFF OPEN on its pending decision row. Tests and builds took under a minute.
+
+Each time below is the wall time of one run in that CI run, from the first and last file times of its folder, while up to eight runs shared the cores. Every run is one ngspice process at a time, except the agreement bench, whose model run and four ramp parts run at once, and the flow, which uses 2 cores.
+
+| Bench | Runs for rows | Runs for faults | Time a run | Process time in all |
+|---|---|---|---|---|
+| ramp | 8 | 0 | 429 s (up to 497 s) | 3431 s |
+| agreement | 1 | 0 | 464 s; model run 212 s, ramp parts 445 to 463 s | 2034 s |
+| model | 10 | 8 (preamplifier fault) | 175 s for rows, 102 s for the fault | 2570 s |
+| power | 2 | 0 | 325 s | 650 s |
+| offset | 120 | 0 | 5.1 s | 608 s |
+| late | 1 | 1 (binary fault) | 159 s and 123 s | 282 s |
+| flow | 1 | 0 | 119 s on 2 cores | 238 s |
+| decision | 2 | 2 (latch diode fault) | 1.9 s | 7 s |
+| encoder, encoder_gates, reset | 1 each | 1 (majority fault) | under 1 s | 1 s |
+| signoff/slice.toml: extraction, DRC, LVS, decision, layout fault | 1 | 1 | under 10 s each | about 20 s |
+
+The sum, 9841 s or 164 minutes, is somewhat above the CPU time that `.ci/run` measured, because a run waits for a core part of the time when more than eight processes share the machine. doc/notes/ci-budget.md records how the benches were brought to this cost: the encoder as XSPICE logic in the long whole-converter runs, MIM decoupling in the slice, the model bench in one ngspice session with KLU, and KLU in the offset and late decks.
 
 ## Planted faults
 
@@ -99,14 +130,14 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | encoder_binary_before_register.patch | binary formed ahead of the Gray register | late_tap16 |
 | load_via_missing.patch | one via of the load array left out of the drawn slice | LVS (signoff/slice.toml) |
 
-With the preamplifier fault the model bench reads a preamplifier gain of 1.27 to 1.38 instead of 6.7 to 7.1 and an offset sigma of 8.4 to 8.8 mV instead of 2.2 to 3.0 mV at ss_cold in fast mode, and a yield of 48.8 and 56% on the two draws, and a yield of 4.4 and 7.2% at ss_hot in fast mode (`signoff sim signoff/sesfla.toml model --corner ss_cold,ss_hot --at lowpower=0 --samples 2` on a patched copy). In low-power mode the mirror shares its 20 uA among the big diode and three small ones, and the yield stays at 100% at ss_cold and ss_hot. The mismatch-free ramp at typical in fast mode still gives all 32 codes in order on that copy, so the ramp rows do not see the slip.
+With the preamplifier fault the model bench reads a preamplifier gain of 1.08 to 1.38 and an offset sigma of 8.2 to 13.6 mV in fast mode, against 5.8 to 7.2 and 2.7 to 3.2 mV without it, and a yield of 13.5 and 61.7% at ss_cold and 2.7 and 39.2% at ss_hot on the two draws (CI run of commit 9edf73e). In low-power mode the mirror shares its 20 uA among the big diode and three small ones, and the yield stays at 99.8 to 100%. The mismatch-free ramp at typical in fast mode still gives all 32 codes in order on that copy, so the ramp rows do not see the slip.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, hand-written subcircuits |
-| rtl/ | the encoder, its synthesis script and its SPICE writer |
+| rtl/ | the encoder, its synthesis script, and the writers of its SPICE and XSPICE views |
 | layout/ | the Magic script of the slice, its make rules and its plot script |
 | benches/ | ngspice decks and the benches' own scripts |
 | model/ | the behavioural model and its command benches |

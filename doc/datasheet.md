@@ -43,9 +43,9 @@ The bias lines settle within 1% of their final value in 2.32 us after power-up i
 
 ## Rows of the specification
 
-Every row is judged by `signoff run signoff/sesfla.toml` in CI. The source column says what the bench simulates: the extracted slice is the netlist that signoff extracts from the drawn slice, with the bias generator and the clock driver from their SPICE and the encoder as synthesised kit cells. The model rows run the behavioural model on parameters that the model bench simulates on the extracted column at the same corner.
+Every row is judged by `signoff run signoff/sesfla.toml` in CI. The source column says what the bench simulates: the extracted slice is the netlist that signoff extracts from the drawn slice, with the bias generator and the clock driver from their SPICE. The encoder is its synthesised gate-level netlist, simulated as the kit's transistors in the power bench and as XSPICE logic in the ramp and agreement benches. The model rows run the behavioural model on parameters that the model bench simulates on the extracted column at the same corner.
 
-The figures come from the clean-clone CI run of commit 0c8a9b5. No mismatch is simulated unless samples are named.
+The figures come from the clean-clone CI run of commit 9edf73e. No mismatch is simulated unless samples are named.
 
 | Row | Limit | Figure | Corner and mode | Source | Bench |
 |---|---|---|---|---|---|
@@ -53,14 +53,14 @@ The figures come from the clean-clone CI run of commit 0c8a9b5. No mismatch is s
 | Ramp, typical: codes out of order | 0 | 0 | tt, both modes | extracted slice | ramp |
 | Ramp, every corner: missing codes | 0 | 0 | tt, ss_cold, ss_hot, ff_cold, both modes | extracted slice | ramp |
 | Ramp, every corner: codes out of order | 0 | 0 | tt, ss_cold, ss_hot, ff_cold, both modes | extracted slice | ramp |
-| Comparator offset sigma | at most 4 mV | 2.92 mV | worst of ss_cold and ss_hot, both modes, 30 samples (ss_cold, low power) | extracted slice | offset |
-| Decision time at 12.5 mV overdrive | at most 1.6 ns | 0.74 ns | worst of ss_cold and ss_hot, fast mode (ss_hot) | extracted slice | decision |
-| Power, fast mode, ladder excluded | at most 15 mW | 11.77 mW | tt | extracted slice | power |
+| Comparator offset sigma | at most 4 mV | 2.63 mV | worst of ss_cold and ss_hot, both modes, 30 samples (ss_hot, fast) | extracted slice | offset |
+| Decision time at 12.5 mV overdrive | at most 1.6 ns | 0.73 ns | worst of ss_cold and ss_hot, fast mode (ss_hot) | extracted slice | decision |
+| Power, fast mode, ladder excluded | at most 15 mW | 11.75 mW | tt | extracted slice | power |
 | Power, low-power mode, ladder excluded | at most 4.5 mW | 3.21 mW | tt | extracted slice | power |
 | No-missing-code yield over 2000 instances | at least 99% | 100% | ss_cold and ss_hot, both modes, 2 samples each | model | model |
-| INL agreement, model against mismatch-free transistor ramp | at most 0.15 LSB | 0.062 LSB | tt, fast mode | model and extracted slice | agreement |
-| SNDR near Nyquist (stretch) | at least 29 dB | 23.6 and 23.8 dB, missed | tt, fast mode, 2 samples | model | model |
-| Instances with every DNL within 0.5 LSB (stretch) | at least 50% | 91.3 and 99.7% | tt, fast mode, 2 samples | model | model |
+| INL agreement, model against mismatch-free transistor ramp | at most 0.15 LSB | 0.060 LSB | tt, fast mode | model and extracted slice | agreement |
+| SNDR near Nyquist (stretch) | at least 29 dB | 23.7 and 23.9 dB, missed | tt, fast mode, 2 samples | model | model |
+| Instances with every DNL within 0.5 LSB (stretch) | at least 50% | 92.4 and 94.1% | tt, fast mode, 2 samples | model | model |
 | Encoder bench failures | 0 | 0 | | RTL | encoder |
 | Encoder outputs unknown after reset | 0 | 0 | | RTL | reset |
 | Encoder setup slack at 250 MHz, 5% derate | at least 0 ns | 0.554 ns | slow and fast, stock flow | routed encoder | flow |
@@ -71,18 +71,18 @@ The project adds four rows of its own, all met in the same run:
 
 | Row | Limit | Figure | Corner and mode | Source | Bench |
 |---|---|---|---|---|---|
-| Offset sigma at the far end of the column | at most 4 mV | 2.23 mV | ss_cold and ss_hot, both modes, 30 samples (ss_cold, fast) | extracted slice | offset |
-| vbl kick at a clock edge, far end | at most 10 mV | 8.54 mV | ss_cold and ss_hot, fast mode (ss_hot) | extracted slice | decision |
+| Offset sigma at the far end of the column | at most 4 mV | 2.93 mV | ss_cold and ss_hot, both modes, 30 samples (ss_hot, fast) | extracted slice | offset |
+| vbl kick at a clock edge, far end | at most 10 mV | 6.68 mV | ss_cold and ss_hot, fast mode (ss_hot) | extracted slice | decision |
 | Codes off by more than 1 LSB while tap 16 resolves late | 0 | 0 | tt | gates as transistors | late |
 | Encoder bench on the synthesised gates | 0 | 0 | | gate-level netlist | encoder_gates |
 
-The SNDR stretch row is missed. The transistors read 24.4 dB on the extracted slice for the same record (sine bench), and the model follows them within 0.8 dB. The loss comes from the preamplifier's large-signal lag, which is longest in the middle of the column, and three recorded attempts at the slice did not bring it to 29 dB (doc/notes/preamp-large-signal.md, doc/notes/extracted-preamp-slower.md).
+The SNDR stretch row is missed. The transistors read 24.7 dB on the extracted slice for the same record (sine bench), and the model follows them within 1.0 dB. The loss comes from the preamplifier's large-signal lag, which is longest in the middle of the column, and three recorded attempts at the slice did not bring it to 29 dB (doc/notes/preamp-large-signal.md, doc/notes/extracted-preamp-slower.md).
 
 Two more rows belong to the drawn slice alone (signoff/slice.toml): zero DRC errors and an LVS match of 38 devices, both met. Its decision row stays open there until the bias generator and the clock driver are drawn, because that configuration does not take them as schematics.
 
 ## Typical characteristics
 
-The curves are made by doc/plots/datasheet_plots.py (`make plots`) from the outputs of the CI run of commit 0c8a9b5, and of `make sine` and the bias bench on the same circuits (they did not change after commit 6b695dd). Each plot names its source in a corner.
+The curves are made by doc/plots/datasheet_plots.py (`make plots`) from the outputs of the CI run of commit 9edf73e, and of `make sine` and the bias bench on the same commit. Each plot names its source in a corner.
 
 ![transfer curve](plots/transfer.png)
 
@@ -90,15 +90,15 @@ Output code against input on the mismatch-free converter at typical in fast mode
 
 ![DNL and INL](plots/linearity.png)
 
-DNL and INL of the same ramp, with the transitions at the midpoints and the endpoint line, beside the model replaying the same input samples. The band is the spread of the model over 2000 instances with the mismatch of the model bench at ss_cold in fast mode (sample 1). The worst INL is 0.118 LSB on transistors and 0.112 LSB in the model.
+DNL and INL of the same ramp, with the transitions at the midpoints and the endpoint line, beside the model replaying the same input samples. The band is the spread of the model over 2000 instances with the mismatch of the model bench at ss_cold in fast mode (sample 1). The worst INL is 0.116 LSB on transistors and 0.125 LSB in the model.
 
 ![output spectrum](plots/spectrum.png)
 
-Spectrum of a full-scale sine at 119.1 MHz, 128 samples at 250 MS/s, fast mode, typical. The transistor record comes from the sine bench on the extracted slice and reads 24.4 dB SNDR, and the model replaying the same record on the mismatch-free parameters reads 23.6 dB. The model gives the same third harmonic from the lag of the preamplifiers, which differs along the column.
+Spectrum of a full-scale sine at 119.1 MHz, 128 samples at 250 MS/s, fast mode, typical. The transistor record comes from the sine bench on the extracted slice and reads 24.7 dB SNDR, and the model replaying the same record on the mismatch-free parameters reads 23.7 dB. The model gives the same third harmonic from the lag of the preamplifiers, which differs along the column.
 
 ![offset histogram](plots/offsets.png)
 
-Comparator offset at tap 1 over 30 mismatch samples at ss_cold, extracted slice, with the slice at the near end of the column. The sigma is 2.73 mV in fast mode and 2.92 mV in low-power mode.
+Comparator offset at tap 1 over 30 mismatch samples at ss_cold, extracted slice, with the slice at the near end of the column. The sigma is 2.52 mV in fast mode and 2.37 mV in low-power mode.
 
 ![decision time](plots/decision.png)
 
@@ -110,14 +110,14 @@ Power at typical in both modes. The analog and digital totals come from the powe
 
 ## Design figures
 
-No row binds these figures. They come from the benches named beside them at typical, on the extracted slice. The model figures come from the CI run of commit 0c8a9b5 and the SNDR from `make sine` on the same circuits. The step, decision, clock and latency figures come from `signoff sim signoff/sesfla.toml BENCH --corner tt` runs of the final slice, made before the model work and not repeated since. The kick figures come from the same bench, run again once the decoupling became MIM capacitors.
+No row binds these figures. They come from the benches named beside them at typical, on the extracted slice. The model figures in fast mode come from the CI run of commit 9edf73e, those in low-power mode from `signoff sim signoff/sesfla.toml model --corner tt --at lowpower=1 --samples 2` on the same circuits, and the SNDR from `make sine` on the same commit. The step, decision, clock and latency figures come from `signoff sim signoff/sesfla.toml BENCH --corner tt` runs of the final slice, made before the model work and not repeated since. The kick figures come from the same bench, run again once the decoupling became MIM capacitors.
 
 | Figure | Value | Bench |
 |---|---|---|
-| SNDR near Nyquist, 119.1 MHz, 128 samples, fast mode | 24.4 dB | sine (`make sine`) |
-| Model input-referred noise, estimate from .noise | 0.28 to 0.29 mV rms | model |
-| Regeneration time constant, fast and low-power mode | 33 to 36 ps, about 78 ps | model |
-| Preamplifier bandwidth, slice 16, fast mode | 1.04 GHz | model |
+| SNDR near Nyquist, 119.1 MHz, 128 samples, fast mode | 24.7 dB | sine (`make sine`) |
+| Model input-referred noise, estimate from .noise | 0.28 mV rms | model |
+| Regeneration time constant, fast and low-power mode | 33 to 36 ps, 79 to 87 ps | model |
+| Preamplifier bandwidth, slice 16, fast mode | 0.99 GHz | model |
 | Preamplifier lag after a 200 mV step, rising and falling | 80 and 180 ps | preamp_step, fast mode |
 | Preamplifier 10 to 90% rise after the step | 286 ps | preamp_step, fast mode |
 | Decision time at 12.5 mV | 0.53 ns | decision, fast mode |

@@ -1,0 +1,41 @@
+# CI took more than twice its budget
+
+Clean-clone CI of commit 0c8a9b5 took 4533 s on 8 cores, and a second run took 5105 s with 340 CPU-minutes of user time. A machine with 2 cores would have needed about three hours, and CI has two. The budget is 30 minutes of wall time on 8 cores and 180 CPU-minutes in all, with every row and fault kept at its corners, modes and samples.
+
+## Where the time went
+
+We profiled a 32-cycle cut of the ramp deck at typical in fast mode (extracted slice, 4186 devices). Device evaluation took 78% of its 181 s, and the encoder's 1703 kit transistors took more than half of it: the same deck without the encoder ran in 86 s. The model bench spent most of its time in the default solver's reordering, 3.2 s of every 4.9 s operating point of the column, and its offset search takes 13 of them. It also read the kit's models five times a run, about 7 s each.
+
+## What we changed
+
+Each change was checked by a run before and after, outside CI unless noted. Times are wall times on this machine with other runs beside them, so only the pairs in one row compare.
+
+| Change | Before | After | Figures |
+|---|---|---|---|
+| Encoder as XSPICE logic from the same gate-level netlist in the ramp, agreement and sine decks (rtl/netlist_to_xspice.py), kit transistors kept in the power and late decks | 181 s for the 32-cycle cut | 115 s | the cut gives the same codes; of the 145 codes of the full ramp at tt in fast mode one sample that lies on a transition reads 18 instead of 19; every ramp row met at all four corners in both modes |
+| xtrtol set to 7 in those decks, since XSPICE otherwise lowers trtol to 1 | 206 s for the cut | 115 s | the same codes |
+| MIM capacitors over the slice for the vbl and vbp decoupling, in place of ten lvt MOS fingers | ramps 648 s on average in CI | 364 s | every row met; far vbl kick 8.54 to 6.68 mV at ss_hot; the plates over the loads add up to 5 fF on each preamplifier output, and the bandwidth at slice 16 fell from 1.04 to 0.99 GHz while the sine bench read 24.7 dB against 24.4 dB |
+| KLU in every model bench deck but the noise deck | 4.85 s a column operating point | 0.53 s | the same 31 offsets to the last digit |
+| The model bench's column decks in one ngspice session (offset search, gain and bandwidth, regeneration, lag ramps), the noise deck in a second, the taps deck dropped, with the two step changes below | 214 to 227 s a run at tt in fast mode and 255 to 269 s in low-power mode, four at once | 125 to 128 s and 151 to 156 s | the same noise, bandwidth and lags, offset mean and sigma within 0.01 mV and tau within 0.02 ps |
+| Regeneration deck step from 10 to 20 ps | 59 s | 35 s | tau 36.4379 against 36.4383 ps |
+| Offset search step limit from a fortieth to a tenth of the period | 173 CPU-s in low-power mode | 147 CPU-s | 6 of 31 offsets moved by one bisection step (0.049 mV), mean and sigma within 0.01 mV; no change of time in fast mode |
+| KLU in the late deck | 310 s in CI | 119 s | 0 failures in both |
+| KLU in the offset bench | 202 CPU-s for 30 samples | 186 CPU-s | the same sigma at both ends |
+| Agreement ramp parts all four at once (1.5 GB each with the logic encoder, 2.4 GB before) | | | wall time only |
+
+## Result
+
+Clean-clone CI of commit 9edf73e took 1692 s on 8 cores and 154.9 CPU-minutes, as .ci/run printed: 1136 s for the rows, 541 s for the faults and under a minute for tests and builds. Every row and fault passed, and the README tables each bench's cost. The faults take the time of four model runs, because signoff gives each of the four faults a quarter of the cores and the yield row needs eight runs.
+
+## Failures on the way
+
+- XSPICE's d_dff, and a master and slave pair of d_dlatch, both missed every other clock edge in a bench of their own on this ngspice. A flip-flop of the logic view is therefore a master and a slave d_lut, each holding its own output. tests/encoder/test_logic_view.py drives the logic view through every code and the single bubbles near each transition, and fails on one wrong gate table.
+- The first single-session model bench stacked the 31 level sources on one shared pattern source. Each transient then took twenty times as long. A behavioural source that summed the level and the pattern ran at the old speed at typical, but one low-power search at ss_hot took 18 minutes in place of 2, with ten times the time points. Each slice now has a plain source again, whose dc value and PWL the deck alters between analyses.
+- Bisecting the offsets in one transient, stopped and resumed at each step, found other trip points (doc/notes/comparator-memory.md), so each step still starts from an operating point.
+
+## What we tried and left out
+
+- `.option bypass=1` cut the ramp cut by 12% with the logic encoder but moved one code with the transistor encoder, and moved 17 of 31 model offsets by up to two bisection steps, so it stays off.
+- A maximum step of a fifth of the period in the ramp saved 3%, and Gear integration took 35% longer.
+- A lag deck step of 100 ps saved 18% of that deck and moved the falling lags by up to 6.6 ps.
+- The low-power offset search on the 4 ns clock moved the offsets by up to 1.6 mV.
