@@ -54,7 +54,7 @@ ccode4 code4 0 5f
 .control
 save v(clk) v(rst_n) v(vin) v(code0) v(code1) v(code2) v(code3) v(code4)
 * XSPICE lowers trtol to 1 for its gates, which doubles the time points of the analog
-* column. Ngspice's own default of 7 gave the same codes.
+* column. Ngspice's own default of 7 gave the same codes on a 32-cycle cut of the ramp.
 set xtrtol=7
 run
 set wr_singlescale
