@@ -20,8 +20,8 @@ rinput_far vin_far_source vin_far 50
 * the preamplifier tail the least headroom. The near slice sits at position 1, next to the
 * bias generator and the clock driver, and the far slice at position 31, the far end of ck,
 * vbp and vbl.
-xslice vin tap1 vrefn ck1 vbp1 vbl1 lowpower q vdda vssa sesfla_slice
-xslice_far vin_far tap1_far vrefn ck31 vbp31 vbl31 lowpower q_far vdda vssa sesfla_slice
+xslice vin tap1 vrefn ck1 vbp1 vbl1 lowpower q vrefn vdda vssa sesfla_slice
+xslice_far vin_far tap1_far vrefn ck31 vbp31 vbl31 lowpower q_far vrefn vdda vssa sesfla_slice
 cvin_wire vin vssa 2f
 cvin_far_wire vin_far vssa 2f
 ctap1_wire tap1 vssa 3f

@@ -104,7 +104,7 @@ def column(levels):
             f"cvbp{k} vbp{k} vssa 3f",
             f"cvbl{k} vbl{k} vssa 3f",
             f"ctap{k} tap{k} vssa 3f",
-            f"xslice{k} vin{k} tap{k} tap{k - 1} ck{k} vbp{k} vbl{k} lowpower q{k} vdda vssa sesfla_slice",
+            f"xslice{k} vin{k} tap{k} tap{k - 1} ck{k} vbp{k} vbl{k} lowpower q{k} vrefn vdda vssa sesfla_slice",
             f"xload{k}_n load{k} q{k} vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
             f"xload{k}_p load{k} q{k} vdda vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86",
             f"cq{k} q{k} vssa 10f",

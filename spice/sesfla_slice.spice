@@ -1,8 +1,13 @@
-.subckt sesfla_slice vin tap rlo ck vbp vbl lowpower q vdda vssa
+.subckt sesfla_slice vin tap rlo ck vbp vbl lowpower q vrefn vdda vssa
 
 * LADDER SEGMENT
 xsegment_a rlo tap vssa sky130_fd_pr__res_high_po_5p73 l=2.2 ; about 200 ohm a stripe
 xsegment_b rlo tap vssa sky130_fd_pr__res_high_po_5p73 l=2.2 ; two stripes halve the head mismatch
+
+* TAP CAPACITOR
+* The input reaches every tap through its pair's gate and drain capacitance. The capacitor
+* returns to vrefn, which carries no slice current, so the taps do not take up the bounce of vssa.
+xdecap_tap tap vrefn sky130_fd_pr__cap_mim_m3_2 w=57 l=17.5 ; 2 pF, holds a tap within 5 mV at the sampling edges with a full-scale sine near Nyquist
 
 * PREAMPLIFIER PAIR
 * preamp_p is the drain on the tap side, so it rises when vin is above tap.
