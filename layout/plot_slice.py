@@ -8,6 +8,7 @@ COLOURS = {
     (68, 20): 0x4060ff,
     (69, 20): 0xd070d0,
     (70, 20): 0x20b0b0,
+    (71, 20): 0x606060,
     (97, 44): 0xe08000,
 }
 
@@ -25,7 +26,7 @@ while not layer.at_end():
     if colour is not None:
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 1 if props.source_layer in (69, 70, 97) else 0
+        props.dither_pattern = 1 if props.source_layer in (69, 70, 71, 97) else 0
         props.transparent = True
         if props.source_layer == 97:
             props.width = 3
@@ -33,4 +34,4 @@ while not layer.at_end():
     layer.next()
 
 view.zoom_fit()
-view.save_image(png, 1600, 380)
+view.save_image(png, 1600, 300)

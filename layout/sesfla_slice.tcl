@@ -10,10 +10,12 @@ set latch_in_w 4
 set latch_in_l 0.3
 set vbl_cap_w 38.5
 set vbp_cap_w 9.6
+set tap_cap_w 57
 set cap_l 17.5
 
 # CELL
 set pitch 20.0
+set supply_strap_w 8.0
 set out_dir build/layout
 
 if {$pair_nf % 4 != 0} {
@@ -194,9 +196,10 @@ proc tie_heads {name first last end} {
 }
 
 # A MIM capacitor is placed by the lower left corner of its cap layer, and its record
-# holds the cap layer's extent. The generator puts the bottom plate contact 3.2 um to the
-# right of the cap layer, or to the left when flipped, and that contact's metal 5 reaches
-# 0.405 um above and below it.
+# holds the cap layer's extent and the x extent of its bottom plate. The generator puts the
+# bottom plate contact 3.2 um to the right of the cap layer, or to the left when flipped,
+# and that contact's metal 5 reaches 0.405 um above and below it. The bottom plate reaches
+# 0.4 um past the cap layer on the open side and 3.09 um on the contact side.
 proc mim {name x y w l flipped} {
     global dev
     set p [sky130::sky130_fd_pr__cap_mim_m3_2_defaults]
@@ -216,7 +219,10 @@ proc mim {name x y w l flipped} {
     # The generator's fixed bounding box would be written as a boundary shape inside
     # the slice, so it is dropped once the device is in place.
     cellname property [instance list celldef $name] FIXED_BBOX ""
-    set dev($name) [dict create x0 $x x1 [expr {$x + $w}] y0 $y y1 [expr {$y + $l}]]
+    set near [expr {$flipped ? 3.09 : 0.4}]
+    set far [expr {$flipped ? 0.4 : 3.09}]
+    set dev($name) [dict create x0 $x x1 [expr {$x + $w}] y0 $y y1 [expr {$y + $l}] \
+        plate_x0 [expr {$x - $near}] plate_x1 [expr {$x + $w + $far}]]
 }
 
 # Brings a top plate down to metal 3 beside its bottom plate: an arm of metal 5 from the
@@ -228,6 +234,15 @@ proc plate_drop {edge x y via3_y} {
         [expr {$x + 0.59}] [expr {max($y + 0.59, $via3_y + 0.165)}]
     via4 $x $y
     via3 $x $via3_y
+}
+
+# A stack from a first metal rail up to a metal 4 strap above it. The metal 3 pad is
+# painted first so that it meets the minimum area without painting over the vias.
+proc rail_stack {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
 }
 
 # SUPPLY RAILS AND TAPS
@@ -264,14 +279,20 @@ box 0 0 0 0
 set vssa_y 0.4
 set vdda_y 19.6
 
+# The tap capacitor takes the left end of the slice, and the devices start to its right.
+# The 4 um between its cap layer and the vbl capacitor's contact holds the tap drop, whose
+# metal 5 arm keeps 1.6 um from that contact.
+set tap_cap_x0 3.8
+set origin_x [expr {$tap_cap_x0 + $tap_cap_w + 4.0}]
+
 # SHORTING SWITCHES
 set short_y 4.2
-mos xshort_n sky130_fd_pr__pfet_01v8 1.2 $short_y {w 4 l 0.15 nf 1 topc 0 botc 1}
+mos xshort_n sky130_fd_pr__pfet_01v8 [expr {$origin_x + 1.2}] $short_y {w 4 l 0.15 nf 1 topc 0 botc 1}
 mos xshort_p sky130_fd_pr__pfet_01v8 [expr {[d xshort_n x1] + 0.6}] $short_y {w 4 l 0.15 nf 1 topc 0 botc 1}
 set well_a_x1 [expr {[d xshort_p x1] + 0.6}]
-rect nwell 0.6 3.3 $well_a_x1 9.9
-ntap_strip 1.0 [expr {$well_a_x1 - 0.4}] 9.2
-rect m1 0.9 9.035 [expr {$well_a_x1 - 0.3}] 9.365
+rect nwell [expr {$origin_x + 0.6}] 3.3 $well_a_x1 9.9
+ntap_strip [expr {$origin_x + 1.0}] [expr {$well_a_x1 - 0.4}] 9.2
+rect m1 [expr {$origin_x + 0.9}] 9.035 [expr {$well_a_x1 - 0.3}] 9.365
 foreach name {xshort_n xshort_p} {
     vwire m1 [s $name 0] [d $name y1] $vdda_y 0.23
 }
@@ -326,14 +347,15 @@ hwire m2 $mid_n_y [s xshort_n 1] $left
 via1 [s xshort_n 1] $mid_n_y
 
 # DECOUPLING
-# Both capacitors take their bottom plate from vssa. The vbl capacitor is flipped so that
-# its top plate and the vbp capacitor's face each other across a gap that carries the vssa
-# and vbl straps and the vbp drop. Plates keep 0.85 um from the top and bottom edges, so
-# that the metal 4 and metal 5 of abutting slices stay apart.
+# The bias capacitors take their bottom plate from vssa. The vbl capacitor is flipped so
+# that its top plate and the vbp capacitor's face each other across a gap that carries the
+# vssa and vbl straps and the vbp drop. Top plates keep 0.85 um from the top and bottom
+# edges, so that the metal 5 of abutting slices stays apart. Bottom plates run to both
+# edges instead, and abutting slices join them into the column's vssa and vrefn straps.
 set cap_y0 [expr {($pitch - $cap_l) / 2.0}]
 set plate_y0 [expr {$cap_y0 - 0.4}]
 set plate_y1 [expr {$cap_y0 + $cap_l + 0.4}]
-set gap_x0 [expr {max(0.6 + 3.2 + $vbl_cap_w, $load_x1 + 1.4)}]
+set gap_x0 [expr {max($origin_x + 0.6 + 3.2 + $vbl_cap_w, $load_x1 + 1.4)}]
 mim xdecap_vbl [expr {$gap_x0 - $vbl_cap_w}] $cap_y0 $vbl_cap_w $cap_l 1
 mim xdecap_vbp [expr {$gap_x0 + 4.9}] $cap_y0 $vbp_cap_w $cap_l 0
 set vssa_x [expr {$gap_x0 + 0.7}]
@@ -341,12 +363,23 @@ set vbl_x [expr {$gap_x0 + 2.0}]
 set vbp_drop_x [expr {$gap_x0 + 2.9}]
 set vbp_track_y 7.2
 
+# tap capacitor, flipped so that its top plate faces the switches
+# The drop's metal 4 island keeps 1.34 um from the cap layer, which Magic asks of metal 4
+# on another net beside a MIM.
+mim xdecap_tap $tap_cap_x0 $cap_y0 $tap_cap_w $cap_l 1
+set tap_island_x [expr {[d xdecap_tap x1] + 2.0}]
+
 # bottom plates to the vssa strap
-rect m4 [expr {$gap_x0 + 0.3}] $plate_y0 [expr {$gap_x0 + 1.0}] $plate_y1
-rect m4 [expr {$gap_x0 + 0.3}] $plate_y0 [expr {[d xdecap_vbp x0] - 0.3}] [expr {$plate_y0 + 1.0}]
+rect m4 [d xdecap_vbl plate_x0] 0 [d xdecap_vbl plate_x1] $pitch
+rect m4 [d xdecap_vbp plate_x0] 0 [d xdecap_vbp plate_x1] $pitch
+rect m4 [expr {$gap_x0 + 0.3}] 0 [expr {$gap_x0 + 1.0}] $pitch
+rect m4 [expr {$gap_x0 + 0.3}] 0 [expr {[d xdecap_vbp x0] - 0.3}] [expr {$plate_y0 + 1.0}]
 for {set y 2.0} {$y < $plate_y1 - 0.5} {set y [expr {$y + 2.0}]} {
     via3 $vssa_x $y
 }
+
+# vrefn strap
+rect m4 [d xdecap_tap plate_x0] 0 [d xdecap_tap plate_x1] $pitch
 
 # top plates
 plate_drop [d xdecap_vbl x1] $vbl_x 14.0 13.0
@@ -441,6 +474,12 @@ via2 $tap_drop_x $tap_y
 hwire m2 $tap_y $tap_drop_x [g $tap_last 1]
 via1 [g $tap_first 0] $tap_y
 via1 [g $tap_last 1] $tap_y
+
+# tap capacitor's top plate, over the switches on second metal
+plate_drop [d xdecap_tap x1] $tap_island_x $tap_y [expr {$tap_y - 1.0}]
+vwire m3 $tap_island_x [expr {$tap_y - 1.0}] $tap_y
+via2 $tap_island_x $tap_y
+hwire m2 $tap_y $tap_island_x $ladder_x
 
 # preamplifier outputs leave the loads' right heads and climb to their tracks
 set preamp_p_x [expr {$load_x1 + 0.6}]
@@ -699,6 +738,33 @@ ptap_strip 0.3 [expr {$cell_x1 - 0.3}] $vssa_y
 stack $vssa_x $vssa_y
 stack $vdda_x $vdda_y
 
+# SUPPLY STRAPS
+# vdda gets a metal 4 strap over the SR latch. The vssa strap is the bottom plate of the
+# bias capacitors, which the vssa rail reaches through stacks under both plates. The
+# stacks stand clear of the metal 3 lines that cross the bottom edge.
+set vdda_strap_x1 [expr {$cell_x1 - 0.5}]
+set vdda_strap_x0 [expr {$vdda_strap_x1 - $supply_strap_w}]
+rect m4 $vdda_strap_x0 0 $vdda_strap_x1 $pitch
+for {set x [expr {$vdda_strap_x0 + 0.5}]} {$x < $vdda_strap_x1 - 0.4} {set x [expr {$x + 1.2}]} {
+    rail_stack $x $vdda_y
+}
+for {set y 1.0} {$y < $vdda_y - 1.0} {set y [expr {$y + 1.5}]} {
+    via3 $vdda_x $y
+}
+
+set crossings [list $lowpower_x $ladder_x $vssa_x $vin_x $vbp_x]
+foreach name {xdecap_vbl xdecap_vbp} {
+    set x0 [expr {[d $name plate_x0] + 0.5}]
+    set x1 [expr {[d $name plate_x1] - 0.5}]
+    for {set x $x0} {$x <= $x1} {set x [expr {$x + 1.5}]} {
+        set clear 1
+        foreach crossing $crossings {
+            if {abs($x - $crossing) < 1.0} { set clear 0 }
+        }
+        if {$clear} { rail_stack $x $vssa_y }
+    }
+}
+
 # STRAPS
 set straps [list \
     lowpower $lowpower_x 0 $pitch \
@@ -715,10 +781,14 @@ foreach {net x y0 y1} $straps {
 }
 
 # PORTS
-set order {vin tap rlo ck vbp vbl lowpower q vdda vssa}
+set order {vin tap rlo ck vbp vbl lowpower q vrefn vdda vssa}
 foreach {net x y0 y1} $straps {
     set labels($net) [list m3 [expr {$x - 0.3}] [expr {$y1 - 0.6}] [expr {$x + 0.3}] $y1]
 }
+set top_band [expr {$pitch - 0.6}]
+set labels(vrefn) [list m4 [d xdecap_tap plate_x0] $top_band [d xdecap_tap plate_x1] $pitch]
+set labels(vssa) [list m4 [d xdecap_vbl plate_x0] $top_band [d xdecap_vbl plate_x1] $pitch]
+set labels(vdda) [list m4 $vdda_strap_x0 $top_band $vdda_strap_x1 $pitch]
 set labels(q) [list m2 [expr {$cell_x1 - 0.6}] [expr {$q_y - 0.15}] $cell_x1 [expr {$q_y + 0.15}]]
 set index 1
 foreach net $order {

@@ -54,25 +54,37 @@ Its parameters come from the model bench (model/model_bench.py), which simulates
 
 ![sesfla_slice layout](doc/sesfla_slice_layout.png)
 
-The slice is 84.75 um wide and 20 um high (1695 um2), so that 31 slices abut in a column 620 um high. From left to right it holds the two shorting switches in their own well, the ladder segment, the load array, the input pair and its tail, the StrongARM latch with its tail below and its pfets in the well along the top, and the SR latch. q leaves on the right edge towards the encoder.
+The slice is 149.55 um wide and 20 um high (2991 um2), so that 31 slices abut in a column 620 um high. From left to right it holds the tap capacitor, the two shorting switches in their own well, the ladder segment, the load array, the input pair and its tail, the StrongARM latch with its tail below and its pfets in the well along the top, and the SR latch. q leaves on the right edge towards the encoder.
 
-The bias line decoupling is two MIM capacitors (sky130_fd_pr__cap_mim_m3_2, metal 4 under metal 5) over the devices, with their bottom plates on vssa:
+The slice holds three MIM capacitors (sky130_fd_pr__cap_mim_m3_2, metal 4 under metal 5):
 
-- vbl, 38.5 x 17.5 um, over the switches, the ladder and the loads
-- vbp, 9.6 x 17.5 um, over the input pair and its tail
+- tap to vrefn, 57 x 17.5 um, at the left end, where no device lies under it
+- vbl to vssa, 38.5 x 17.5 um, over the switches, the ladder and the loads
+- vbp to vssa, 9.6 x 17.5 um, over the input pair and its tail
 
-The two top plates face each other across a gap between the loads and the pair, which carries the vssa and vbl straps and the drop from the vbp plate. Metal 4 and metal 5 keep 0.85 um from the top and bottom edges, so that abutting slices stay apart on both layers.
+The tap capacitor's top plate drops beside the switches and reaches the ladder's top head on metal 2. The two bias top plates face each other across a gap between the loads and the pair, which carries the vssa and vbl straps and the drop from the vbp plate. Top plates keep 0.85 um from the top and bottom edges, so that the metal 5 of abutting slices stays apart. Bottom plates run to both edges, so that abutting slices join them into column straps.
 
-The loads are ten 1.41 um stripes across the cell in the order dummy, A B B A A B B A, dummy, and each side's four units turn at the heads. The input pair is drawn as two-finger units in ABBA order with a dummy finger at each end, whose gate and outer side sit on vssa. The ladder tap, vin, ck, vbp, vbl, lowpower, vdda and vssa run vertically on metal 3 at the same x on both edges, and tap at the top edge meets rlo of the slice above.
+The column's supplies and the tap capacitor's return run on metal 4 through the full height:
+
+| Net | Strap | Width |
+|---|---|---|
+| vrefn | bottom plate of the tap capacitor | 60.49 um |
+| vssa | bottom plate of the vbl capacitor and the strap beside it | 42.59 um |
+| vssa | bottom plate of the vbp capacitor | 13.09 um |
+| vdda | strap over the SR latch and the right end of the latch | 8 um |
+
+The vssa and vdda straps meet their first metal rails through rows of stacked vias, and also through via3 rows on the 0.6 um metal 3 vdda and vssa lines. vrefn carries no slice current.
+
+The loads are ten 1.41 um stripes across the cell in the order dummy, A B B A A B B A, dummy, and each side's four units turn at the heads. The input pair is drawn as two-finger units in ABBA order with a dummy finger at each end, whose gate and outer side sit on vssa. The ladder tap, vin, ck, vbp, vbl and lowpower run vertically on metal 3 at the same x on both edges, and tap at the top edge meets rlo of the slice above.
 
 | Check | Result | Where |
 |---|---|---|
 | DRC errors, KLayout deck and Magic full rules | 0 | signoff/slice.toml |
-| LVS | 38 devices and 10 ports match | signoff/slice.toml |
-| Wiring capacitance | 247 fF | extraction |
+| LVS | 39 devices and 11 ports match | signoff/slice.toml |
+| Wiring capacitance | 366 fF | extraction |
 | Layout fault, missing load via | caught by LVS | signoff/slice.toml |
 
-In signoff/slice.toml the decision row stays open until the bias generator and the clock driver are drawn, because its bench still runs them as schematics. The same row is met on the extracted slice in signoff/sesfla.toml, where undrawn blocks are simulated from their SPICE. The pair, tail, load, latch-input and capacitor sizes are variables at the top of layout/sesfla_slice.tcl.
+In signoff/slice.toml the decision row stays open until the bias generator and the clock driver are drawn, because its bench still runs them as schematics. The same row is met on the extracted slice in signoff/sesfla.toml, where undrawn blocks are simulated from their SPICE. The pair, tail, load, latch-input and capacitor sizes and the vdda strap width are variables at the top of layout/sesfla_slice.tcl.
 
 ## Tools
 

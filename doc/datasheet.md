@@ -10,7 +10,7 @@ Sesfla is a 5-bit flash ADC hard macro in SKY130 that converts a single-ended in
 - no missing code on transistors at typical, at the slow and fast corners and at the crossings of the supply and temperature ranges, in both modes
 - 100% no-missing-code yield in the model at slow process and 1.62 V, at both temperature ends
 - code valid 3 clock cycles after the sampling edge
-- comparator slice 84.75 um x 20 um, drawn and extracted, 31 slices abut in a column 620 um high
+- comparator slice 149.55 um x 20 um, drawn and extracted, 31 slices abut in a column 620 um high
 
 ## Ports
 
@@ -78,7 +78,7 @@ The project adds four rows of its own, all met in the same run:
 
 The SNDR stretch row is missed. The transistors read 24.7 dB on the extracted slice for the same record (sine bench), and the model follows them within 1.0 dB. The loss comes from the preamplifier's large-signal lag, which is longest in the middle of the column, and three recorded attempts at the slice did not bring it to 29 dB (doc/notes/preamp-large-signal.md, doc/notes/extracted-preamp-slower.md).
 
-Two more rows belong to the drawn slice alone (signoff/slice.toml): zero DRC errors and an LVS match of 38 devices, both met. Its decision row stays open there until the bias generator and the clock driver are drawn, because that configuration does not take them as schematics.
+Two more rows belong to the drawn slice alone (signoff/slice.toml): zero DRC errors and an LVS match of 39 devices, both met. Its decision row stays open there until the bias generator and the clock driver are drawn, because that configuration does not take them as schematics.
 
 ## Typical characteristics
 
@@ -134,4 +134,4 @@ The input-referred noise is an estimate from .noise of the preamplifier at slice
 
 ![sesfla_slice layout](sesfla_slice_layout.png)
 
-The slice is 84.75 um wide and 20 um high (1695 um2). From left to right it holds the shorting switches, the ladder segment, the load array, the common-centroid input pair and its tail, the StrongARM latch and the SR latch. The vbl and vbp decoupling are MIM capacitors on metal 4 and 5 over the devices. The ladder tap, vin, ck, vbp, vbl, lowpower and the supplies run vertically on metal 3 at the same x on both edges, so the slices abut. The bias generator, the clock driver and the encoder are not drawn yet.
+The slice is 149.55 um wide and 20 um high (2991 um2). From left to right it holds the 2 pF tap capacitor, the shorting switches, the ladder segment, the load array, the common-centroid input pair and its tail, the StrongARM latch and the SR latch. The vbl and vbp decoupling are MIM capacitors on metal 4 and 5 over the devices. The ladder tap, vin, ck, vbp, vbl and lowpower run vertically on metal 3 at the same x on both edges, so the slices abut. vdda, vssa and vrefn run on metal 4 straps through the full height, vssa and vrefn on the capacitors' bottom plates. The bias generator, the clock driver and the encoder are not drawn yet.
