@@ -216,6 +216,53 @@ xdecap29 vbp29 vbl29 vssa slice_decoupling
 xdecap30 vbp30 vbl30 vssa slice_decoupling
 xdecap31 vbp31 vbl31 vssa slice_decoupling
 
+* REFERENCE LADDER
+* The column's ladder with each slice's segment and tap capacitor. The references rise with
+* the supply, and every tap charges from vrefn through the segments.
+vrefp vrefp 0 pwl(0 0 {tramp} 1.55)
+vrefn vrefn 0 pwl(0 0 {tramp} 0.75)
+rladder_foot vrefn ladder0 0.5
+xladder1 ladder0 ladder1 vrefn vssa slice_ladder
+xladder2 ladder1 ladder2 vrefn vssa slice_ladder
+xladder3 ladder2 ladder3 vrefn vssa slice_ladder
+xladder4 ladder3 ladder4 vrefn vssa slice_ladder
+xladder5 ladder4 ladder5 vrefn vssa slice_ladder
+xladder6 ladder5 ladder6 vrefn vssa slice_ladder
+xladder7 ladder6 ladder7 vrefn vssa slice_ladder
+xladder8 ladder7 ladder8 vrefn vssa slice_ladder
+xladder9 ladder8 ladder9 vrefn vssa slice_ladder
+xladder10 ladder9 ladder10 vrefn vssa slice_ladder
+xladder11 ladder10 ladder11 vrefn vssa slice_ladder
+xladder12 ladder11 ladder12 vrefn vssa slice_ladder
+xladder13 ladder12 ladder13 vrefn vssa slice_ladder
+xladder14 ladder13 ladder14 vrefn vssa slice_ladder
+xladder15 ladder14 ladder15 vrefn vssa slice_ladder
+xladder16 ladder15 ladder16 vrefn vssa slice_ladder
+xladder17 ladder16 ladder17 vrefn vssa slice_ladder
+xladder18 ladder17 ladder18 vrefn vssa slice_ladder
+xladder19 ladder18 ladder19 vrefn vssa slice_ladder
+xladder20 ladder19 ladder20 vrefn vssa slice_ladder
+xladder21 ladder20 ladder21 vrefn vssa slice_ladder
+xladder22 ladder21 ladder22 vrefn vssa slice_ladder
+xladder23 ladder22 ladder23 vrefn vssa slice_ladder
+xladder24 ladder23 ladder24 vrefn vssa slice_ladder
+xladder25 ladder24 ladder25 vrefn vssa slice_ladder
+xladder26 ladder25 ladder26 vrefn vssa slice_ladder
+xladder27 ladder26 ladder27 vrefn vssa slice_ladder
+xladder28 ladder27 ladder28 vrefn vssa slice_ladder
+xladder29 ladder28 ladder29 vrefn vssa slice_ladder
+xladder30 ladder29 ladder30 vrefn vssa slice_ladder
+xladder31 ladder30 ladder31 vrefn vssa slice_ladder
+xladder_top_a ladder31 vrefp vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xladder_top_b ladder31 vrefp vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+
+.subckt slice_ladder rlo tap vrefn vssa
+* The slice's own sizes.
+xsegment_a rlo tap vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xsegment_b rlo tap vssa sky130_fd_pr__res_high_po_5p73 l=2.2
+xdecap_tap tap vrefn sky130_fd_pr__cap_mim_m3_2 w=57 l=17.5
+.ends slice_ladder
+
 .subckt slice_decoupling vbp vbl vssa
 * The slice's own sizes.
 xdecap_vbl vbl vssa sky130_fd_pr__cap_mim_m3_2 w=38.5 l=17.5
@@ -455,7 +502,7 @@ vlatch_sense vload latch_sense 0
 .tran 2n {tstop} 0 5n
 
 .control
-save v(vbp0) v(vbl0) v(iref) v(preamp_source1) i(vdda) i(vpreamp_sense) i(vpreamp_middle_sense) i(vlatch_sense)
+save v(vbp0) v(vbl0) v(ladder16) v(iref) v(preamp_source1) i(vdda) i(vpreamp_sense) i(vpreamp_middle_sense) i(vlatch_sense)
 run
 
 * SETTLED VALUES
@@ -466,6 +513,7 @@ let t_window = tswitch - 200n
 let t_final = tstop - 10n
 let bp_settled = unset
 let bl_settled = unset
+let ladder_settled = unset
 let bp_after = unset
 let bl_after = unset
 let preamp_current = unset
@@ -476,6 +524,7 @@ let supply_current = unset
 let iref_voltage = unset
 meas tran bp_settled find v(vbp0) at=$&t_settled
 meas tran bl_settled find v(vbl0) at=$&t_settled
+meas tran ladder_settled find v(ladder16) at=$&t_settled
 meas tran bp_after find v(vbp0) at=$&t_final
 meas tran bl_after find v(vbl0) at=$&t_final
 meas tran preamp_current avg i(vpreamp_sense) from=$&t_window to=$&t_settled
@@ -525,13 +574,29 @@ if bl_settled > unset
   let bl_error = abs(v(vbl0) / bl_settled - 1)
   meas tran bl_wake when bl_error=0.01 cross=last from=0 to=$&t_settled
 end
+
+* The ladder's slowest mode peaks at mid-column, so tap 16 settles last. Its band is 1/16 LSB.
+let ladder_wake = unset
+if ladder_settled > unset
+  let ladder_error = abs(v(ladder16) - ladder_settled)
+  meas tran ladder_wake when ladder_error=1.5625e-3 cross=last from=0 to=$&t_settled
+end
+if ladder_wake > unset
+  let value = ladder_wake * 1e9
+  echo "ladder_wake_ns = $&value"
+end
 if bp_wake > unset
   if bl_wake > unset
-    let value = bp_wake * 1e9
-    if bl_wake > bp_wake
-      let value = bl_wake * 1e9
+    if ladder_wake > unset
+      let value = bp_wake * 1e9
+      if bl_wake > bp_wake
+        let value = bl_wake * 1e9
+      end
+      if ladder_wake * 1e9 > value
+        let value = ladder_wake * 1e9
+      end
+      echo "wakeup_ns = $&value"
     end
-    echo "wakeup_ns = $&value"
   end
 end
 

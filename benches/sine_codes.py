@@ -15,6 +15,10 @@ CYCLES = 61
 # Levels below this are printed at it, so that an empty bin does not print as minus infinity.
 FLOOR_DBC = -120.0
 
+# TAP DISTURBANCE
+TAPS = (8, 16, 24)
+TAP_COLUMNS = ["time", "v(xadc.ck16)"] + [f"tap{tap}_move" for tap in TAPS]
+
 
 def spectrum(samples):
     """Power in each bin from DC to half the sample rate, both sides folded together."""
@@ -53,18 +57,52 @@ def figures(samples, cycles=CYCLES):
     }
 
 
+def tap_disturbance(columns, vdd, start):
+    """Largest movement of each tap from its value at rest, at the rising edges of ck16 after start, in mV."""
+    times = columns["time"]
+    edges = [edge for edge in ramp_codes.rising_crossings(times, columns["v(xadc.ck16)"], vdd / 2) if edge > start]
+    if not edges:
+        raise ramp_codes.WaveError("ck16 has no rising edge in the record")
+    return {tap: 1e3 * max(abs(ramp_codes.value_at(times, columns[f"tap{tap}_move"], edge)) for edge in edges) for tap in TAPS}
+
+
+def record_start(columns, vdd):
+    """The first rising clock edge whose code the record counts."""
+    edges = ramp_codes.rising_crossings(columns["time"], columns["v(clk)"], vdd / 2)
+    releases = ramp_codes.rising_crossings(columns["time"], columns["v(rst_n)"], vdd / 2)
+    later = [edge for edge in edges if releases and edge > releases[0]]
+    if len(later) <= ramp_codes.SETTLING_EDGES:
+        raise ramp_codes.WaveError("no clock edge counts after rst_n is released")
+    return later[ramp_codes.SETTLING_EDGES]
+
+
+def record_shape(environment):
+    """Samples and sine cycles of the record, the deck's own unless the run sets them."""
+    try:
+        length = int(float(environment.get("SIGNOFF_RECORD", RECORD)))
+        cycles = int(float(environment.get("SIGNOFF_CYCLES", CYCLES)))
+    except ValueError:
+        raise ValueError("SIGNOFF_RECORD and SIGNOFF_CYCLES must be whole numbers") from None
+    return length, cycles
+
+
 def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(arguments[0]) if arguments else folder / "sine_waves.txt"
+    taps_path = Path(arguments[1]) if len(arguments) > 1 else path.with_name("sine_taps.txt")
     if "SIGNOFF_VDD" not in os.environ:
         print("sine_codes: SIGNOFF_VDD is not set", file=sys.stderr)
         return 2
+    vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        codes, _ = ramp_codes.sample_codes(ramp_codes.read_waves(path), float(os.environ["SIGNOFF_VDD"]))
-        if len(codes) < RECORD:
-            raise ramp_codes.WaveError(f"{len(codes)} codes, fewer than the record of {RECORD}")
-        record = codes[:RECORD]
-        results = figures(record)
+        length, cycles = record_shape(os.environ)
+        waves = ramp_codes.read_waves(path)
+        codes, _ = ramp_codes.sample_codes(waves, vdd)
+        if len(codes) < length:
+            raise ramp_codes.WaveError(f"{len(codes)} codes, fewer than the record of {length}")
+        record = codes[:length]
+        results = figures(record, cycles)
+        moves = tap_disturbance(ramp_codes.read_waves(taps_path, TAP_COLUMNS), vdd, record_start(waves, vdd))
     except (ramp_codes.WaveError, ValueError) as error:
         print(f"sine_codes: {error}", file=sys.stderr)
         return 1
@@ -72,6 +110,9 @@ def main(arguments):
     print(f"samples = {len(record)}")
     for name, value in results.items():
         print(f"{name} = {value:.2f}")
+    for tap, move in moves.items():
+        print(f"tap{tap}_disturbance_mv = {move:.2f}")
+    print(f"tap_disturbance_mv = {max(moves.values()):.2f}")
     return 0
 
 

@@ -365,10 +365,12 @@ ctherm30 therm30 vssa31 10f
 
 * COLUMN SUPPLY STRAPS
 * vdda and vssa are fed from both ends of the column, and the tap capacitors' return from
-* the slice 1 end beside the ladder foot. Each resistor is one pitch of drawn strap.
-.param strap_vdda=0.12
-.param strap_vssa=0.12
-.param strap_vrefn=0.05
+* the slice 1 end beside the ladder foot. Each resistor is one pitch of drawn metal 4 at
+* 0.047 ohm a square. vssa counts only the 42.6 um bottom plate of the vbl capacitor and
+* leaves out the vbp plate and metal 3 line beside it, so its drop is an upper bound.
+.param strap_vdda=0.1175 ; 8 um strap, 2.5 squares
+.param strap_vssa=0.022 ; 42.6 um plate, 0.47 squares
+.param strap_vrefn=0.0155 ; 60.5 um plate of the tap capacitor, 0.33 squares
 rvdda0 vdda vdda1 {strap_vdda}
 rvdda1 vdda1 vdda2 {strap_vdda}
 rvdda2 vdda2 vdda3 {strap_vdda}

@@ -66,14 +66,46 @@ def record_rows(codes):
     return waveform([0] * 6 + codes)
 
 
+def tap_rows(rows, moves, early_move=0.05, early_until=3e-9):
+    """Taps file beside a record: ck16 follows clk, and each tap sits at its move after early_until."""
+    return [[row[0], row[1]] + [early_move if row[0] < early_until else move for move in moves] for row in rows]
+
+
+def write_record(folder, codes, moves=(0.003, -0.007, 0.005)):
+    rows = record_rows(codes)
+    write(folder / "sine_waves.txt", rows)
+    write(folder / "sine_taps.txt", tap_rows(rows, moves), header=sine_codes.TAP_COLUMNS)
+
+
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    write(tmp_path / "sine_waves.txt", record_rows(quantized()))
+    write_record(tmp_path, quantized())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert sine_codes.main([]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["sndr_db"]) == pytest.approx(IDEAL_SNDR_DB, abs=0.25)
     assert printed["samples"] == "128"
+
+
+def test_main_prints_tap_disturbance_in_the_record_only(tmp_path, monkeypatch, capsys):
+    # The 50 mV before the record starts is the transient start, and is not counted.
+    write_record(tmp_path, quantized())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert sine_codes.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["tap8_disturbance_mv"]) == pytest.approx(3.0)
+    assert float(printed["tap16_disturbance_mv"]) == pytest.approx(7.0)
+    assert float(printed["tap24_disturbance_mv"]) == pytest.approx(5.0)
+    assert float(printed["tap_disturbance_mv"]) == pytest.approx(7.0)
+
+
+def test_main_missing_taps_file_fails(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "sine_waves.txt", record_rows(quantized()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert sine_codes.main([]) != 0
+    assert "tap_disturbance_mv" not in capsys.readouterr().out
 
 
 def test_main_missing_file_fails(tmp_path, monkeypatch, capsys):
@@ -95,3 +127,16 @@ def test_main_short_record_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert sine_codes.main([str(tmp_path / "sine_waves.txt")]) != 0
     assert "sndr_db" not in capsys.readouterr().out
+
+
+def test_main_reads_a_shorter_record(tmp_path, monkeypatch, capsys):
+    codes = [min(31, max(0, math.floor((1.15 + 0.4 * math.sin(2 * math.pi * 31 * n / 64 + 0.3) - 0.75) / 0.025))) for n in range(64)]
+    write_record(tmp_path, codes)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_RECORD", "64.0")
+    monkeypatch.setenv("SIGNOFF_CYCLES", "31.0")
+    assert sine_codes.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert printed["samples"] == "64"
+    assert float(printed["sndr_db"]) == pytest.approx(IDEAL_SNDR_DB, abs=0.6)
