@@ -24,7 +24,7 @@ ramp: all
 
 # SINE NEAR NYQUIST
 sine: all
-	$(SIGNOFF) sim $(CONFIG) sine --corner tt --at lowpower=0 --out build/sine
+	$(SIGNOFF) sim $(CONFIG) sine --corner tt --at lowpower=0 --at record=128 --at cycles=61 --out build/sine
 	@grep -hE '^(sndr_db|sfdr_db|hd2_dbc|hd3_dbc) = ' build/sine/spec/sine/*/post.log
 
 # MODEL
@@ -38,7 +38,7 @@ agreement: all
 # They read the runs that `make signoff` and `make sine` leave in build/, and fail if one is missing.
 SIGNOFF_RUN ?= build/signoff/sesfla
 RUNS = $(SIGNOFF_RUN)/spec
-SINE_RUN ?= build/sine/spec/sine/tt_lowpower_0.0
+SINE_RUN ?= build/sine/spec/sine/tt_cycles_61.0_lowpower_0.0_record_128.0
 
 plots: deps
 	mkdir -p build

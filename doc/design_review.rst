@@ -201,8 +201,7 @@ Review of the converter as built
 
 The landed converter was read again, with a few runs on copies of its benches, and the plan
 was changed for the tap decoupling, the supplies, the drawn blocks and CI's budget, then
-reviewed once more (I1 to I4). The rows below are closed. H1, H2 and H4, with I1, I3 and
-I4, are not closed yet.
+reviewed once more (I1 to I4). The rows below are closed. H4 and I4 are not closed yet.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +212,29 @@ I4, are not closed yet.
      - Severity
      - Fix or reason
      - Covered by
-   * - H3
+   * - H1
+     - The input couples into the ladder through the 31 input pairs, and the 100 ohm
+       segments let tap 16 move by up to 89 mV at the sampling edges with a full-scale sine
+       at 117 MHz. The mid-column slices then seem to lag, and SNDR was 24.4 dB.
+     - serious
+     - Every slice carries a 2 pF MIM capacitor from its tap to vrefn, drawn at the left end
+       of the slice (now 149.55 um long). On the extracted slice at typical in fast mode the
+       taps move by at most 5.1 mV and the 128-sample sine reads 31.8 dB, against 31.5 to
+       31.9 dB for an ideal quantizer. The lag spread that the notes had put on the preamplifier
+       came from the taps (doc/notes/tap-disturbance.md).
+     - Rows sndr_transistors and tap_disturbance on the sine bench (64 samples at
+       121.1 MHz), `make sine` for the 128-sample record, and the model bench's lag tables.
+   * - H2
+     - The slice ran vdda and vssa on single 0.6 um metal 3 lines, and no bench had any
+       supply resistance. A column fed from one end held slice 31's vssa 65 mV above slice
+       1's.
+     - serious
+     - vdda runs on an 8 um metal 4 strap, vssa on the 42.6 um bottom plate of the vbl
+       capacitor, both through the full height and fed from both ends of the column. The
+       column wire estimates in spice/sesfla_adc.spice give every slice its own vdda, vssa
+       and vrefn nodes with one pitch of drawn strap between them (0.1175, 0.022 and
+       0.0155 ohm). The worst slice's mean drop reads 2.8 mV on vdda and 0.5 mV on vssa.
+     - Row supply_drop on the power bench, typical, fast mode.
      - CI took 4533 s on 8 cores, and 340 CPU-minutes in a second run, so it would not end
        within two hours on a machine with 2 cores.
      - serious
@@ -241,3 +262,18 @@ I4, are not closed yet.
      - Each bench's cost a run is measured in a clean-clone CI run and tabled in the
        README with its run counts, and the levers of H3 bring the sum within 180.
      - As H3.
+   * - I1
+     - Tap capacitors returned to the slice's own vssa would hand the taps its bounce at
+       every clock edge.
+     - serious
+     - The tap capacitors return to vrefn, which carries no slice current and runs on the
+       capacitors' own bottom plates as a 60.5 um metal 4 strap. The sine bench's tap
+       disturbance is measured with the strap resistances in place.
+     - As H1.
+   * - I3
+     - A 10 mV drop on a far slice's vssa takes about 15% off its tail current, twice what
+       the plan had assumed.
+     - moderate
+     - The straps are sized to 5 mV of mean drop at the worst slice, and meet it with
+       room: 2.8 mV on vdda and 0.5 mV on vssa at typical in fast mode.
+     - As H2.

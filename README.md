@@ -26,19 +26,24 @@ The analog blocks are hand-written SPICE on the kit's devices. The encoder is sy
 
 ## Main results
 
-The figures come from the clean-clone CI run of commit 9edf73e. The datasheet holds every row, with its corners and modes.
+The figures come from the clean-clone CI run of commit a56e190. The datasheet holds every row, with its corners and modes.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
 | Ramp at tt, ss_cold, ss_hot and ff_cold, both modes | 32 codes in order | 0 missing, 0 reversals | extracted slice |
-| Comparator offset sigma, worst corner and mode | at most 4 mV | 2.63 mV (ss_hot, fast) | extracted slice, 30 samples |
-| Decision time at 12.5 mV, worst corner | at most 1.6 ns | 0.73 ns (ss_hot) | extracted slice |
-| Power, fast mode, tt | at most 15 mW | 11.75 mW | extracted slice, encoder as transistors |
+| Comparator offset sigma, worst corner and mode | at most 4 mV | 3.12 mV (ss_hot, fast) | extracted slice, 30 samples |
+| Decision time at 12.5 mV, worst corner | at most 1.6 ns | 0.76 ns (ss_hot) | extracted slice |
+| Power, fast mode, tt | at most 15 mW | 11.77 mW | extracted slice, encoder as transistors |
 | Power, low-power mode, tt | at most 4.5 mW | 3.21 mW | extracted slice, encoder as transistors |
 | No-missing-code yield, ss_cold and ss_hot | at least 99% | 100% | model, 2 draws each |
 | INL agreement, model against transistors | at most 0.15 LSB | 0.060 LSB | model and extracted slice |
-| SNDR near Nyquist (stretch) | at least 29 dB | 23.7 and 23.9 dB, missed | model, 2 draws |
+| SNDR near Nyquist (stretch) | at least 29 dB | 31.25 and 31.27 dB | model, 2 draws |
+| SNDR near Nyquist, tt, fast mode (project row) | at least 29 dB | 33.6 dB on 64 samples at 121.1 MHz | extracted slice |
+| Tap disturbance at the sampling edges (project row) | at most 10 mV | 5.1 mV | extracted slice |
+| Supply drop at the worst slice, tt, fast mode (project row) | at most 5 mV | 2.8 mV on vdda, 0.5 mV on vssa | column strap estimates |
 | Encoder setup and hold slack at 250 MHz | at least 0 ns | 0.554 and 0.066 ns | routed encoder |
+
+The SNDR row runs a coherent record of 64 samples with 31 sine cycles, which costs half the 128-sample record with 61 cycles of `make sine`. The longer record reads 31.8 dB on the extracted slice, against 31.5 to 31.9 dB for an ideal 5-bit quantizer (doc/notes/tap-disturbance.md).
 
 ## Datasheet
 
@@ -99,7 +104,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make ramp` | builds the encoder and runs the whole-converter ramp at typical in both modes, printing its codes |
-| `make sine` | runs the whole converter on a full-scale sine near Nyquist at typical in fast mode, printing SNDR, SFDR, HD2 and HD3 |
+| `make sine` | runs the whole converter on a full-scale sine near Nyquist at typical in fast mode, 128 samples, printing SNDR, SFDR, HD2, HD3 and the tap disturbance |
 | `make check` | installs pytest, builds everything, runs the short tests, then `signoff run signoff/sesfla.toml` and `signoff run signoff/slice.toml` |
 | `make layout` | draws the slice into build/layout/sesfla_slice.gds |
 | `make signoff-slice` | draws the slice and runs `signoff run signoff/slice.toml` (DRC, LVS, extraction, decision time, the layout fault) |
@@ -111,24 +116,25 @@ Two commands do all the set-up on a fresh machine:
 
 CI runs `bash .ci/run`, which checks the tools, calls `make check`, prints its wall time and the CPU time of every process that it started, and prints `signoff/pending`. The budget is 30 minutes on 8 cores and 180 CPU-minutes in all, so that CI also ends within two hours on a machine with 2 cores.
 
-The clean-clone run of commit 9edf73e beside the shared documents took 1692 s on 8 cores and 154.9 CPU-minutes, with nothing else running. `signoff run signoff/sesfla.toml` ended in SIGNOFF PASS, with the rows in 1136 s and the faults in 541 s, and signoff/slice.toml in SIGNOFF OPEN on its pending decision row. Tests and builds took under a minute.
+The clean-clone run of commit a56e190 beside the shared documents took 1641 s on 8 cores and 149.7 CPU-minutes, with nothing else running. `signoff run signoff/sesfla.toml` ended in SIGNOFF PASS, with the rows in 1102 s and the faults in 526 s, and signoff/slice.toml in SIGNOFF OPEN on its pending decision row. Tests and builds took under a minute.
 
 Each time below is the wall time of one run in that CI run, from the first and last file times of its folder, while up to eight runs shared the cores. Every run is one ngspice process at a time, except the agreement bench, whose model run and four ramp parts run at once, and the flow, which uses 2 cores.
 
 | Bench | Runs for rows | Runs for faults | Time a run | Process time in all |
 |---|---|---|---|---|
-| ramp | 8 | 0 | 429 s (up to 497 s) | 3431 s |
-| agreement | 1 | 0 | 464 s; model run 212 s, ramp parts 445 to 463 s | 2034 s |
-| model | 10 | 8 (preamplifier fault) | 175 s for rows, 102 s for the fault | 2570 s |
-| power | 2 | 0 | 325 s | 650 s |
-| offset | 120 | 0 | 5.1 s | 608 s |
-| late | 1 | 1 (binary fault) | 159 s and 123 s | 282 s |
-| flow | 1 | 0 | 119 s on 2 cores | 238 s |
-| decision | 2 | 2 (latch diode fault) | 1.9 s | 7 s |
+| ramp | 8 | 0 | 407 s (396 to 446 s) | 3307 s |
+| agreement | 1 | 0 | 509 s; model run 205 s, ramp parts 449 to 508 s | 2148 s |
+| model | 10 | 8 (preamplifier fault) | 121 s median for rows (82 to 220 s), 126 s for the fault | 2494 s |
+| power | 2 | 0 | 259 and 330 s | 589 s |
+| offset | 120 | 0 | 4.1 s | 497 s |
+| sine | 1 | 0 | 291 s | 291 s |
+| late | 1 | 1 (binary fault) | 181 s and 107 s | 288 s |
+| flow | 1 | 0 | 113 s on 2 cores | 226 s |
+| decision | 2 | 2 (latch diode fault) | 2 s | 7 s |
 | encoder, encoder_gates, reset | 1 each | 1 (majority fault) | under 1 s | 1 s |
 | signoff/slice.toml: extraction, DRC, LVS, decision, layout fault | 1 | 1 | under 10 s each | about 20 s |
 
-The sum, 9841 s or 164 minutes, is somewhat above the CPU time that `.ci/run` measured, because a run waits for a core part of the time when more than eight processes share the machine. doc/notes/ci-budget.md records how the benches were brought to this cost: the encoder as XSPICE logic in the long whole-converter runs, MIM decoupling in the slice, the model bench in one ngspice session with KLU, and KLU in the offset and late decks.
+The sum, 9868 s or 164 minutes, is somewhat above the CPU time that `.ci/run` measured, because a run waits for a core part of the time when more than eight processes share the machine. doc/notes/ci-budget.md records how the benches were brought to this cost: the encoder as XSPICE logic in the long whole-converter runs, MIM decoupling in the slice, the model bench in one ngspice session with KLU, and KLU in the offset and late decks.
 
 ## Planted faults
 

@@ -39,13 +39,13 @@ Sesfla is a 5-bit flash ADC hard macro in SKY130 that converts a single-ended in
 | Sample rate, low-power mode | | | 62.5 | MS/s |
 | Input source resistance | | 50 | | ohm |
 
-The bias lines settle within 1% of their final value in 2.32 us after power-up in fast mode and in 1.85 us in low-power mode (bias bench, tt). After a change of `lowpower` they settle in 0.36 us towards low power and in 0.72 us towards fast mode. The worst of the crossing runs in doc/crossings.md is 2.59 us after power-up and 0.80 us after a change. Codes follow the input once the bias lines have settled, and each code leaves the encoder 3 cycles after the edge that sampled it.
+The bias lines settle within 1% of their final value in 2.32 us after power-up in fast mode and in 1.85 us in low-power mode (bias bench, tt). After a change of `lowpower` they settle in 0.36 us towards low power and in 0.72 us towards fast mode. The worst of the crossing runs in doc/crossings.md is 2.59 us after power-up and 0.80 us after a change. The ladder's taps, each with its 2 pF capacitor, settle to 1/16 LSB 130 ns after the references rise (bias bench, tt, tap 16), well inside those times. Codes follow the input once the bias lines have settled, and each code leaves the encoder 3 cycles after the edge that sampled it.
 
 ## Rows of the specification
 
 Every row is judged by `signoff run signoff/sesfla.toml` in CI. The source column says what the bench simulates: the extracted slice is the netlist that signoff extracts from the drawn slice, with the bias generator and the clock driver from their SPICE. The encoder is its synthesised gate-level netlist, simulated as the kit's transistors in the power bench and as XSPICE logic in the ramp and agreement benches. The model rows run the behavioural model on parameters that the model bench simulates on the extracted column at the same corner.
 
-The figures come from the clean-clone CI run of commit 9edf73e. No mismatch is simulated unless samples are named.
+The figures come from the clean-clone CI run of commit a56e190. No mismatch is simulated unless samples are named.
 
 | Row | Limit | Figure | Corner and mode | Source | Bench |
 |---|---|---|---|---|---|
@@ -53,30 +53,35 @@ The figures come from the clean-clone CI run of commit 9edf73e. No mismatch is s
 | Ramp, typical: codes out of order | 0 | 0 | tt, both modes | extracted slice | ramp |
 | Ramp, every corner: missing codes | 0 | 0 | tt, ss_cold, ss_hot, ff_cold, both modes | extracted slice | ramp |
 | Ramp, every corner: codes out of order | 0 | 0 | tt, ss_cold, ss_hot, ff_cold, both modes | extracted slice | ramp |
-| Comparator offset sigma | at most 4 mV | 2.63 mV | worst of ss_cold and ss_hot, both modes, 30 samples (ss_hot, fast) | extracted slice | offset |
-| Decision time at 12.5 mV overdrive | at most 1.6 ns | 0.73 ns | worst of ss_cold and ss_hot, fast mode (ss_hot) | extracted slice | decision |
-| Power, fast mode, ladder excluded | at most 15 mW | 11.75 mW | tt | extracted slice | power |
+| Comparator offset sigma | at most 4 mV | 3.12 mV | worst of ss_cold and ss_hot, both modes, 30 samples (ss_hot, fast) | extracted slice | offset |
+| Decision time at 12.5 mV overdrive | at most 1.6 ns | 0.76 ns | worst of ss_cold and ss_hot, fast mode (ss_hot) | extracted slice | decision |
+| Power, fast mode, ladder excluded | at most 15 mW | 11.77 mW | tt | extracted slice | power |
 | Power, low-power mode, ladder excluded | at most 4.5 mW | 3.21 mW | tt | extracted slice | power |
 | No-missing-code yield over 2000 instances | at least 99% | 100% | ss_cold and ss_hot, both modes, 2 samples each | model | model |
 | INL agreement, model against mismatch-free transistor ramp | at most 0.15 LSB | 0.060 LSB | tt, fast mode | model and extracted slice | agreement |
-| SNDR near Nyquist (stretch) | at least 29 dB | 23.7 and 23.9 dB, missed | tt, fast mode, 2 samples | model | model |
-| Instances with every DNL within 0.5 LSB (stretch) | at least 50% | 92.4 and 94.1% | tt, fast mode, 2 samples | model | model |
+| SNDR near Nyquist (stretch) | at least 29 dB | 31.25 and 31.27 dB | tt, fast mode, 2 samples | model | model |
+| Instances with every DNL within 0.5 LSB (stretch) | at least 50% | 85.4 and 86.8% | tt, fast mode, 2 samples | model | model |
 | Encoder bench failures | 0 | 0 | | RTL | encoder |
 | Encoder outputs unknown after reset | 0 | 0 | | RTL | reset |
 | Encoder setup slack at 250 MHz, 5% derate | at least 0 ns | 0.554 ns | slow and fast, stock flow | routed encoder | flow |
 | Encoder hold slack, 5% derate | at least 0 ns | 0.066 ns | slow and fast, stock flow | routed encoder | flow |
 | Encoder routing violations | 0 | 0 | | routed encoder | flow |
 
-The project adds four rows of its own, all met in the same run:
+The project adds seven rows of its own, all met in the same run:
 
 | Row | Limit | Figure | Corner and mode | Source | Bench |
 |---|---|---|---|---|---|
-| Offset sigma at the far end of the column | at most 4 mV | 2.93 mV | ss_cold and ss_hot, both modes, 30 samples (ss_hot, fast) | extracted slice | offset |
+| Offset sigma at the far end of the column | at most 4 mV | 2.28 mV | ss_cold and ss_hot, both modes, 30 samples (ss_cold, fast) | extracted slice | offset |
 | vbl kick at a clock edge, far end | at most 10 mV | 6.68 mV | ss_cold and ss_hot, fast mode (ss_hot) | extracted slice | decision |
 | Codes off by more than 1 LSB while tap 16 resolves late | 0 | 0 | tt | gates as transistors | late |
 | Encoder bench on the synthesised gates | 0 | 0 | | gate-level netlist | encoder_gates |
+| SNDR near Nyquist, 64 samples at 121.1 MHz | at least 29 dB | 33.57 dB | tt, fast mode | extracted slice | sine |
+| Largest move of taps 8, 16 and 24 at the sampling edges | at most 10 mV | 5.11 mV | tt, fast mode, the same run | extracted slice | sine |
+| Mean supply drop at the worst slice, vdda or vssa | at most 5 mV | 2.81 mV (vdda, slice 16) | tt, fast mode | extracted slice, strap estimates | power |
 
-The SNDR stretch row is missed. The transistors read 24.7 dB on the extracted slice for the same record (sine bench), and the model follows them within 1.0 dB. The loss comes from the preamplifier's large-signal lag, which is longest in the middle of the column, and three recorded attempts at the slice did not bring it to 29 dB (doc/notes/preamp-large-signal.md, doc/notes/extracted-preamp-slower.md).
+The SNDR stretch row is met. Every tap carries 2 pF to vrefn, which holds it within about 5 mV of rest at the sampling edges while a full-scale sine near Nyquist drives the 31 input pairs. Without the capacitors the taps moved by up to 89 mV, the mid-column slices seemed to lag, and the transistors read 24.7 dB. The earlier notes put that loss on the preamplifier's large-signal lag, and doc/notes/tap-disturbance.md corrects them. For the 128-sample record at 119.1 MHz the transistors now read 31.8 dB on the extracted slice (`make sine`), and the model on the mismatch-free parameters 31.9 dB, against 31.5 to 31.9 dB for an ideal 5-bit quantizer. The project's SNDR row runs a 64-sample record at 121.1 MHz, which costs half as much in CI.
+
+The supply drop row holds the column's straps: vdda on 8 um of metal 4 and vssa on the 42.6 um bottom plate of the vbl capacitor, both fed from both ends of the column. The column wire estimates in spice/sesfla_adc.spice carry their drawn resistance a pitch, so every whole-converter bench sees the drop.
 
 Two more rows belong to the drawn slice alone (signoff/slice.toml): zero DRC errors and an LVS match of 39 devices, both met. Its decision row stays open there until the bias generator and the clock driver are drawn, because that configuration does not take them as schematics.
 

@@ -45,4 +45,4 @@ With the latch input at 4/0.3 the schematic reads 53, 114 and 125 ps, and low-po
 
 The step figures come from `signoff sim signoff/sesfla.toml preamp_step --corner tt --at lowpower=0,1`, with and without `--schematic`. The sine figures come from the extracted `sine` run at typical in fast mode. It ran in a copy of its run folder with `ngspice -b run.sp`, because it takes about 17 minutes beside other runs, and `benches/sine_codes.py` read its output there.
 
-The step improved by a quarter, but the SNDR did not move with it. The third harmonic stays near -27 dBc, so the lag of a 200 mV step is not what sets the distortion of the full-scale sine. This note does not settle what does. The behavioural model takes the measured rising and falling lag against slope, and its SNDR against the transistors' will show whether the lag accounts for it.
+The step improved by a quarter, but the SNDR did not move with it. The third harmonic stays near -27 dBc, so the lag of a 200 mV step is not what sets the distortion of the full-scale sine. This note did not settle what does. Later runs did: the input moved the ladder taps, by up to 89 mV at tap 16, and 2 pF tap capacitors to vrefn raised the extracted sine to 31.8 dB (doc/notes/tap-disturbance.md). The extracted preamplifier is slower than its schematic, as measured here, but that was not what cost SNDR.

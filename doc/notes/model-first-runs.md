@@ -42,9 +42,11 @@ The mismatch-free column still spreads its offsets by 0.66 mV about a mean of -5
 
 The lag of the preamplifier output behind vin depends on the slice. In the mismatch-free run at 0.3 V/ns, slice 1 lags by 149 ps rising and 201 ps falling, slice 16 by 387 and 486 ps, and slice 31 by 223 and 179 ps. With every slice given the median lag, the mismatch-free model reads 29.7 to 30.0 dB instead of 22.7 to 23.0 dB. So the spread of the lag along the column, more than the difference between a rising and a falling input, is what costs SNDR near Nyquist. The step bench at tap 1 could not show this.
 
+The spread did not come from the preamplifiers. The lag deck drives the column's own ladder, and the ramps moved its taps most in the middle of the column, where a slice then appeared to lag. With a 2 pF capacitor from every tap to vrefn, the lags at 0.3 V/ns lie between 154 and 193 ps along the whole column, and the mismatch-free model reads 31.9 dB (doc/notes/tap-disturbance.md).
+
 ## Bisected trip points against a moving input
 
-A first version of the regeneration deck stepped each input 1, 4 or 16 mV above the trip point that the bisection had found, after a cycle 20 mV below it. Many slices still decided low at 1 mV, and slices 16 to 18 still did at 4 mV. The bisection holds the input still from an operating point for two cycles, and a moving input sees a trip point several millivolts higher in the middle of the column. The lag deck points the same way, since at the slowest slope the mid-column lag reads as an input offset of about 10 mV. The cause is not found yet. The regeneration deck now reads tau from the growth of the latch's differential output, which needs no exact overdrive. The agreement row holds all the same, because the endpoint INL takes out a shift common to the column.
+A first version of the regeneration deck stepped each input 1, 4 or 16 mV above the trip point that the bisection had found, after a cycle 20 mV below it. Many slices still decided low at 1 mV, and slices 16 to 18 still did at 4 mV. The bisection holds the input still from an operating point for two cycles, and a moving input sees a trip point several millivolts higher in the middle of the column. The lag deck points the same way, since at the slowest slope the mid-column lag reads as an input offset of about 10 mV. The taps moving with the input would give the same sign and place, but the deck was not run again with the tap capacitors to show it. The regeneration deck now reads tau from the growth of the latch's differential output, which needs no exact overdrive. The agreement row holds all the same, because the endpoint INL takes out a shift common to the column.
 
 ## Cheaper decks for CI
 
