@@ -76,8 +76,8 @@ def value_at(times, values, moment):
     return values[low] + share * (values[high] - values[low])
 
 
-def sample_codes(columns, vdd):
-    """(codes, inputs): one code a period, read just before each rising edge, and vin at the same moment if it was written."""
+def counted_edges(columns, vdd):
+    """(edges, period): the rising clock edges from the first whose registered code counts, and the clock period."""
     times, half = columns["time"], vdd / 2
     edges = rising_crossings(times, columns["v(clk)"], half)
     releases = rising_crossings(times, columns["v(rst_n)"], half)
@@ -89,10 +89,17 @@ def sample_codes(columns, vdd):
     first = next((index for index, edge in enumerate(edges) if edge > releases[0]), None)
     if first is None:
         raise WaveError("no rising clock edge after rst_n is released")
+    return edges[first + SETTLING_EDGES:], period
+
+
+def sample_codes(columns, vdd):
+    """(codes, inputs): one code a period, read just before each rising edge, and vin at the same moment if it was written."""
+    times, half = columns["time"], vdd / 2
+    edges, period = counted_edges(columns, vdd)
 
     # A code registered at edge j is read just before edge j + 1.
     codes, inputs = [], []
-    for edge in edges[first + SETTLING_EDGES + 1:]:
+    for edge in edges[1:]:
         moment = edge - SAMPLE_LEAD * period
         code = 0
         for bit in range(CODE_BITS):

@@ -66,16 +66,6 @@ def tap_disturbance(columns, vdd, start):
     return {tap: 1e3 * max(abs(ramp_codes.value_at(times, columns[f"tap{tap}_move"], edge)) for edge in edges) for tap in TAPS}
 
 
-def record_start(columns, vdd):
-    """The first rising clock edge whose code the record counts."""
-    edges = ramp_codes.rising_crossings(columns["time"], columns["v(clk)"], vdd / 2)
-    releases = ramp_codes.rising_crossings(columns["time"], columns["v(rst_n)"], vdd / 2)
-    later = [edge for edge in edges if releases and edge > releases[0]]
-    if len(later) <= ramp_codes.SETTLING_EDGES:
-        raise ramp_codes.WaveError("no clock edge counts after rst_n is released")
-    return later[ramp_codes.SETTLING_EDGES]
-
-
 def record_shape(environment):
     """Samples and sine cycles of the record, the deck's own unless the run sets them."""
     try:
@@ -102,7 +92,8 @@ def main(arguments):
             raise ramp_codes.WaveError(f"{len(codes)} codes, fewer than the record of {length}")
         record = codes[:length]
         results = figures(record, cycles)
-        moves = tap_disturbance(ramp_codes.read_waves(taps_path, TAP_COLUMNS), vdd, record_start(waves, vdd))
+        start = ramp_codes.counted_edges(waves, vdd)[0][0]
+        moves = tap_disturbance(ramp_codes.read_waves(taps_path, TAP_COLUMNS), vdd, start)
     except (ramp_codes.WaveError, ValueError) as error:
         print(f"sine_codes: {error}", file=sys.stderr)
         return 1

@@ -11,16 +11,17 @@ from test_ramp_codes import VDD, waveform, write  # noqa: E402
 IDEAL_SNDR_DB = 6.02 * 5 + 1.76
 
 
-def tone(position, harmonic=1, phase=0.3):
-    return math.sin(2 * math.pi * harmonic * sine_codes.CYCLES * position / sine_codes.RECORD + harmonic * phase)
+def tone(position, harmonic=1, phase=0.3, record=sine_codes.RECORD, cycles=sine_codes.CYCLES):
+    return math.sin(2 * math.pi * harmonic * cycles * position / record + harmonic * phase)
 
 
-def quantized(bits=5, harmonics=()):
+def quantized(bits=5, harmonics=(), record=sine_codes.RECORD, cycles=sine_codes.CYCLES):
     """Codes of an ideal quantizer over 0.75 to 1.55 V for a full-scale sine with added harmonics of the given amplitudes."""
     step = 0.8 / 2 ** bits
     codes = []
-    for position in range(sine_codes.RECORD):
-        level = 1.15 + 0.4 * tone(position) + sum(0.4 * size * tone(position, order) for order, size in harmonics)
+    for position in range(record):
+        level = 1.15 + 0.4 * tone(position, record=record, cycles=cycles)
+        level += sum(0.4 * size * tone(position, order, record=record, cycles=cycles) for order, size in harmonics)
         codes.append(min(2 ** bits - 1, max(0, math.floor((level - 0.75) / step))))
     return codes
 
@@ -77,12 +78,19 @@ def write_record(folder, codes, moves=(0.003, -0.007, 0.005)):
     write(folder / "sine_taps.txt", tap_rows(rows, moves), header=sine_codes.TAP_COLUMNS)
 
 
+def printed_figures(folder, monkeypatch, capsys, **environment):
+    """Runs main on the record in folder, which must pass, and returns what it printed as name = value."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    assert sine_codes.main([]) == 0
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     write_record(tmp_path, quantized())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert sine_codes.main([]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    printed = printed_figures(tmp_path, monkeypatch, capsys)
     assert float(printed["sndr_db"]) == pytest.approx(IDEAL_SNDR_DB, abs=0.25)
     assert printed["samples"] == "128"
 
@@ -90,10 +98,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
 def test_main_prints_tap_disturbance_in_the_record_only(tmp_path, monkeypatch, capsys):
     # The 50 mV before the record starts is the transient start, and is not counted.
     write_record(tmp_path, quantized())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert sine_codes.main([]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    printed = printed_figures(tmp_path, monkeypatch, capsys)
     assert float(printed["tap8_disturbance_mv"]) == pytest.approx(3.0)
     assert float(printed["tap16_disturbance_mv"]) == pytest.approx(7.0)
     assert float(printed["tap24_disturbance_mv"]) == pytest.approx(5.0)
@@ -130,13 +135,7 @@ def test_main_short_record_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_main_reads_a_shorter_record(tmp_path, monkeypatch, capsys):
-    codes = [min(31, max(0, math.floor((1.15 + 0.4 * math.sin(2 * math.pi * 31 * n / 64 + 0.3) - 0.75) / 0.025))) for n in range(64)]
-    write_record(tmp_path, codes)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_RECORD", "64.0")
-    monkeypatch.setenv("SIGNOFF_CYCLES", "31.0")
-    assert sine_codes.main([]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    write_record(tmp_path, quantized(record=64, cycles=31))
+    printed = printed_figures(tmp_path, monkeypatch, capsys, SIGNOFF_RECORD="64.0", SIGNOFF_CYCLES="31.0")
     assert printed["samples"] == "64"
     assert float(printed["sndr_db"]) == pytest.approx(IDEAL_SNDR_DB, abs=0.6)
