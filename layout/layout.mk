@@ -1,16 +1,20 @@
 LAYOUT_BUILD := build/layout
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS = sesfla_slice sesfla_bias sesfla_clkdrv sesfla_column
 
 .PHONY: layout
 
-layout: $(LAYOUT_BUILD)/sesfla_slice.gds
+layout: $(foreach cell,$(LAYOUT_CELLS),$(LAYOUT_BUILD)/$(cell).gds)
 
-$(LAYOUT_BUILD)/sesfla_slice.gds: layout/sesfla_slice.tcl
+# Each script writes one cell. The column reads the other three from their GDS.
+$(LAYOUT_BUILD)/sesfla_column.gds: $(LAYOUT_BUILD)/sesfla_slice.gds $(LAYOUT_BUILD)/sesfla_bias.gds $(LAYOUT_BUILD)/sesfla_clkdrv.gds
+
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(LAYOUT_BUILD)
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sesfla_slice.tcl > $(LAYOUT_BUILD)/magic.log 2>&1 </dev/null
-	@! grep -i "error\|must be at least" $(LAYOUT_BUILD)/magic.log
-	@grep "^sesfla_slice:" $(LAYOUT_BUILD)/magic.log
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > $(LAYOUT_BUILD)/$*.log 2>&1 </dev/null
+	@! grep -i "error\|must be at least" $(LAYOUT_BUILD)/$*.log
+	@grep "^$*:" $(LAYOUT_BUILD)/$*.log
 
 .PHONY: layout-plot signoff-slice
 
