@@ -52,16 +52,16 @@ ccode4 code4 0 5f
 .option klu
 
 .control
-save v(clk) v(rst_n) v(vin) v(code0) v(code1) v(code2) v(code3) v(code4) v(xadc.ck16) v(xadc.tap8) v(xadc.tap16) v(xadc.tap24)
+save v(clk) v(rst_n) v(vin) v(code0) v(code1) v(code2) v(code3) v(code4) v(xadc.xcolumn.ck16) v(xadc.xcolumn.tap8) v(xadc.xcolumn.tap16) v(xadc.xcolumn.tap24)
 
 * STATIC TAPS
 * No current flows into a gate, so the operating point gives each tap's value at rest.
 op
-let tap8_rest = v(xadc.tap8)
+let tap8_rest = v(xadc.xcolumn.tap8)
 set tap8_rest = "$&tap8_rest"
-let tap16_rest = v(xadc.tap16)
+let tap16_rest = v(xadc.xcolumn.tap16)
 set tap16_rest = "$&tap16_rest"
-let tap24_rest = v(xadc.tap24)
+let tap24_rest = v(xadc.xcolumn.tap24)
 set tap24_rest = "$&tap24_rest"
 
 * RECORD
@@ -72,9 +72,9 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata sine_waves.txt v(clk) v(rst_n) v(vin) v(code0) v(code1) v(code2) v(code3) v(code4)
-let tap8_move = v(xadc.tap8) - $tap8_rest
-let tap16_move = v(xadc.tap16) - $tap16_rest
-let tap24_move = v(xadc.tap24) - $tap24_rest
-wrdata sine_taps.txt v(xadc.ck16) tap8_move tap16_move tap24_move
+let tap8_move = v(xadc.xcolumn.tap8) - $tap8_rest
+let tap16_move = v(xadc.xcolumn.tap16) - $tap16_rest
+let tap24_move = v(xadc.xcolumn.tap24) - $tap24_rest
+wrdata sine_taps.txt v(xadc.xcolumn.ck16) tap8_move tap16_move tap24_move
 .endc
 .end

@@ -17,7 +17,7 @@ FLOOR_DBC = -120.0
 
 # TAP DISTURBANCE
 TAPS = (8, 16, 24)
-TAP_COLUMNS = ["time", "v(xadc.ck16)"] + [f"tap{tap}_move" for tap in TAPS]
+TAP_COLUMNS = ["time", "v(xadc.xcolumn.ck16)"] + [f"tap{tap}_move" for tap in TAPS]
 
 
 def spectrum(samples):
@@ -60,7 +60,7 @@ def figures(samples, cycles=CYCLES):
 def tap_disturbance(columns, vdd, start):
     """Largest movement of each tap from its value at rest, at the rising edges of ck16 after start, in mV."""
     times = columns["time"]
-    edges = [edge for edge in ramp_codes.rising_crossings(times, columns["v(xadc.ck16)"], vdd / 2) if edge > start]
+    edges = [edge for edge in ramp_codes.rising_crossings(times, columns["v(xadc.xcolumn.ck16)"], vdd / 2) if edge > start]
     if not edges:
         raise ramp_codes.WaveError("ck16 has no rising edge in the record")
     return {tap: 1e3 * max(abs(ramp_codes.value_at(times, columns[f"tap{tap}_move"], edge)) for edge in edges) for tap in TAPS}

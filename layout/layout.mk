@@ -5,7 +5,7 @@ LAYOUT_CELLS = sesfla_slice sesfla_bias sesfla_clkdrv sesfla_column
 
 .PHONY: layout
 
-layout: $(foreach cell,$(LAYOUT_CELLS),$(LAYOUT_BUILD)/$(cell).gds)
+layout: $(foreach cell,$(LAYOUT_CELLS),$(LAYOUT_BUILD)/$(cell).gds) build/spice/sesfla_column.spice
 
 # Each script writes one cell. The column reads the other three from their GDS.
 $(LAYOUT_BUILD)/sesfla_column.gds: $(LAYOUT_BUILD)/sesfla_slice.gds $(LAYOUT_BUILD)/sesfla_bias.gds $(LAYOUT_BUILD)/sesfla_clkdrv.gds
@@ -15,6 +15,10 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/draw.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > $(LAYOUT_BUILD)/$*.log 2>&1 </dev/null
 	@! grep -i "error\|must be at least" $(LAYOUT_BUILD)/$*.log
 	@grep "^$*:" $(LAYOUT_BUILD)/$*.log
+
+# COLUMN AS DRAWN
+build/spice/sesfla_column.spice: spice/drawn_column.py spice/sesfla_column.spice spice/sesfla_slice.spice spice/sesfla_bias.spice spice/sesfla_clkdrv.spice
+	$(PYTHON) spice/drawn_column.py --out $@
 
 .PHONY: layout-plot signoff-slice
 

@@ -1,470 +1,45 @@
+.include sesfla_column.spice
+
 .subckt sesfla_adc vin vrefp vrefn iref clk lowpower rst_n code0 code1 code2 code3 code4 vdda vssa vddd vssd
 
-* COMPARATOR COLUMN
-* Slice k holds ladder segment k (tap k-1 to tap k) and compares vin with tap k. Its
-* supplies and its tap capacitor's return are its own nodes on the column straps.
-xslice1 vin1 tap1 tap0 ck1 vbp1 vbl1 lowpower therm0 vrefn1 vdda1 vssa1 sesfla_slice
-xslice2 vin2 tap2 tap1 ck2 vbp2 vbl2 lowpower therm1 vrefn2 vdda2 vssa2 sesfla_slice
-xslice3 vin3 tap3 tap2 ck3 vbp3 vbl3 lowpower therm2 vrefn3 vdda3 vssa3 sesfla_slice
-xslice4 vin4 tap4 tap3 ck4 vbp4 vbl4 lowpower therm3 vrefn4 vdda4 vssa4 sesfla_slice
-xslice5 vin5 tap5 tap4 ck5 vbp5 vbl5 lowpower therm4 vrefn5 vdda5 vssa5 sesfla_slice
-xslice6 vin6 tap6 tap5 ck6 vbp6 vbl6 lowpower therm5 vrefn6 vdda6 vssa6 sesfla_slice
-xslice7 vin7 tap7 tap6 ck7 vbp7 vbl7 lowpower therm6 vrefn7 vdda7 vssa7 sesfla_slice
-xslice8 vin8 tap8 tap7 ck8 vbp8 vbl8 lowpower therm7 vrefn8 vdda8 vssa8 sesfla_slice
-xslice9 vin9 tap9 tap8 ck9 vbp9 vbl9 lowpower therm8 vrefn9 vdda9 vssa9 sesfla_slice
-xslice10 vin10 tap10 tap9 ck10 vbp10 vbl10 lowpower therm9 vrefn10 vdda10 vssa10 sesfla_slice
-xslice11 vin11 tap11 tap10 ck11 vbp11 vbl11 lowpower therm10 vrefn11 vdda11 vssa11 sesfla_slice
-xslice12 vin12 tap12 tap11 ck12 vbp12 vbl12 lowpower therm11 vrefn12 vdda12 vssa12 sesfla_slice
-xslice13 vin13 tap13 tap12 ck13 vbp13 vbl13 lowpower therm12 vrefn13 vdda13 vssa13 sesfla_slice
-xslice14 vin14 tap14 tap13 ck14 vbp14 vbl14 lowpower therm13 vrefn14 vdda14 vssa14 sesfla_slice
-xslice15 vin15 tap15 tap14 ck15 vbp15 vbl15 lowpower therm14 vrefn15 vdda15 vssa15 sesfla_slice
-xslice16 vin16 tap16 tap15 ck16 vbp16 vbl16 lowpower therm15 vrefn16 vdda16 vssa16 sesfla_slice
-xslice17 vin17 tap17 tap16 ck17 vbp17 vbl17 lowpower therm16 vrefn17 vdda17 vssa17 sesfla_slice
-xslice18 vin18 tap18 tap17 ck18 vbp18 vbl18 lowpower therm17 vrefn18 vdda18 vssa18 sesfla_slice
-xslice19 vin19 tap19 tap18 ck19 vbp19 vbl19 lowpower therm18 vrefn19 vdda19 vssa19 sesfla_slice
-xslice20 vin20 tap20 tap19 ck20 vbp20 vbl20 lowpower therm19 vrefn20 vdda20 vssa20 sesfla_slice
-xslice21 vin21 tap21 tap20 ck21 vbp21 vbl21 lowpower therm20 vrefn21 vdda21 vssa21 sesfla_slice
-xslice22 vin22 tap22 tap21 ck22 vbp22 vbl22 lowpower therm21 vrefn22 vdda22 vssa22 sesfla_slice
-xslice23 vin23 tap23 tap22 ck23 vbp23 vbl23 lowpower therm22 vrefn23 vdda23 vssa23 sesfla_slice
-xslice24 vin24 tap24 tap23 ck24 vbp24 vbl24 lowpower therm23 vrefn24 vdda24 vssa24 sesfla_slice
-xslice25 vin25 tap25 tap24 ck25 vbp25 vbl25 lowpower therm24 vrefn25 vdda25 vssa25 sesfla_slice
-xslice26 vin26 tap26 tap25 ck26 vbp26 vbl26 lowpower therm25 vrefn26 vdda26 vssa26 sesfla_slice
-xslice27 vin27 tap27 tap26 ck27 vbp27 vbl27 lowpower therm26 vrefn27 vdda27 vssa27 sesfla_slice
-xslice28 vin28 tap28 tap27 ck28 vbp28 vbl28 lowpower therm27 vrefn28 vdda28 vssa28 sesfla_slice
-xslice29 vin29 tap29 tap28 ck29 vbp29 vbl29 lowpower therm28 vrefn29 vdda29 vssa29 sesfla_slice
-xslice30 vin30 tap30 tap29 ck30 vbp30 vbl30 lowpower therm29 vrefn30 vdda30 vssa30 sesfla_slice
-xslice31 vin31 tap31 tap30 ck31 vbp31 vbl31 lowpower therm30 vrefn31 vdda31 vssa31 sesfla_slice
-
-* LADDER TOP SEGMENT
-* Drawn like every other segment, so head resistance cancels in the ratio.
-xtop_a tap31 vrefp vssa31 sky130_fd_pr__res_high_po_5p73 l=2.2  ; top stripe, same size as a slice segment
-xtop_b tap31 vrefp vssa31 sky130_fd_pr__res_high_po_5p73 l=2.2  ; second stripe in parallel
-rtap0 vrefn tap0 0.5                                           ; wire estimate, ladder foot strap
-
-* BIAS AND CLOCK
-xbias iref lowpower vbp0 vbl0 vdda vssa sesfla_bias
-xclock clk ck0 vdda vssa sesfla_clkdrv
+* COLUMN
+xcolumn vin vrefp vrefn iref clk lowpower therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 vdda vssa sesfla_column
 
 * ENCODER
 xencoder clk rst_n therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 code0 code1 code2 code3 code4 vddd vssd sesfla_encoder
 
-* COLUMN WIRE ESTIMATES
-* Slices sit on a 20 um pitch with bias, clock driver and input feed at the slice 1 end.
-* Per pitch: vin on metal3 (1 ohm, 2 fF), ck on metal2 (2.5 ohm, 3 fF),
-* vbp and vbl on metal1 (5 ohm, 3 fF), tap straps 3 fF, q to the encoder 10 fF.
-rvin0 vin vin1 1
-rck0 ck0 ck1 2.5
-rvbp0 vbp0 vbp1 5
-rvbl0 vbl0 vbl1 5
-rvin1 vin1 vin2 1
-rck1 ck1 ck2 2.5
-rvbp1 vbp1 vbp2 5
-rvbl1 vbl1 vbl2 5
-cvin1 vin1 vssa1 2f
-cck1 ck1 vssa1 3f
-cvbp1 vbp1 vssa1 3f
-cvbl1 vbl1 vssa1 3f
-ctap1 tap1 vssa1 3f
-ctherm0 therm0 vssa1 10f
-rvin2 vin2 vin3 1
-rck2 ck2 ck3 2.5
-rvbp2 vbp2 vbp3 5
-rvbl2 vbl2 vbl3 5
-cvin2 vin2 vssa2 2f
-cck2 ck2 vssa2 3f
-cvbp2 vbp2 vssa2 3f
-cvbl2 vbl2 vssa2 3f
-ctap2 tap2 vssa2 3f
-ctherm1 therm1 vssa2 10f
-rvin3 vin3 vin4 1
-rck3 ck3 ck4 2.5
-rvbp3 vbp3 vbp4 5
-rvbl3 vbl3 vbl4 5
-cvin3 vin3 vssa3 2f
-cck3 ck3 vssa3 3f
-cvbp3 vbp3 vssa3 3f
-cvbl3 vbl3 vssa3 3f
-ctap3 tap3 vssa3 3f
-ctherm2 therm2 vssa3 10f
-rvin4 vin4 vin5 1
-rck4 ck4 ck5 2.5
-rvbp4 vbp4 vbp5 5
-rvbl4 vbl4 vbl5 5
-cvin4 vin4 vssa4 2f
-cck4 ck4 vssa4 3f
-cvbp4 vbp4 vssa4 3f
-cvbl4 vbl4 vssa4 3f
-ctap4 tap4 vssa4 3f
-ctherm3 therm3 vssa4 10f
-rvin5 vin5 vin6 1
-rck5 ck5 ck6 2.5
-rvbp5 vbp5 vbp6 5
-rvbl5 vbl5 vbl6 5
-cvin5 vin5 vssa5 2f
-cck5 ck5 vssa5 3f
-cvbp5 vbp5 vssa5 3f
-cvbl5 vbl5 vssa5 3f
-ctap5 tap5 vssa5 3f
-ctherm4 therm4 vssa5 10f
-rvin6 vin6 vin7 1
-rck6 ck6 ck7 2.5
-rvbp6 vbp6 vbp7 5
-rvbl6 vbl6 vbl7 5
-cvin6 vin6 vssa6 2f
-cck6 ck6 vssa6 3f
-cvbp6 vbp6 vssa6 3f
-cvbl6 vbl6 vssa6 3f
-ctap6 tap6 vssa6 3f
-ctherm5 therm5 vssa6 10f
-rvin7 vin7 vin8 1
-rck7 ck7 ck8 2.5
-rvbp7 vbp7 vbp8 5
-rvbl7 vbl7 vbl8 5
-cvin7 vin7 vssa7 2f
-cck7 ck7 vssa7 3f
-cvbp7 vbp7 vssa7 3f
-cvbl7 vbl7 vssa7 3f
-ctap7 tap7 vssa7 3f
-ctherm6 therm6 vssa7 10f
-rvin8 vin8 vin9 1
-rck8 ck8 ck9 2.5
-rvbp8 vbp8 vbp9 5
-rvbl8 vbl8 vbl9 5
-cvin8 vin8 vssa8 2f
-cck8 ck8 vssa8 3f
-cvbp8 vbp8 vssa8 3f
-cvbl8 vbl8 vssa8 3f
-ctap8 tap8 vssa8 3f
-ctherm7 therm7 vssa8 10f
-rvin9 vin9 vin10 1
-rck9 ck9 ck10 2.5
-rvbp9 vbp9 vbp10 5
-rvbl9 vbl9 vbl10 5
-cvin9 vin9 vssa9 2f
-cck9 ck9 vssa9 3f
-cvbp9 vbp9 vssa9 3f
-cvbl9 vbl9 vssa9 3f
-ctap9 tap9 vssa9 3f
-ctherm8 therm8 vssa9 10f
-rvin10 vin10 vin11 1
-rck10 ck10 ck11 2.5
-rvbp10 vbp10 vbp11 5
-rvbl10 vbl10 vbl11 5
-cvin10 vin10 vssa10 2f
-cck10 ck10 vssa10 3f
-cvbp10 vbp10 vssa10 3f
-cvbl10 vbl10 vssa10 3f
-ctap10 tap10 vssa10 3f
-ctherm9 therm9 vssa10 10f
-rvin11 vin11 vin12 1
-rck11 ck11 ck12 2.5
-rvbp11 vbp11 vbp12 5
-rvbl11 vbl11 vbl12 5
-cvin11 vin11 vssa11 2f
-cck11 ck11 vssa11 3f
-cvbp11 vbp11 vssa11 3f
-cvbl11 vbl11 vssa11 3f
-ctap11 tap11 vssa11 3f
-ctherm10 therm10 vssa11 10f
-rvin12 vin12 vin13 1
-rck12 ck12 ck13 2.5
-rvbp12 vbp12 vbp13 5
-rvbl12 vbl12 vbl13 5
-cvin12 vin12 vssa12 2f
-cck12 ck12 vssa12 3f
-cvbp12 vbp12 vssa12 3f
-cvbl12 vbl12 vssa12 3f
-ctap12 tap12 vssa12 3f
-ctherm11 therm11 vssa12 10f
-rvin13 vin13 vin14 1
-rck13 ck13 ck14 2.5
-rvbp13 vbp13 vbp14 5
-rvbl13 vbl13 vbl14 5
-cvin13 vin13 vssa13 2f
-cck13 ck13 vssa13 3f
-cvbp13 vbp13 vssa13 3f
-cvbl13 vbl13 vssa13 3f
-ctap13 tap13 vssa13 3f
-ctherm12 therm12 vssa13 10f
-rvin14 vin14 vin15 1
-rck14 ck14 ck15 2.5
-rvbp14 vbp14 vbp15 5
-rvbl14 vbl14 vbl15 5
-cvin14 vin14 vssa14 2f
-cck14 ck14 vssa14 3f
-cvbp14 vbp14 vssa14 3f
-cvbl14 vbl14 vssa14 3f
-ctap14 tap14 vssa14 3f
-ctherm13 therm13 vssa14 10f
-rvin15 vin15 vin16 1
-rck15 ck15 ck16 2.5
-rvbp15 vbp15 vbp16 5
-rvbl15 vbl15 vbl16 5
-cvin15 vin15 vssa15 2f
-cck15 ck15 vssa15 3f
-cvbp15 vbp15 vssa15 3f
-cvbl15 vbl15 vssa15 3f
-ctap15 tap15 vssa15 3f
-ctherm14 therm14 vssa15 10f
-rvin16 vin16 vin17 1
-rck16 ck16 ck17 2.5
-rvbp16 vbp16 vbp17 5
-rvbl16 vbl16 vbl17 5
-cvin16 vin16 vssa16 2f
-cck16 ck16 vssa16 3f
-cvbp16 vbp16 vssa16 3f
-cvbl16 vbl16 vssa16 3f
-ctap16 tap16 vssa16 3f
-ctherm15 therm15 vssa16 10f
-rvin17 vin17 vin18 1
-rck17 ck17 ck18 2.5
-rvbp17 vbp17 vbp18 5
-rvbl17 vbl17 vbl18 5
-cvin17 vin17 vssa17 2f
-cck17 ck17 vssa17 3f
-cvbp17 vbp17 vssa17 3f
-cvbl17 vbl17 vssa17 3f
-ctap17 tap17 vssa17 3f
-ctherm16 therm16 vssa17 10f
-rvin18 vin18 vin19 1
-rck18 ck18 ck19 2.5
-rvbp18 vbp18 vbp19 5
-rvbl18 vbl18 vbl19 5
-cvin18 vin18 vssa18 2f
-cck18 ck18 vssa18 3f
-cvbp18 vbp18 vssa18 3f
-cvbl18 vbl18 vssa18 3f
-ctap18 tap18 vssa18 3f
-ctherm17 therm17 vssa18 10f
-rvin19 vin19 vin20 1
-rck19 ck19 ck20 2.5
-rvbp19 vbp19 vbp20 5
-rvbl19 vbl19 vbl20 5
-cvin19 vin19 vssa19 2f
-cck19 ck19 vssa19 3f
-cvbp19 vbp19 vssa19 3f
-cvbl19 vbl19 vssa19 3f
-ctap19 tap19 vssa19 3f
-ctherm18 therm18 vssa19 10f
-rvin20 vin20 vin21 1
-rck20 ck20 ck21 2.5
-rvbp20 vbp20 vbp21 5
-rvbl20 vbl20 vbl21 5
-cvin20 vin20 vssa20 2f
-cck20 ck20 vssa20 3f
-cvbp20 vbp20 vssa20 3f
-cvbl20 vbl20 vssa20 3f
-ctap20 tap20 vssa20 3f
-ctherm19 therm19 vssa20 10f
-rvin21 vin21 vin22 1
-rck21 ck21 ck22 2.5
-rvbp21 vbp21 vbp22 5
-rvbl21 vbl21 vbl22 5
-cvin21 vin21 vssa21 2f
-cck21 ck21 vssa21 3f
-cvbp21 vbp21 vssa21 3f
-cvbl21 vbl21 vssa21 3f
-ctap21 tap21 vssa21 3f
-ctherm20 therm20 vssa21 10f
-rvin22 vin22 vin23 1
-rck22 ck22 ck23 2.5
-rvbp22 vbp22 vbp23 5
-rvbl22 vbl22 vbl23 5
-cvin22 vin22 vssa22 2f
-cck22 ck22 vssa22 3f
-cvbp22 vbp22 vssa22 3f
-cvbl22 vbl22 vssa22 3f
-ctap22 tap22 vssa22 3f
-ctherm21 therm21 vssa22 10f
-rvin23 vin23 vin24 1
-rck23 ck23 ck24 2.5
-rvbp23 vbp23 vbp24 5
-rvbl23 vbl23 vbl24 5
-cvin23 vin23 vssa23 2f
-cck23 ck23 vssa23 3f
-cvbp23 vbp23 vssa23 3f
-cvbl23 vbl23 vssa23 3f
-ctap23 tap23 vssa23 3f
-ctherm22 therm22 vssa23 10f
-rvin24 vin24 vin25 1
-rck24 ck24 ck25 2.5
-rvbp24 vbp24 vbp25 5
-rvbl24 vbl24 vbl25 5
-cvin24 vin24 vssa24 2f
-cck24 ck24 vssa24 3f
-cvbp24 vbp24 vssa24 3f
-cvbl24 vbl24 vssa24 3f
-ctap24 tap24 vssa24 3f
-ctherm23 therm23 vssa24 10f
-rvin25 vin25 vin26 1
-rck25 ck25 ck26 2.5
-rvbp25 vbp25 vbp26 5
-rvbl25 vbl25 vbl26 5
-cvin25 vin25 vssa25 2f
-cck25 ck25 vssa25 3f
-cvbp25 vbp25 vssa25 3f
-cvbl25 vbl25 vssa25 3f
-ctap25 tap25 vssa25 3f
-ctherm24 therm24 vssa25 10f
-rvin26 vin26 vin27 1
-rck26 ck26 ck27 2.5
-rvbp26 vbp26 vbp27 5
-rvbl26 vbl26 vbl27 5
-cvin26 vin26 vssa26 2f
-cck26 ck26 vssa26 3f
-cvbp26 vbp26 vssa26 3f
-cvbl26 vbl26 vssa26 3f
-ctap26 tap26 vssa26 3f
-ctherm25 therm25 vssa26 10f
-rvin27 vin27 vin28 1
-rck27 ck27 ck28 2.5
-rvbp27 vbp27 vbp28 5
-rvbl27 vbl27 vbl28 5
-cvin27 vin27 vssa27 2f
-cck27 ck27 vssa27 3f
-cvbp27 vbp27 vssa27 3f
-cvbl27 vbl27 vssa27 3f
-ctap27 tap27 vssa27 3f
-ctherm26 therm26 vssa27 10f
-rvin28 vin28 vin29 1
-rck28 ck28 ck29 2.5
-rvbp28 vbp28 vbp29 5
-rvbl28 vbl28 vbl29 5
-cvin28 vin28 vssa28 2f
-cck28 ck28 vssa28 3f
-cvbp28 vbp28 vssa28 3f
-cvbl28 vbl28 vssa28 3f
-ctap28 tap28 vssa28 3f
-ctherm27 therm27 vssa28 10f
-rvin29 vin29 vin30 1
-rck29 ck29 ck30 2.5
-rvbp29 vbp29 vbp30 5
-rvbl29 vbl29 vbl30 5
-cvin29 vin29 vssa29 2f
-cck29 ck29 vssa29 3f
-cvbp29 vbp29 vssa29 3f
-cvbl29 vbl29 vssa29 3f
-ctap29 tap29 vssa29 3f
-ctherm28 therm28 vssa29 10f
-rvin30 vin30 vin31 1
-rck30 ck30 ck31 2.5
-rvbp30 vbp30 vbp31 5
-rvbl30 vbl30 vbl31 5
-cvin30 vin30 vssa30 2f
-cck30 ck30 vssa30 3f
-cvbp30 vbp30 vssa30 3f
-cvbl30 vbl30 vssa30 3f
-ctap30 tap30 vssa30 3f
-ctherm29 therm29 vssa30 10f
-cvin31 vin31 vssa31 2f
-cck31 ck31 vssa31 3f
-cvbp31 vbp31 vssa31 3f
-cvbl31 vbl31 vssa31 3f
-ctap31 tap31 vssa31 3f
-ctherm30 therm30 vssa31 10f
-
-* COLUMN SUPPLY STRAPS
-* vdda and vssa are fed from both ends of the column, and the tap capacitors' return from
-* the slice 1 end beside the ladder foot. Each resistor is one pitch of drawn metal 4 at
-* 0.047 ohm a square. vssa counts only the 42.6 um bottom plate of the vbl capacitor and
-* leaves out the vbp plate and metal 3 line beside it, so its drop is an upper bound.
-.param strap_vdda=0.1175 ; 8 um strap, 2.5 squares
-.param strap_vssa=0.022 ; 42.6 um plate, 0.47 squares
-.param strap_vrefn=0.0155 ; 60.5 um plate of the tap capacitor, 0.33 squares
-rvdda0 vdda vdda1 {strap_vdda}
-rvdda1 vdda1 vdda2 {strap_vdda}
-rvdda2 vdda2 vdda3 {strap_vdda}
-rvdda3 vdda3 vdda4 {strap_vdda}
-rvdda4 vdda4 vdda5 {strap_vdda}
-rvdda5 vdda5 vdda6 {strap_vdda}
-rvdda6 vdda6 vdda7 {strap_vdda}
-rvdda7 vdda7 vdda8 {strap_vdda}
-rvdda8 vdda8 vdda9 {strap_vdda}
-rvdda9 vdda9 vdda10 {strap_vdda}
-rvdda10 vdda10 vdda11 {strap_vdda}
-rvdda11 vdda11 vdda12 {strap_vdda}
-rvdda12 vdda12 vdda13 {strap_vdda}
-rvdda13 vdda13 vdda14 {strap_vdda}
-rvdda14 vdda14 vdda15 {strap_vdda}
-rvdda15 vdda15 vdda16 {strap_vdda}
-rvdda16 vdda16 vdda17 {strap_vdda}
-rvdda17 vdda17 vdda18 {strap_vdda}
-rvdda18 vdda18 vdda19 {strap_vdda}
-rvdda19 vdda19 vdda20 {strap_vdda}
-rvdda20 vdda20 vdda21 {strap_vdda}
-rvdda21 vdda21 vdda22 {strap_vdda}
-rvdda22 vdda22 vdda23 {strap_vdda}
-rvdda23 vdda23 vdda24 {strap_vdda}
-rvdda24 vdda24 vdda25 {strap_vdda}
-rvdda25 vdda25 vdda26 {strap_vdda}
-rvdda26 vdda26 vdda27 {strap_vdda}
-rvdda27 vdda27 vdda28 {strap_vdda}
-rvdda28 vdda28 vdda29 {strap_vdda}
-rvdda29 vdda29 vdda30 {strap_vdda}
-rvdda30 vdda30 vdda31 {strap_vdda}
-rvdda31 vdda31 vdda {strap_vdda}
-rvssa0 vssa vssa1 {strap_vssa}
-rvssa1 vssa1 vssa2 {strap_vssa}
-rvssa2 vssa2 vssa3 {strap_vssa}
-rvssa3 vssa3 vssa4 {strap_vssa}
-rvssa4 vssa4 vssa5 {strap_vssa}
-rvssa5 vssa5 vssa6 {strap_vssa}
-rvssa6 vssa6 vssa7 {strap_vssa}
-rvssa7 vssa7 vssa8 {strap_vssa}
-rvssa8 vssa8 vssa9 {strap_vssa}
-rvssa9 vssa9 vssa10 {strap_vssa}
-rvssa10 vssa10 vssa11 {strap_vssa}
-rvssa11 vssa11 vssa12 {strap_vssa}
-rvssa12 vssa12 vssa13 {strap_vssa}
-rvssa13 vssa13 vssa14 {strap_vssa}
-rvssa14 vssa14 vssa15 {strap_vssa}
-rvssa15 vssa15 vssa16 {strap_vssa}
-rvssa16 vssa16 vssa17 {strap_vssa}
-rvssa17 vssa17 vssa18 {strap_vssa}
-rvssa18 vssa18 vssa19 {strap_vssa}
-rvssa19 vssa19 vssa20 {strap_vssa}
-rvssa20 vssa20 vssa21 {strap_vssa}
-rvssa21 vssa21 vssa22 {strap_vssa}
-rvssa22 vssa22 vssa23 {strap_vssa}
-rvssa23 vssa23 vssa24 {strap_vssa}
-rvssa24 vssa24 vssa25 {strap_vssa}
-rvssa25 vssa25 vssa26 {strap_vssa}
-rvssa26 vssa26 vssa27 {strap_vssa}
-rvssa27 vssa27 vssa28 {strap_vssa}
-rvssa28 vssa28 vssa29 {strap_vssa}
-rvssa29 vssa29 vssa30 {strap_vssa}
-rvssa30 vssa30 vssa31 {strap_vssa}
-rvssa31 vssa31 vssa {strap_vssa}
-rvrefn0 vrefn vrefn1 {strap_vrefn}
-rvrefn1 vrefn1 vrefn2 {strap_vrefn}
-rvrefn2 vrefn2 vrefn3 {strap_vrefn}
-rvrefn3 vrefn3 vrefn4 {strap_vrefn}
-rvrefn4 vrefn4 vrefn5 {strap_vrefn}
-rvrefn5 vrefn5 vrefn6 {strap_vrefn}
-rvrefn6 vrefn6 vrefn7 {strap_vrefn}
-rvrefn7 vrefn7 vrefn8 {strap_vrefn}
-rvrefn8 vrefn8 vrefn9 {strap_vrefn}
-rvrefn9 vrefn9 vrefn10 {strap_vrefn}
-rvrefn10 vrefn10 vrefn11 {strap_vrefn}
-rvrefn11 vrefn11 vrefn12 {strap_vrefn}
-rvrefn12 vrefn12 vrefn13 {strap_vrefn}
-rvrefn13 vrefn13 vrefn14 {strap_vrefn}
-rvrefn14 vrefn14 vrefn15 {strap_vrefn}
-rvrefn15 vrefn15 vrefn16 {strap_vrefn}
-rvrefn16 vrefn16 vrefn17 {strap_vrefn}
-rvrefn17 vrefn17 vrefn18 {strap_vrefn}
-rvrefn18 vrefn18 vrefn19 {strap_vrefn}
-rvrefn19 vrefn19 vrefn20 {strap_vrefn}
-rvrefn20 vrefn20 vrefn21 {strap_vrefn}
-rvrefn21 vrefn21 vrefn22 {strap_vrefn}
-rvrefn22 vrefn22 vrefn23 {strap_vrefn}
-rvrefn23 vrefn23 vrefn24 {strap_vrefn}
-rvrefn24 vrefn24 vrefn25 {strap_vrefn}
-rvrefn25 vrefn25 vrefn26 {strap_vrefn}
-rvrefn26 vrefn26 vrefn27 {strap_vrefn}
-rvrefn27 vrefn27 vrefn28 {strap_vrefn}
-rvrefn28 vrefn28 vrefn29 {strap_vrefn}
-rvrefn29 vrefn29 vrefn30 {strap_vrefn}
-rvrefn30 vrefn30 vrefn31 {strap_vrefn}
+* THERMOMETER WIRE ESTIMATES
+* q to the encoder, 10 fF a slice
+ctherm0 therm0 vssa 10f
+ctherm1 therm1 vssa 10f
+ctherm2 therm2 vssa 10f
+ctherm3 therm3 vssa 10f
+ctherm4 therm4 vssa 10f
+ctherm5 therm5 vssa 10f
+ctherm6 therm6 vssa 10f
+ctherm7 therm7 vssa 10f
+ctherm8 therm8 vssa 10f
+ctherm9 therm9 vssa 10f
+ctherm10 therm10 vssa 10f
+ctherm11 therm11 vssa 10f
+ctherm12 therm12 vssa 10f
+ctherm13 therm13 vssa 10f
+ctherm14 therm14 vssa 10f
+ctherm15 therm15 vssa 10f
+ctherm16 therm16 vssa 10f
+ctherm17 therm17 vssa 10f
+ctherm18 therm18 vssa 10f
+ctherm19 therm19 vssa 10f
+ctherm20 therm20 vssa 10f
+ctherm21 therm21 vssa 10f
+ctherm22 therm22 vssa 10f
+ctherm23 therm23 vssa 10f
+ctherm24 therm24 vssa 10f
+ctherm25 therm25 vssa 10f
+ctherm26 therm26 vssa 10f
+ctherm27 therm27 vssa 10f
+ctherm28 therm28 vssa 10f
+ctherm29 therm29 vssa 10f
+ctherm30 therm30 vssa 10f
 
 .ends sesfla_adc
