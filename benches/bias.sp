@@ -498,6 +498,7 @@ vlatch_sense vload latch_sense 0
 .csparam tswitch={tswitch}
 .csparam tstop={tstop}
 .csparam supply={vdd}
+.csparam tail_budget={150u / (1 + 3 * lowpower)}
 
 .tran 2n {tstop} 0 5n
 
@@ -547,6 +548,8 @@ end
 if middle_current > unset
   let value = middle_current * 1e6
   echo "tail_pre_middle_ua = $&value"
+  let value = 100 * (middle_current / tail_budget - 1)
+  echo "tail_pre_middle_error_pct = $&value"
 end
 if latch_current > unset
   let value = latch_current * 1e6

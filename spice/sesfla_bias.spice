@@ -41,10 +41,4 @@ xlatch_switch latch_switched lowpower vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.
 * DECOUPLING
 * The bias lines are decoupled in the slices, a share in each, so the generator carries none.
 
-* WIRE ESTIMATES
-ciref_wire iref vssa 20f
-cpgate_wire pgate vssa 15f
-cpreamp_switched_wire preamp_switched vssa 2f
-clatch_switched_wire latch_switched vssa 2f
-
 .ends sesfla_bias
