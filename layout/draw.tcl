@@ -59,6 +59,12 @@ proc stack {x y} {
 }
 
 # DEVICE PLACEMENT
+# The generator stretches the finger pitch of a multi-finger device to 0.48 um when the
+# gate is shorter than that allows, and then puts the gate contacts on alternate sides.
+proc finger_step {l nf} {
+    return [expr {$nf > 1 ? max($l + 0.29, 0.48) : $l + 0.29}]
+}
+
 # A MOS device is placed by the lower left corner of its diffusion. Its record holds the
 # x of each source or drain stripe, the x of each gate, the diffusion's y range and the
 # y of the gate pads.
@@ -86,7 +92,7 @@ proc mos {name type x y params} {
     box [um [expr {$x - $well}]] [um [expr {$y - $bottom}]] \
         [um [expr {$x - $well}]] [um [expr {$y - $bottom}]]
     magic::gencell sky130::$type $name {*}$p
-    set step [expr {$l + 0.29}]
+    set step [finger_step $l $nf]
     set stripes {}
     set gates {}
     for {set i 0} {$i <= $nf} {incr i} {

@@ -22,8 +22,13 @@ build/spice/sesfla_column.spice: spice/drawn_column.py spice/sesfla_column.spice
 
 .PHONY: layout-plot signoff-slice
 
-layout-plot: $(LAYOUT_BUILD)/sesfla_slice.gds
-	klayout -zz -r layout/plot_slice.py -rd gds=$< -rd png=doc/sesfla_slice_layout.png
+# LAYOUT PLOTS
+# Each cell's PNG in doc/, sized to the cell's shape.
+layout-plot: $(foreach cell,$(LAYOUT_CELLS),$(LAYOUT_BUILD)/$(cell).gds)
+	klayout -zz -r layout/plot_cell.py -rd gds=$(LAYOUT_BUILD)/sesfla_slice.gds -rd png=doc/sesfla_slice_layout.png
+	klayout -zz -r layout/plot_cell.py -rd gds=$(LAYOUT_BUILD)/sesfla_bias.gds -rd png=doc/sesfla_bias_layout.png -rd width=1200 -rd height=400
+	klayout -zz -r layout/plot_cell.py -rd gds=$(LAYOUT_BUILD)/sesfla_clkdrv.gds -rd png=doc/sesfla_clkdrv_layout.png -rd width=900 -rd height=1400
+	klayout -zz -r layout/plot_cell.py -rd gds=$(LAYOUT_BUILD)/sesfla_column.gds -rd png=doc/sesfla_column_layout.png -rd width=400 -rd height=1500
 
 signoff-slice: layout
 	$(SIGNOFF) run signoff/slice.toml

@@ -10,13 +10,7 @@ xstage2_p stage2 stage1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=
 xstage3_n stage3 stage2 vssa vssa sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; taper of about 3.2
 xstage3_p stage3 stage2 vdda vdda sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
-xstage4_n ck stage3 vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 94 ps far-slice edge into 0.5 pF and the ck wire at tt
+xstage4_n ck stage3 vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; sized for the far-slice edge into 0.5 pF and the ck wire at tt
 xstage4_p ck stage3 vdda vdda sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.6 ps=144.6
-
-* WIRE ESTIMATES
-cstage1_wire stage1 vssa 2f
-cstage2_wire stage2 vssa 4f
-cstage3_wire stage3 vssa 4f
-cck_wire ck vssa 10f ; strap from the driver to slice 1
 
 .ends sesfla_clkdrv

@@ -33,5 +33,7 @@ while not layer.at_end():
     view.set_layer_properties(layer, props)
     layer.next()
 
+width = int(globals().get("width", 1600))
+height = int(globals().get("height", 300))
 view.zoom_fit()
-view.save_image(png, 1600, 300)
+view.save_image(png, width, height)
