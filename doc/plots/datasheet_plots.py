@@ -391,6 +391,14 @@ def main(arguments):
     offsets_figure(*offsets, options.offset_corner, options.out)
     decision_figure(models, points, options.out)
     power_figure(*power, options.out)
+
+    # FIGURES QUOTED IN THE DATASHEET
+    for name, codes in (("transistor ramp", transistor), ("model replaying it", replayed)):
+        print(f"{name}: worst DNL {np.max(np.abs(model.dnl(codes))):.3f} LSB, "
+              f"worst INL {np.max(np.abs(model.inl(codes))):.3f} LSB")
+    print(f"sine: SNDR {sines[0][1]:.2f} dB on transistors, {sines[1][1]:.2f} dB in the model")
+    for name, values in (("fast mode", offsets[0]), ("low-power mode", offsets[1])):
+        print(f"offset sigma, {name}: {np.std(values, ddof=1):.2f} mV over {len(values)} samples")
     return 0
 
 

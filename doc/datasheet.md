@@ -87,7 +87,7 @@ Two more rows belong to the drawn slice alone (signoff/slice.toml): zero DRC err
 
 ## Typical characteristics
 
-The curves are made by doc/plots/datasheet_plots.py (`make plots`) from the outputs of the CI run of commit 9edf73e, and of `make sine` and the bias bench on the same commit. Each plot names its source in a corner.
+The curves are made by doc/plots/datasheet_plots.py (`make plots`) from the outputs of the CI run of commit 72bbc6c, and of `make sine` and the bias bench on the same commit. The script prints the figures quoted below. Each plot names its source in a corner.
 
 ![transfer curve](plots/transfer.png)
 
@@ -95,15 +95,15 @@ Output code against input on the mismatch-free converter at typical in fast mode
 
 ![DNL and INL](plots/linearity.png)
 
-DNL and INL of the same ramp, with the transitions at the midpoints and the endpoint line, beside the model replaying the same input samples. The band is the spread of the model over 2000 instances with the mismatch of the model bench at ss_cold in fast mode (sample 1). The worst INL is 0.116 LSB on transistors and 0.125 LSB in the model.
+DNL and INL of the same ramp, with the transitions at the midpoints and the endpoint line, beside the model replaying the same input samples. The band is the spread of the model over 2000 instances with the mismatch of the model bench at ss_cold in fast mode (sample 1). The worst INL is 0.060 LSB on transistors, and the mismatch-free model replaying the ramp has none.
 
 ![output spectrum](plots/spectrum.png)
 
-Spectrum of a full-scale sine at 119.1 MHz, 128 samples at 250 MS/s, fast mode, typical. The transistor record comes from the sine bench on the extracted slice and reads 24.7 dB SNDR, and the model replaying the same record on the mismatch-free parameters reads 23.7 dB. The model gives the same third harmonic from the lag of the preamplifiers, which differs along the column.
+Spectrum of a full-scale sine at 119.1 MHz, 128 samples at 250 MS/s, fast mode, typical. The transistor record comes from the sine bench on the extracted slice and reads 31.81 dB SNDR, and the model on the mismatch-free parameters reads 31.75 dB. Both sit at the quantization limit of a 5-bit converter on this record.
 
 ![offset histogram](plots/offsets.png)
 
-Comparator offset at tap 1 over 30 mismatch samples at ss_cold, extracted slice, with the slice at the near end of the column. The sigma is 2.52 mV in fast mode and 2.37 mV in low-power mode.
+Comparator offset at tap 1 over 30 mismatch samples at ss_cold, extracted slice, with the slice at the near end of the column. The sigma is 3.07 mV in fast mode and 3.00 mV in low-power mode.
 
 ![decision time](plots/decision.png)
 
@@ -115,11 +115,11 @@ Power at typical in both modes. The analog and digital totals come from the powe
 
 ## Design figures
 
-No row binds these figures. They come from the benches named beside them at typical, on the extracted slice. The model figures in fast mode come from the CI run of commit 9edf73e, those in low-power mode from `signoff sim signoff/sesfla.toml model --corner tt --at lowpower=1 --samples 2` on the same circuits, and the SNDR from `make sine` on the same commit. The step, decision, clock and latency figures come from `signoff sim signoff/sesfla.toml BENCH --corner tt` runs of the final slice, made before the model work and not repeated since. The kick figures come from the same bench, run again once the decoupling became MIM capacitors.
+No row binds these figures. They come from the benches named beside them at typical, on the extracted slice. The model figures in fast mode come from the CI run of commit 9edf73e, those in low-power mode from `signoff sim signoff/sesfla.toml model --corner tt --at lowpower=1 --samples 2` on the same circuits, and the SNDR from `make sine` on commit 72bbc6c. The step, decision, clock and latency figures come from `signoff sim signoff/sesfla.toml BENCH --corner tt` runs of the final slice, made before the model work and not repeated since. The kick figures come from the same bench, run again once the decoupling became MIM capacitors.
 
 | Figure | Value | Bench |
 |---|---|---|
-| SNDR near Nyquist, 119.1 MHz, 128 samples, fast mode | 24.7 dB | sine (`make sine`) |
+| SNDR near Nyquist, 119.1 MHz, 128 samples, fast mode | 31.81 dB | sine (`make sine`) |
 | Model input-referred noise, estimate from .noise | 0.28 mV rms | model |
 | Regeneration time constant, fast and low-power mode | 33 to 36 ps, 79 to 87 ps | model |
 | Preamplifier bandwidth, slice 16, fast mode | 0.99 GHz | model |
