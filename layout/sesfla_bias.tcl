@@ -6,8 +6,9 @@ set mirror_l 2
 set preamp_w 8
 set latch_w 2
 set diode_l 0.5
-set switch_w 4
+set switch_w 40
 set switch_l 0.15
+set switch_nf 10
 
 # CELL
 set gap 0.6
@@ -95,6 +96,73 @@ proc units {names role} {
     return [lsearch -all -inline $names *_${role}_*]
 }
 
+# The stripes of a multi-finger device that have the parity given: 0 for its sources, 1 for
+# its drains.
+proc stripes {name parity} {
+    global dev
+    set xs {}
+    set i 0
+    foreach x [dict get $dev($name) s] {
+        if {$i % 2 == $parity} {
+            lappend xs $x
+        }
+        incr i
+    }
+    return $xs
+}
+
+# SWITCHES
+# Magic's generator interleaves the gate contacts of a multi-finger device shorter than
+# 0.26 um, top and bottom, and spaces fingers of 0.15 um at 0.48 um where mos expects
+# l + 0.29. The record is rebuilt for that pitch.
+proc switch_device {name x} {
+    global dev nfet_y1 switch_w switch_l switch_nf
+    set wf [expr {double($switch_w) / $switch_nf}]
+    mos $name sky130_fd_pr__nfet_01v8 $x [expr {$nfet_y1 - $wf}] \
+        [list w $wf l $switch_l nf $switch_nf topc 1 botc 1]
+    set pitch 0.48
+    set xs {}
+    set gates {}
+    for {set i 0} {$i <= $switch_nf} {incr i} {
+        lappend xs [expr {$x + 0.145 + $i * $pitch}]
+        if {$i < $switch_nf} {
+            lappend gates [expr {$x + 0.145 + ($i + 0.5) * $pitch}]
+        }
+    }
+    dict set dev($name) s $xs
+    dict set dev($name) g $gates
+    dict set dev($name) x0 $x
+    dict set dev($name) x1 [expr {$x + $switch_nf * $pitch + 0.29}]
+}
+
+# Both gate bars meet on first metal at the outer end, and the sources reach vssa on
+# second metal there, since every stripe has gate pads above and below it.
+proc wire_switch {name outer} {
+    global vssa_y
+    gate_bar top $name $name
+    gate_bar bottom $name $name
+    if {$outer eq "left"} {
+        set x [expr {[d $name x0] - 0.3}]
+        set inner_end [expr {[g $name 0] - [d $name pad]}]
+    } else {
+        set x [expr {[d $name x1] + 0.3}]
+        set inner_end [expr {[g $name end] + [d $name pad]}]
+    }
+    foreach side {top bottom} {
+        hwire m1 [d $name $side] $x $inner_end 0.23
+    }
+    vwire m1 $x [d $name bottom] [d $name top] 0.23
+
+    set source_y [expr {[d $name y0] + 0.5}]
+    set sources [stripes $name 0]
+    foreach stripe $sources {
+        via1 $stripe $source_y
+    }
+    hwire m2 $source_y $x [lindex $sources [expr {$outer eq "left" ? "end" : 0}]]
+    vwire m2 $x $source_y $vssa_y
+    via1 $x $vssa_y
+}
+
 # NFET ROWS
 # From the left: the vbl switch, the vbl diodes, the reference diodes with their copy, the
 # vbp diodes and the vbp switch. The reference row is D R R C R R D, the copy at its
@@ -103,8 +171,7 @@ proc units {names role} {
 set x0 [expr {$strap_margin + $supply_strap_w + 1.0}]
 set reference_pitch [expr {$reference_l + 0.58 + $gap}]
 
-mos xlatch_switch sky130_fd_pr__nfet_01v8 $x0 [expr {$nfet_y1 - $switch_w}] \
-    [list w $switch_w l $switch_l nf 1 topc 1 botc 0]
+switch_device xlatch_switch $x0
 set latch_names [row xlatch sky130_fd_pr__nfet_01v8 [expr {[d xlatch_switch x1] + 1.2}] $nfet_y1 \
     $latch_w $diode_l {dummy extra extra diode extra dummy}]
 set reference_x0 [expr {[d [lindex $latch_names end] x1] + $row_gap}]
@@ -113,8 +180,7 @@ set reference_names [row xreference sky130_fd_pr__nfet_01v8 $reference_x0 $nfet_
 set preamp_names [row xpreamp sky130_fd_pr__nfet_01v8 \
     [expr {[d [lindex $reference_names end] x1] + $row_gap}] $nfet_y1 \
     $preamp_w $diode_l {dummy extra diode extra extra dummy}]
-mos xpreamp_switch sky130_fd_pr__nfet_01v8 [expr {[d [lindex $preamp_names end] x1] + 1.2}] \
-    [expr {$nfet_y1 - $switch_w}] [list w $switch_w l $switch_l nf 1 topc 1 botc 0]
+switch_device xpreamp_switch [expr {[d [lindex $preamp_names end] x1] + 1.2}]
 
 # PFET MIRROR
 # D P L P L X L P L P D: the diode X sits over the copy, and the four vbp sources P and the
@@ -137,15 +203,14 @@ foreach names [list $latch_names $reference_names $preamp_names] {
     gate_bar top [lindex $names 1] [lindex $names end-1]
 }
 gate_bar bottom [lindex $mirror_names 1] [lindex $mirror_names end-1]
-foreach name {xlatch_switch xpreamp_switch} {
-    gate_bar top $name $name
-}
 
 # SOURCES
 foreach name [concat [units $reference_names unit] [units $reference_names copy] \
-    [units $latch_names diode] [units $preamp_names diode] xlatch_switch xpreamp_switch] {
+    [units $latch_names diode] [units $preamp_names diode]] {
     to_rail $name 0 $vssa_y
 }
+wire_switch xlatch_switch left
+wire_switch xpreamp_switch right
 foreach name [lrange $mirror_names 1 end-1] {
     to_rail $name 0 $vdda_y
 }
@@ -200,12 +265,13 @@ proc line_row {names switch track_y switched_y mirror_role mirror_y} {
 
     # switched sources to the switch's drain
     set extras [units $names extra]
+    set ends [stripes $switch 1]
     foreach name $extras {
-        via1 [s $name 0] $switched_y
+        lappend ends [s $name 0]
     }
-    via1 [s $switch 1] $switched_y
-    set ends [list [s $switch 1]]
-    foreach name $extras { lappend ends [s $name 0] }
+    foreach end $ends {
+        via1 $end $switched_y
+    }
     hwire m2 $switched_y [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
     return $x
 }

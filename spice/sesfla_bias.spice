@@ -27,7 +27,10 @@ xpreamp_diode vbp vbp vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.3
 xpreamp_extra1 vbp vbp preamp_switched vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; low power: 4 diodes share 20 uA, one tail carries 37.5 uA
 xpreamp_extra2 vbp vbp preamp_switched vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpreamp_extra3 vbp vbp preamp_switched vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpreamp_switch preamp_switched lowpower vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 2 mV at 15 uA
+* The switch's drop lifts the sources of the three switched diodes, and the always-on diode
+* then takes more than its quarter. With no drop the low-power tail still sits 2% high at
+* ss_hot and 3% low at ss_cold, so a wider switch only trades one against the other.
+xpreamp_switch preamp_switched lowpower vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; 0.3 mV at 15 uA, 0.4 mV at ss_hot, under 1% on the low-power tail
 
 * LATCH TAIL DIODE
 * Tail in each slice: nfet_01v8 w=32 l=0.5 nf=16, 16 fingers of this diode's 2 um. A single
@@ -36,7 +39,7 @@ xlatch_diode vbl vbl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58
 xlatch_extra1 vbl vbl latch_switched vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low power: 4 diodes share 20 uA, one tail carries 75 uA peak
 xlatch_extra2 vbl vbl latch_switched vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatch_extra3 vbl vbl latch_switched vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatch_switch latch_switched lowpower vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 2 mV at 15 uA
+xlatch_switch latch_switched lowpower vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; 0.3 mV at 15 uA, 0.4 mV at ss_hot, under 1% on the low-power tail
 
 * DECOUPLING
 * The bias lines are decoupled in the slices, a share in each, so the generator carries none.
