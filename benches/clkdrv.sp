@@ -29,99 +29,100 @@ xreset4 vload ck vload vload sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 .ends latch_clock_load
 
 * COLUMN
-* Same per-pitch wire estimates as the converter: ck on metal2, 2.5 ohm and 3 fF.
-rck0 ck0 ck1 2.5
-cck1 ck1 vssa 3f
+* Per pitch: the ck strap on 0.6 um metal 3 (1.57 ohm) and the ck wiring of one extracted
+* slice (5.5 fF).
+rck0 ck0 ck1 1.57
+cck1 ck1 vssa 5.5f
 xload1 ck1 vload vssa latch_clock_load
-rck1 ck1 ck2 2.5
-cck2 ck2 vssa 3f
+rck1 ck1 ck2 1.57
+cck2 ck2 vssa 5.5f
 xload2 ck2 vload vssa latch_clock_load
-rck2 ck2 ck3 2.5
-cck3 ck3 vssa 3f
+rck2 ck2 ck3 1.57
+cck3 ck3 vssa 5.5f
 xload3 ck3 vload vssa latch_clock_load
-rck3 ck3 ck4 2.5
-cck4 ck4 vssa 3f
+rck3 ck3 ck4 1.57
+cck4 ck4 vssa 5.5f
 xload4 ck4 vload vssa latch_clock_load
-rck4 ck4 ck5 2.5
-cck5 ck5 vssa 3f
+rck4 ck4 ck5 1.57
+cck5 ck5 vssa 5.5f
 xload5 ck5 vload vssa latch_clock_load
-rck5 ck5 ck6 2.5
-cck6 ck6 vssa 3f
+rck5 ck5 ck6 1.57
+cck6 ck6 vssa 5.5f
 xload6 ck6 vload vssa latch_clock_load
-rck6 ck6 ck7 2.5
-cck7 ck7 vssa 3f
+rck6 ck6 ck7 1.57
+cck7 ck7 vssa 5.5f
 xload7 ck7 vload vssa latch_clock_load
-rck7 ck7 ck8 2.5
-cck8 ck8 vssa 3f
+rck7 ck7 ck8 1.57
+cck8 ck8 vssa 5.5f
 xload8 ck8 vload vssa latch_clock_load
-rck8 ck8 ck9 2.5
-cck9 ck9 vssa 3f
+rck8 ck8 ck9 1.57
+cck9 ck9 vssa 5.5f
 xload9 ck9 vload vssa latch_clock_load
-rck9 ck9 ck10 2.5
-cck10 ck10 vssa 3f
+rck9 ck9 ck10 1.57
+cck10 ck10 vssa 5.5f
 xload10 ck10 vload vssa latch_clock_load
-rck10 ck10 ck11 2.5
-cck11 ck11 vssa 3f
+rck10 ck10 ck11 1.57
+cck11 ck11 vssa 5.5f
 xload11 ck11 vload vssa latch_clock_load
-rck11 ck11 ck12 2.5
-cck12 ck12 vssa 3f
+rck11 ck11 ck12 1.57
+cck12 ck12 vssa 5.5f
 xload12 ck12 vload vssa latch_clock_load
-rck12 ck12 ck13 2.5
-cck13 ck13 vssa 3f
+rck12 ck12 ck13 1.57
+cck13 ck13 vssa 5.5f
 xload13 ck13 vload vssa latch_clock_load
-rck13 ck13 ck14 2.5
-cck14 ck14 vssa 3f
+rck13 ck13 ck14 1.57
+cck14 ck14 vssa 5.5f
 xload14 ck14 vload vssa latch_clock_load
-rck14 ck14 ck15 2.5
-cck15 ck15 vssa 3f
+rck14 ck14 ck15 1.57
+cck15 ck15 vssa 5.5f
 xload15 ck15 vload vssa latch_clock_load
-rck15 ck15 ck16 2.5
-cck16 ck16 vssa 3f
+rck15 ck15 ck16 1.57
+cck16 ck16 vssa 5.5f
 xload16 ck16 vload vssa latch_clock_load
-rck16 ck16 ck17 2.5
-cck17 ck17 vssa 3f
+rck16 ck16 ck17 1.57
+cck17 ck17 vssa 5.5f
 xload17 ck17 vload vssa latch_clock_load
-rck17 ck17 ck18 2.5
-cck18 ck18 vssa 3f
+rck17 ck17 ck18 1.57
+cck18 ck18 vssa 5.5f
 xload18 ck18 vload vssa latch_clock_load
-rck18 ck18 ck19 2.5
-cck19 ck19 vssa 3f
+rck18 ck18 ck19 1.57
+cck19 ck19 vssa 5.5f
 xload19 ck19 vload vssa latch_clock_load
-rck19 ck19 ck20 2.5
-cck20 ck20 vssa 3f
+rck19 ck19 ck20 1.57
+cck20 ck20 vssa 5.5f
 xload20 ck20 vload vssa latch_clock_load
-rck20 ck20 ck21 2.5
-cck21 ck21 vssa 3f
+rck20 ck20 ck21 1.57
+cck21 ck21 vssa 5.5f
 xload21 ck21 vload vssa latch_clock_load
-rck21 ck21 ck22 2.5
-cck22 ck22 vssa 3f
+rck21 ck21 ck22 1.57
+cck22 ck22 vssa 5.5f
 xload22 ck22 vload vssa latch_clock_load
-rck22 ck22 ck23 2.5
-cck23 ck23 vssa 3f
+rck22 ck22 ck23 1.57
+cck23 ck23 vssa 5.5f
 xload23 ck23 vload vssa latch_clock_load
-rck23 ck23 ck24 2.5
-cck24 ck24 vssa 3f
+rck23 ck23 ck24 1.57
+cck24 ck24 vssa 5.5f
 xload24 ck24 vload vssa latch_clock_load
-rck24 ck24 ck25 2.5
-cck25 ck25 vssa 3f
+rck24 ck24 ck25 1.57
+cck25 ck25 vssa 5.5f
 xload25 ck25 vload vssa latch_clock_load
-rck25 ck25 ck26 2.5
-cck26 ck26 vssa 3f
+rck25 ck25 ck26 1.57
+cck26 ck26 vssa 5.5f
 xload26 ck26 vload vssa latch_clock_load
-rck26 ck26 ck27 2.5
-cck27 ck27 vssa 3f
+rck26 ck26 ck27 1.57
+cck27 ck27 vssa 5.5f
 xload27 ck27 vload vssa latch_clock_load
-rck27 ck27 ck28 2.5
-cck28 ck28 vssa 3f
+rck27 ck27 ck28 1.57
+cck28 ck28 vssa 5.5f
 xload28 ck28 vload vssa latch_clock_load
-rck28 ck28 ck29 2.5
-cck29 ck29 vssa 3f
+rck28 ck28 ck29 1.57
+cck29 ck29 vssa 5.5f
 xload29 ck29 vload vssa latch_clock_load
-rck29 ck29 ck30 2.5
-cck30 ck30 vssa 3f
+rck29 ck29 ck30 1.57
+cck30 ck30 vssa 5.5f
 xload30 ck30 vload vssa latch_clock_load
-rck30 ck30 ck31 2.5
-cck31 ck31 vssa 3f
+rck30 ck30 ck31 1.57
+cck31 ck31 vssa 5.5f
 xload31 ck31 vload vssa latch_clock_load
 
 .csparam period={period}

@@ -15,21 +15,21 @@ set q_y 7.7
 
 # BLOCK PORTS
 # Signal ports are given by their x in the block's own um, supply straps by their x range.
-set bias_width 56.48
+set bias_width 65.2
 set bias_height 16.8
-set bias_lowpower 4.865
-set bias_vbl 12.01
-set bias_vbp 44.47
-set bias_iref 25.06
+set bias_lowpower 4.885
+set bias_vbl 16.37
+set bias_vbp 48.83
+set bias_iref 29.42
 set bias_vssa {0.5 3.5}
-set bias_vdda {52.98 55.98}
+set bias_vdda {61.7 64.7}
 
-set clkdrv_width 16.2
+set clkdrv_width 20.04
 set clkdrv_height 27.15
-set clkdrv_ck 8.05
-set clkdrv_clk 5.17
-set clkdrv_vssa {0.0 4.72}
-set clkdrv_vdda {5.62 16.2}
+set clkdrv_ck 9.97
+set clkdrv_clk 6.13
+set clkdrv_vssa {0.0 5.68}
+set clkdrv_vdda {6.58 20.04}
 
 # FLOORPLAN
 # block_floor leaves room under the clock driver for the vdda pad at the bottom edge.
@@ -37,6 +37,7 @@ set block_floor 3.0
 set channel 9.0
 set top_band 10.0
 set bias_x 9.0
+set lowpower_drop_x 75.5
 set out_dir build/layout
 
 source layout/draw.tcl
@@ -49,7 +50,7 @@ set bias_y [expr {$block_top - $bias_height}]
 set clkdrv_x [expr {$ck_x - $clkdrv_ck}]
 set clkdrv_y [expr {$block_top - $clkdrv_height}]
 
-if {$bias_x + $bias_width > $lowpower_x - 1.0 || $clkdrv_x < $vbp_x + 1.0 \
+if {$bias_x + $bias_width > $lowpower_drop_x - 1.0 || $clkdrv_x < $vbp_x + 1.0 \
         || $clkdrv_x + $clkdrv_width > $slice_width} {
     error "the bias generator or the clock driver no longer fits beside the straps that pass the band"
 }
@@ -101,14 +102,15 @@ rect m3 [expr {$ladder_x - 0.3}] $column_y1 [expr {$ladder_x + 0.3}] [expr {$low
 rect m3 [expr {$ladder_x - 0.3}] [expr {$high_head - 0.3}] [expr {$ladder_x + 0.3}] $height
 
 # CHANNEL SIGNALS
-# Bias lines and lowpower cross on second metal. lowpower drops to second metal under
-# slice 1 so that the ladder foot can cross it on third metal.
+# Bias lines and lowpower cross on second metal. lowpower leaves at the bottom edge right
+# of the bias generator, and rises to slice 1 on second metal so that the ladder foot can
+# cross it on third metal.
 set vbp_track [expr {$block_top + 1.0}]
 set vbl_track [expr {$block_top + 2.0}]
 set lowpower_track [expr {$block_top + 3.0}]
-foreach {net track} [list vbp $vbp_track vbl $vbl_track lowpower $lowpower_track] {
+foreach {net track to} [list vbp $vbp_track $vbp_x vbl $vbl_track $vbl_x \
+        lowpower $lowpower_track $lowpower_drop_x] {
     set from [expr {$bias_x + [set bias_$net]}]
-    set to [set ${net}_x]
     vwire m3 $from $block_top $track 0.6
     via2 $from $track
     via2 $to $track
@@ -119,7 +121,7 @@ vwire m3 $vbp_x $vbp_track $column_y0 0.6
 rect m3 [expr {$lowpower_x - 0.3}] [expr {$column_y0 - 0.6}] [expr {$lowpower_x + 0.3}] $column_y0
 via2 $lowpower_x [expr {$column_y0 - 0.3}]
 vwire m2 $lowpower_x [expr {$column_y0 - 0.3}] $lowpower_track
-rect m3 [expr {$lowpower_x - 0.3}] 0 [expr {$lowpower_x + 0.3}] $lowpower_track
+rect m3 [expr {$lowpower_drop_x - 0.3}] 0 [expr {$lowpower_drop_x + 0.3}] $lowpower_track
 
 rect m3 [expr {$vin_x - 0.3}] 0 [expr {$vin_x + 0.3}] $column_y0
 rect m3 [expr {$ck_x - 0.3}] $block_top [expr {$ck_x + 0.3}] $column_y0
@@ -151,7 +153,7 @@ rect m4 $vrefn_x0 0 $vrefn_feed_x1 $column_y0
 lassign $vssa_strap vssa_x0 vssa_x1
 set bar_y0 [expr {$block_top + 2.9}]
 set bar_y1 [expr {$lip_y0 - 1.2}]
-set vssa_feed_x0 [expr {$vssa_x0 + 2.5}]
+set vssa_feed_x0 [expr {$lowpower_drop_x + 1.0}]
 set vssa_feed_x1 [expr {$clkdrv_x - 1.0}]
 set bar_x0 $vssa_x0
 set bar_x1 $vssa_x1
@@ -170,9 +172,11 @@ rect m4 $vssa_feed_x0 $block_top [expr {$clkdrv_x + [lindex $clkdrv_vssa 1]}] $b
 # The feed runs down on fifth metal from the slice strap, over the clock driver, to a
 # fourth metal pad at the bottom edge. A fifth metal bar over the block tops takes the
 # blocks' vdda straps to it. The feed stops 0.75 um under slice 1, so that it keeps the
-# fifth metal spacing from any top plate there.
+# fifth metal spacing from any top plate there. The stubs stop 0.4 um under the vssa bar,
+# the spacing of wide fourth metal, because the bias generator's stub lies under the
+# slice's vssa strap where that strap meets the bar.
 lassign $vdda_strap vdda_x0 vdda_x1
-set stub_y1 [expr {$block_top + 2.6}]
+set stub_y1 [expr {$bar_y0 - 0.4}]
 set drop_y [expr {$block_top + 1.45}]
 set vdda_bar_x0 $vdda_x0
 foreach {x range} [list $bias_x $bias_vdda $clkdrv_x $clkdrv_vdda] {
@@ -200,7 +204,7 @@ set labels [list \
     vrefn m4 $vrefn_x0 0 $vrefn_feed_x1 $edge \
     iref m3 [expr {$iref_x - 0.3}] 0 [expr {$iref_x + 0.3}] $edge \
     clk m3 [expr {$clk_x - 0.3}] 0 [expr {$clk_x + 0.3}] $edge \
-    lowpower m3 [expr {$lowpower_x - 0.3}] 0 [expr {$lowpower_x + 0.3}] $edge]
+    lowpower m3 [expr {$lowpower_drop_x - 0.3}] 0 [expr {$lowpower_drop_x + 0.3}] $edge]
 for {set k 1} {$k <= $slices} {incr k} {
     set y [expr {$column_y0 + ($k - 1) * $pitch + $q_y}]
     lappend labels therm[expr {$k - 1}] m2 [expr {$slice_width - $edge}] [expr {$y - 0.15}] \

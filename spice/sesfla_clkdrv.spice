@@ -10,7 +10,7 @@ xstage2_p stage2 stage1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=
 xstage3_n stage3 stage2 vssa vssa sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; taper of about 3.2
 xstage3_p stage3 stage2 vdda vdda sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
-xstage4_n ck stage3 vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; sized for the far-slice edge into 0.5 pF and the ck wire at tt
-xstage4_p ck stage3 vdda vdda sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.6 ps=144.6
+xstage4_n ck stage3 vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; taper of about 3.7, sized for a 90 ps far-slice edge on the drawn column at tt
+xstage4_p ck stage3 vdda vdda sky130_fd_pr__pfet_01v8 w=96 l=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 .ends sesfla_clkdrv

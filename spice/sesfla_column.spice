@@ -39,306 +39,187 @@ xslice31 vin31 tap31 tap30 ck31 vbp31 vbl31 lowpower therm30 vrefn31 vdda31 vssa
 * Drawn like every other segment, so head resistance cancels in the ratio.
 xtop_a tap31 vrefp vssa31 sky130_fd_pr__res_high_po_5p73 l=2.2  ; top stripe, same size as a slice segment
 xtop_b tap31 vrefp vssa31 sky130_fd_pr__res_high_po_5p73 l=2.2  ; second stripe in parallel
-rtap0 vrefn tap0 0.5                                           ; wire estimate, ladder foot strap
+rtap0 vrefn tap0 0.47                                          ; ladder foot, metal 3 band and via3 row to the vrefn feed
 
 * BIAS AND CLOCK
 xbias iref lowpower vbp0 vbl0 vdda vssa sesfla_bias
 xclock clk ck0 vdda vssa sesfla_clkdrv
 
 * COLUMN WIRE ESTIMATES
-* Slices sit on a 20 um pitch with bias, clock driver and input feed at the slice 1 end.
-* Per pitch: vin on metal3 (1 ohm, 2 fF), ck on metal2 (2.5 ohm, 3 fF),
-* vbp and vbl on metal1 (5 ohm, 3 fF), tap straps 3 fF.
-cck0 ck0 vssa 10f ; strap from the clock driver to slice 1
-rvin0 vin vin1 1
-rck0 ck0 ck1 2.5
-rvbp0 vbp0 vbp1 5
-rvbl0 vbl0 vbl1 5
-rvin1 vin1 vin2 1
-rck1 ck1 ck2 2.5
-rvbp1 vbp1 vbp2 5
-rvbl1 vbl1 vbl2 5
-cvin1 vin1 vssa1 2f
-cck1 ck1 vssa1 3f
-cvbp1 vbp1 vssa1 3f
-cvbl1 vbl1 vssa1 3f
+* The extracted slices and blocks carry the capacitance of their own straps, so the column
+* adds only what lies outside them: the vin feed below slice 1 and the rlo head of the slice
+* above on each tap. vin, ck, vbp and vbl run on 0.6 um metal 3 at 0.047 ohm a square.
+.param strap_signal=1.57 ; 33 squares a pitch
+cvin_feed vin vssa 8f
+rvin0 vin vin1 {strap_signal}
+rck0 ck0 ck1 {strap_signal}
+rvbp0 vbp0 vbp1 {strap_signal}
+rvbl0 vbl0 vbl1 {strap_signal}
+rvin1 vin1 vin2 {strap_signal}
+rck1 ck1 ck2 {strap_signal}
+rvbp1 vbp1 vbp2 {strap_signal}
+rvbl1 vbl1 vbl2 {strap_signal}
 ctap1 tap1 vssa1 3f
-rvin2 vin2 vin3 1
-rck2 ck2 ck3 2.5
-rvbp2 vbp2 vbp3 5
-rvbl2 vbl2 vbl3 5
-cvin2 vin2 vssa2 2f
-cck2 ck2 vssa2 3f
-cvbp2 vbp2 vssa2 3f
-cvbl2 vbl2 vssa2 3f
+rvin2 vin2 vin3 {strap_signal}
+rck2 ck2 ck3 {strap_signal}
+rvbp2 vbp2 vbp3 {strap_signal}
+rvbl2 vbl2 vbl3 {strap_signal}
 ctap2 tap2 vssa2 3f
-rvin3 vin3 vin4 1
-rck3 ck3 ck4 2.5
-rvbp3 vbp3 vbp4 5
-rvbl3 vbl3 vbl4 5
-cvin3 vin3 vssa3 2f
-cck3 ck3 vssa3 3f
-cvbp3 vbp3 vssa3 3f
-cvbl3 vbl3 vssa3 3f
+rvin3 vin3 vin4 {strap_signal}
+rck3 ck3 ck4 {strap_signal}
+rvbp3 vbp3 vbp4 {strap_signal}
+rvbl3 vbl3 vbl4 {strap_signal}
 ctap3 tap3 vssa3 3f
-rvin4 vin4 vin5 1
-rck4 ck4 ck5 2.5
-rvbp4 vbp4 vbp5 5
-rvbl4 vbl4 vbl5 5
-cvin4 vin4 vssa4 2f
-cck4 ck4 vssa4 3f
-cvbp4 vbp4 vssa4 3f
-cvbl4 vbl4 vssa4 3f
+rvin4 vin4 vin5 {strap_signal}
+rck4 ck4 ck5 {strap_signal}
+rvbp4 vbp4 vbp5 {strap_signal}
+rvbl4 vbl4 vbl5 {strap_signal}
 ctap4 tap4 vssa4 3f
-rvin5 vin5 vin6 1
-rck5 ck5 ck6 2.5
-rvbp5 vbp5 vbp6 5
-rvbl5 vbl5 vbl6 5
-cvin5 vin5 vssa5 2f
-cck5 ck5 vssa5 3f
-cvbp5 vbp5 vssa5 3f
-cvbl5 vbl5 vssa5 3f
+rvin5 vin5 vin6 {strap_signal}
+rck5 ck5 ck6 {strap_signal}
+rvbp5 vbp5 vbp6 {strap_signal}
+rvbl5 vbl5 vbl6 {strap_signal}
 ctap5 tap5 vssa5 3f
-rvin6 vin6 vin7 1
-rck6 ck6 ck7 2.5
-rvbp6 vbp6 vbp7 5
-rvbl6 vbl6 vbl7 5
-cvin6 vin6 vssa6 2f
-cck6 ck6 vssa6 3f
-cvbp6 vbp6 vssa6 3f
-cvbl6 vbl6 vssa6 3f
+rvin6 vin6 vin7 {strap_signal}
+rck6 ck6 ck7 {strap_signal}
+rvbp6 vbp6 vbp7 {strap_signal}
+rvbl6 vbl6 vbl7 {strap_signal}
 ctap6 tap6 vssa6 3f
-rvin7 vin7 vin8 1
-rck7 ck7 ck8 2.5
-rvbp7 vbp7 vbp8 5
-rvbl7 vbl7 vbl8 5
-cvin7 vin7 vssa7 2f
-cck7 ck7 vssa7 3f
-cvbp7 vbp7 vssa7 3f
-cvbl7 vbl7 vssa7 3f
+rvin7 vin7 vin8 {strap_signal}
+rck7 ck7 ck8 {strap_signal}
+rvbp7 vbp7 vbp8 {strap_signal}
+rvbl7 vbl7 vbl8 {strap_signal}
 ctap7 tap7 vssa7 3f
-rvin8 vin8 vin9 1
-rck8 ck8 ck9 2.5
-rvbp8 vbp8 vbp9 5
-rvbl8 vbl8 vbl9 5
-cvin8 vin8 vssa8 2f
-cck8 ck8 vssa8 3f
-cvbp8 vbp8 vssa8 3f
-cvbl8 vbl8 vssa8 3f
+rvin8 vin8 vin9 {strap_signal}
+rck8 ck8 ck9 {strap_signal}
+rvbp8 vbp8 vbp9 {strap_signal}
+rvbl8 vbl8 vbl9 {strap_signal}
 ctap8 tap8 vssa8 3f
-rvin9 vin9 vin10 1
-rck9 ck9 ck10 2.5
-rvbp9 vbp9 vbp10 5
-rvbl9 vbl9 vbl10 5
-cvin9 vin9 vssa9 2f
-cck9 ck9 vssa9 3f
-cvbp9 vbp9 vssa9 3f
-cvbl9 vbl9 vssa9 3f
+rvin9 vin9 vin10 {strap_signal}
+rck9 ck9 ck10 {strap_signal}
+rvbp9 vbp9 vbp10 {strap_signal}
+rvbl9 vbl9 vbl10 {strap_signal}
 ctap9 tap9 vssa9 3f
-rvin10 vin10 vin11 1
-rck10 ck10 ck11 2.5
-rvbp10 vbp10 vbp11 5
-rvbl10 vbl10 vbl11 5
-cvin10 vin10 vssa10 2f
-cck10 ck10 vssa10 3f
-cvbp10 vbp10 vssa10 3f
-cvbl10 vbl10 vssa10 3f
+rvin10 vin10 vin11 {strap_signal}
+rck10 ck10 ck11 {strap_signal}
+rvbp10 vbp10 vbp11 {strap_signal}
+rvbl10 vbl10 vbl11 {strap_signal}
 ctap10 tap10 vssa10 3f
-rvin11 vin11 vin12 1
-rck11 ck11 ck12 2.5
-rvbp11 vbp11 vbp12 5
-rvbl11 vbl11 vbl12 5
-cvin11 vin11 vssa11 2f
-cck11 ck11 vssa11 3f
-cvbp11 vbp11 vssa11 3f
-cvbl11 vbl11 vssa11 3f
+rvin11 vin11 vin12 {strap_signal}
+rck11 ck11 ck12 {strap_signal}
+rvbp11 vbp11 vbp12 {strap_signal}
+rvbl11 vbl11 vbl12 {strap_signal}
 ctap11 tap11 vssa11 3f
-rvin12 vin12 vin13 1
-rck12 ck12 ck13 2.5
-rvbp12 vbp12 vbp13 5
-rvbl12 vbl12 vbl13 5
-cvin12 vin12 vssa12 2f
-cck12 ck12 vssa12 3f
-cvbp12 vbp12 vssa12 3f
-cvbl12 vbl12 vssa12 3f
+rvin12 vin12 vin13 {strap_signal}
+rck12 ck12 ck13 {strap_signal}
+rvbp12 vbp12 vbp13 {strap_signal}
+rvbl12 vbl12 vbl13 {strap_signal}
 ctap12 tap12 vssa12 3f
-rvin13 vin13 vin14 1
-rck13 ck13 ck14 2.5
-rvbp13 vbp13 vbp14 5
-rvbl13 vbl13 vbl14 5
-cvin13 vin13 vssa13 2f
-cck13 ck13 vssa13 3f
-cvbp13 vbp13 vssa13 3f
-cvbl13 vbl13 vssa13 3f
+rvin13 vin13 vin14 {strap_signal}
+rck13 ck13 ck14 {strap_signal}
+rvbp13 vbp13 vbp14 {strap_signal}
+rvbl13 vbl13 vbl14 {strap_signal}
 ctap13 tap13 vssa13 3f
-rvin14 vin14 vin15 1
-rck14 ck14 ck15 2.5
-rvbp14 vbp14 vbp15 5
-rvbl14 vbl14 vbl15 5
-cvin14 vin14 vssa14 2f
-cck14 ck14 vssa14 3f
-cvbp14 vbp14 vssa14 3f
-cvbl14 vbl14 vssa14 3f
+rvin14 vin14 vin15 {strap_signal}
+rck14 ck14 ck15 {strap_signal}
+rvbp14 vbp14 vbp15 {strap_signal}
+rvbl14 vbl14 vbl15 {strap_signal}
 ctap14 tap14 vssa14 3f
-rvin15 vin15 vin16 1
-rck15 ck15 ck16 2.5
-rvbp15 vbp15 vbp16 5
-rvbl15 vbl15 vbl16 5
-cvin15 vin15 vssa15 2f
-cck15 ck15 vssa15 3f
-cvbp15 vbp15 vssa15 3f
-cvbl15 vbl15 vssa15 3f
+rvin15 vin15 vin16 {strap_signal}
+rck15 ck15 ck16 {strap_signal}
+rvbp15 vbp15 vbp16 {strap_signal}
+rvbl15 vbl15 vbl16 {strap_signal}
 ctap15 tap15 vssa15 3f
-rvin16 vin16 vin17 1
-rck16 ck16 ck17 2.5
-rvbp16 vbp16 vbp17 5
-rvbl16 vbl16 vbl17 5
-cvin16 vin16 vssa16 2f
-cck16 ck16 vssa16 3f
-cvbp16 vbp16 vssa16 3f
-cvbl16 vbl16 vssa16 3f
+rvin16 vin16 vin17 {strap_signal}
+rck16 ck16 ck17 {strap_signal}
+rvbp16 vbp16 vbp17 {strap_signal}
+rvbl16 vbl16 vbl17 {strap_signal}
 ctap16 tap16 vssa16 3f
-rvin17 vin17 vin18 1
-rck17 ck17 ck18 2.5
-rvbp17 vbp17 vbp18 5
-rvbl17 vbl17 vbl18 5
-cvin17 vin17 vssa17 2f
-cck17 ck17 vssa17 3f
-cvbp17 vbp17 vssa17 3f
-cvbl17 vbl17 vssa17 3f
+rvin17 vin17 vin18 {strap_signal}
+rck17 ck17 ck18 {strap_signal}
+rvbp17 vbp17 vbp18 {strap_signal}
+rvbl17 vbl17 vbl18 {strap_signal}
 ctap17 tap17 vssa17 3f
-rvin18 vin18 vin19 1
-rck18 ck18 ck19 2.5
-rvbp18 vbp18 vbp19 5
-rvbl18 vbl18 vbl19 5
-cvin18 vin18 vssa18 2f
-cck18 ck18 vssa18 3f
-cvbp18 vbp18 vssa18 3f
-cvbl18 vbl18 vssa18 3f
+rvin18 vin18 vin19 {strap_signal}
+rck18 ck18 ck19 {strap_signal}
+rvbp18 vbp18 vbp19 {strap_signal}
+rvbl18 vbl18 vbl19 {strap_signal}
 ctap18 tap18 vssa18 3f
-rvin19 vin19 vin20 1
-rck19 ck19 ck20 2.5
-rvbp19 vbp19 vbp20 5
-rvbl19 vbl19 vbl20 5
-cvin19 vin19 vssa19 2f
-cck19 ck19 vssa19 3f
-cvbp19 vbp19 vssa19 3f
-cvbl19 vbl19 vssa19 3f
+rvin19 vin19 vin20 {strap_signal}
+rck19 ck19 ck20 {strap_signal}
+rvbp19 vbp19 vbp20 {strap_signal}
+rvbl19 vbl19 vbl20 {strap_signal}
 ctap19 tap19 vssa19 3f
-rvin20 vin20 vin21 1
-rck20 ck20 ck21 2.5
-rvbp20 vbp20 vbp21 5
-rvbl20 vbl20 vbl21 5
-cvin20 vin20 vssa20 2f
-cck20 ck20 vssa20 3f
-cvbp20 vbp20 vssa20 3f
-cvbl20 vbl20 vssa20 3f
+rvin20 vin20 vin21 {strap_signal}
+rck20 ck20 ck21 {strap_signal}
+rvbp20 vbp20 vbp21 {strap_signal}
+rvbl20 vbl20 vbl21 {strap_signal}
 ctap20 tap20 vssa20 3f
-rvin21 vin21 vin22 1
-rck21 ck21 ck22 2.5
-rvbp21 vbp21 vbp22 5
-rvbl21 vbl21 vbl22 5
-cvin21 vin21 vssa21 2f
-cck21 ck21 vssa21 3f
-cvbp21 vbp21 vssa21 3f
-cvbl21 vbl21 vssa21 3f
+rvin21 vin21 vin22 {strap_signal}
+rck21 ck21 ck22 {strap_signal}
+rvbp21 vbp21 vbp22 {strap_signal}
+rvbl21 vbl21 vbl22 {strap_signal}
 ctap21 tap21 vssa21 3f
-rvin22 vin22 vin23 1
-rck22 ck22 ck23 2.5
-rvbp22 vbp22 vbp23 5
-rvbl22 vbl22 vbl23 5
-cvin22 vin22 vssa22 2f
-cck22 ck22 vssa22 3f
-cvbp22 vbp22 vssa22 3f
-cvbl22 vbl22 vssa22 3f
+rvin22 vin22 vin23 {strap_signal}
+rck22 ck22 ck23 {strap_signal}
+rvbp22 vbp22 vbp23 {strap_signal}
+rvbl22 vbl22 vbl23 {strap_signal}
 ctap22 tap22 vssa22 3f
-rvin23 vin23 vin24 1
-rck23 ck23 ck24 2.5
-rvbp23 vbp23 vbp24 5
-rvbl23 vbl23 vbl24 5
-cvin23 vin23 vssa23 2f
-cck23 ck23 vssa23 3f
-cvbp23 vbp23 vssa23 3f
-cvbl23 vbl23 vssa23 3f
+rvin23 vin23 vin24 {strap_signal}
+rck23 ck23 ck24 {strap_signal}
+rvbp23 vbp23 vbp24 {strap_signal}
+rvbl23 vbl23 vbl24 {strap_signal}
 ctap23 tap23 vssa23 3f
-rvin24 vin24 vin25 1
-rck24 ck24 ck25 2.5
-rvbp24 vbp24 vbp25 5
-rvbl24 vbl24 vbl25 5
-cvin24 vin24 vssa24 2f
-cck24 ck24 vssa24 3f
-cvbp24 vbp24 vssa24 3f
-cvbl24 vbl24 vssa24 3f
+rvin24 vin24 vin25 {strap_signal}
+rck24 ck24 ck25 {strap_signal}
+rvbp24 vbp24 vbp25 {strap_signal}
+rvbl24 vbl24 vbl25 {strap_signal}
 ctap24 tap24 vssa24 3f
-rvin25 vin25 vin26 1
-rck25 ck25 ck26 2.5
-rvbp25 vbp25 vbp26 5
-rvbl25 vbl25 vbl26 5
-cvin25 vin25 vssa25 2f
-cck25 ck25 vssa25 3f
-cvbp25 vbp25 vssa25 3f
-cvbl25 vbl25 vssa25 3f
+rvin25 vin25 vin26 {strap_signal}
+rck25 ck25 ck26 {strap_signal}
+rvbp25 vbp25 vbp26 {strap_signal}
+rvbl25 vbl25 vbl26 {strap_signal}
 ctap25 tap25 vssa25 3f
-rvin26 vin26 vin27 1
-rck26 ck26 ck27 2.5
-rvbp26 vbp26 vbp27 5
-rvbl26 vbl26 vbl27 5
-cvin26 vin26 vssa26 2f
-cck26 ck26 vssa26 3f
-cvbp26 vbp26 vssa26 3f
-cvbl26 vbl26 vssa26 3f
+rvin26 vin26 vin27 {strap_signal}
+rck26 ck26 ck27 {strap_signal}
+rvbp26 vbp26 vbp27 {strap_signal}
+rvbl26 vbl26 vbl27 {strap_signal}
 ctap26 tap26 vssa26 3f
-rvin27 vin27 vin28 1
-rck27 ck27 ck28 2.5
-rvbp27 vbp27 vbp28 5
-rvbl27 vbl27 vbl28 5
-cvin27 vin27 vssa27 2f
-cck27 ck27 vssa27 3f
-cvbp27 vbp27 vssa27 3f
-cvbl27 vbl27 vssa27 3f
+rvin27 vin27 vin28 {strap_signal}
+rck27 ck27 ck28 {strap_signal}
+rvbp27 vbp27 vbp28 {strap_signal}
+rvbl27 vbl27 vbl28 {strap_signal}
 ctap27 tap27 vssa27 3f
-rvin28 vin28 vin29 1
-rck28 ck28 ck29 2.5
-rvbp28 vbp28 vbp29 5
-rvbl28 vbl28 vbl29 5
-cvin28 vin28 vssa28 2f
-cck28 ck28 vssa28 3f
-cvbp28 vbp28 vssa28 3f
-cvbl28 vbl28 vssa28 3f
+rvin28 vin28 vin29 {strap_signal}
+rck28 ck28 ck29 {strap_signal}
+rvbp28 vbp28 vbp29 {strap_signal}
+rvbl28 vbl28 vbl29 {strap_signal}
 ctap28 tap28 vssa28 3f
-rvin29 vin29 vin30 1
-rck29 ck29 ck30 2.5
-rvbp29 vbp29 vbp30 5
-rvbl29 vbl29 vbl30 5
-cvin29 vin29 vssa29 2f
-cck29 ck29 vssa29 3f
-cvbp29 vbp29 vssa29 3f
-cvbl29 vbl29 vssa29 3f
+rvin29 vin29 vin30 {strap_signal}
+rck29 ck29 ck30 {strap_signal}
+rvbp29 vbp29 vbp30 {strap_signal}
+rvbl29 vbl29 vbl30 {strap_signal}
 ctap29 tap29 vssa29 3f
-rvin30 vin30 vin31 1
-rck30 ck30 ck31 2.5
-rvbp30 vbp30 vbp31 5
-rvbl30 vbl30 vbl31 5
-cvin30 vin30 vssa30 2f
-cck30 ck30 vssa30 3f
-cvbp30 vbp30 vssa30 3f
-cvbl30 vbl30 vssa30 3f
+rvin30 vin30 vin31 {strap_signal}
+rck30 ck30 ck31 {strap_signal}
+rvbp30 vbp30 vbp31 {strap_signal}
+rvbl30 vbl30 vbl31 {strap_signal}
 ctap30 tap30 vssa30 3f
-cvin31 vin31 vssa31 2f
-cck31 ck31 vssa31 3f
-cvbp31 vbp31 vssa31 3f
-cvbl31 vbl31 vssa31 3f
 ctap31 tap31 vssa31 3f
 
 * COLUMN SUPPLY STRAPS
 * vdda and vssa are fed from both ends of the column, and the tap capacitors' return from
-* the slice 1 end beside the ladder foot. Each resistor is one pitch of drawn metal 4 at
-* 0.047 ohm a square. vssa counts only the 42.6 um bottom plate of the vbl capacitor and
-* leaves out the vbp plate and metal 3 line beside it, so its drop is an upper bound.
+* the slice 1 end beside the ladder foot. Each strap resistor is one pitch of drawn metal 4
+* at 0.047 ohm a square, and each feed the drawn path from the bottom edge to slice 1. vssa
+* counts only the 42.6 um bottom plate of the vbl capacitor and leaves out the vbp plate and
+* metal 3 line beside it, so its drop is an upper bound.
 .param strap_vdda=0.1175 ; 8 um strap, 2.5 squares
 .param strap_vssa=0.022 ; 42.6 um plate, 0.47 squares
 .param strap_vrefn=0.0155 ; 60.5 um plate of the tap capacitor, 0.33 squares
-rvdda0 vdda vdda1 {strap_vdda}
+.param feed_vdda=0.14 ; metal 5 over the clock driver to the bottom edge
+.param feed_vssa=0.03 ; metal 4 feed, 49 um wide
+.param feed_vrefn=0.25 ; 7.5 um metal 4 beside the bias generator
+rvdda0 vdda vdda1 {feed_vdda}
 rvdda1 vdda1 vdda2 {strap_vdda}
 rvdda2 vdda2 vdda3 {strap_vdda}
 rvdda3 vdda3 vdda4 {strap_vdda}
@@ -370,7 +251,7 @@ rvdda28 vdda28 vdda29 {strap_vdda}
 rvdda29 vdda29 vdda30 {strap_vdda}
 rvdda30 vdda30 vdda31 {strap_vdda}
 rvdda31 vdda31 vdda {strap_vdda}
-rvssa0 vssa vssa1 {strap_vssa}
+rvssa0 vssa vssa1 {feed_vssa}
 rvssa1 vssa1 vssa2 {strap_vssa}
 rvssa2 vssa2 vssa3 {strap_vssa}
 rvssa3 vssa3 vssa4 {strap_vssa}
@@ -402,7 +283,7 @@ rvssa28 vssa28 vssa29 {strap_vssa}
 rvssa29 vssa29 vssa30 {strap_vssa}
 rvssa30 vssa30 vssa31 {strap_vssa}
 rvssa31 vssa31 vssa {strap_vssa}
-rvrefn0 vrefn vrefn1 {strap_vrefn}
+rvrefn0 vrefn vrefn1 {feed_vrefn}
 rvrefn1 vrefn1 vrefn2 {strap_vrefn}
 rvrefn2 vrefn2 vrefn3 {strap_vrefn}
 rvrefn3 vrefn3 vrefn4 {strap_vrefn}
