@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/sesfla.toml
 
-.PHONY: all deps test ramp sine model agreement plots signoff check clean
+.PHONY: all deps test ramp sine model agreement plots signoff signoff-all check clean
 
 all: encoder layout
 
@@ -51,7 +51,20 @@ plots: deps
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-check: test signoff signoff-slice
+# The column's configuration starts beside the converter's. Its one ramp of about six minutes
+# then shares the cores with the converter's rows, which costs less wall time than running it
+# after the converter's faults.
+signoff-all: all
+	mkdir -p build
+	status=0; \
+	$(SIGNOFF) run signoff/column.toml > build/signoff-column.log 2>&1 & column=$$!; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	for config in slice bias clkdrv; do $(SIGNOFF) run signoff/$$config.toml || status=1; done; \
+	wait $$column || status=1; \
+	cat build/signoff-column.log; \
+	exit $$status
+
+check: test signoff-all
 
 clean:
 	rm -rf build

@@ -178,13 +178,14 @@ xsegment32_b tap31 high vssa sky130_fd_pr__res_high_po_5p73 l=2.2
 .ends fixture_ladder
 
 .subckt fixture_pitch ck_in ck vbp_in vbp vbl_in vbl vssa
-* Per 20 um pitch: ck 2.5 ohm and 3 fF, vbp and vbl 5 ohm and 3 fF.
-rck ck_in ck 2.5
-rvbp vbp_in vbp 5
-rvbl vbl_in vbl 5
-cck ck vssa 3f
-cvbp vbp vssa 3f
-cvbl vbl vssa 3f
+* Per 20 um pitch: the 0.6 um metal 3 strap of each net, and the wiring that one extracted
+* slice holds on it.
+rck ck_in ck 1.57
+rvbp vbp_in vbp 1.57
+rvbl vbl_in vbl 1.57
+cck ck vssa 5.5f
+cvbp vbp vssa 31f
+cvbl vbl vssa 68f
 .ends fixture_pitch
 
 .subckt fixture_tail ck vbp vbl vdda vssa
