@@ -244,3 +244,17 @@ proc ntap_strip {x0 x1 y} {
     popbox
     paint mcon
 }
+
+# PORTS
+# Labels each port on its metal in the order given, which sets its port index, and prints
+# where it sits.
+proc port_labels {labels} {
+    set index 1
+    foreach {net layer x0 y0 x1 y1} $labels {
+        box [um $x0] [um $y0] [um $x1] [um $y1]
+        label $net c $layer
+        port make $index
+        puts "port $net: $layer x [grid $x0] to [grid $x1], y [grid $y0] to [grid $y1]"
+        incr index
+    }
+}

@@ -113,26 +113,13 @@ proc stripes {name parity} {
 
 # SWITCHES
 # Magic's generator interleaves the gate contacts of a multi-finger device shorter than
-# 0.26 um, top and bottom, and spaces fingers of 0.15 um at 0.48 um where mos expects
-# l + 0.29. The record is rebuilt for that pitch.
+# 0.26 um, top and bottom, so a switch has gate pads on both sides.
 proc switch_device {name x} {
     global dev nfet_y1 switch_w switch_l switch_nf
     set wf [expr {double($switch_w) / $switch_nf}]
     mos $name sky130_fd_pr__nfet_01v8 $x [expr {$nfet_y1 - $wf}] \
         [list w $wf l $switch_l nf $switch_nf topc 1 botc 1]
-    set pitch 0.48
-    set xs {}
-    set gates {}
-    for {set i 0} {$i <= $switch_nf} {incr i} {
-        lappend xs [expr {$x + 0.145 + $i * $pitch}]
-        if {$i < $switch_nf} {
-            lappend gates [expr {$x + 0.145 + ($i + 0.5) * $pitch}]
-        }
-    }
-    dict set dev($name) s $xs
-    dict set dev($name) g $gates
     dict set dev($name) x0 $x
-    dict set dev($name) x1 [expr {$x + $switch_nf * $pitch + 0.29}]
 }
 
 # Both gate bars meet on first metal at the outer end, and the sources reach vssa on
@@ -324,21 +311,14 @@ foreach {net x} [list lowpower $lowpower_x vbp $vbp_x vbl $vbl_x] {
 }
 set labels(vdda) [list m4 $vdda_strap_x0 $top_band $vdda_strap_x1 $height]
 set labels(vssa) [list m4 $vssa_strap_x0 $top_band $vssa_strap_x1 $height]
-set index 1
+set ports {}
 foreach net {iref lowpower vbp vbl vdda vssa} {
-    lassign $labels($net) layer x0 y0 x1 y1
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $net c $layer
-    port make $index
-    incr index
+    lappend ports $net {*}$labels($net)
 }
+port_labels $ports
 
 # WRITE
 puts "sesfla_bias: [grid $cell_x1] x [grid $height] um"
-foreach net {iref lowpower vbp vbl vdda vssa} {
-    lassign $labels($net) layer x0 y0 x1 y1
-    puts "port $net: x [grid [expr {($x0 + $x1) / 2.0}]] um on $layer"
-}
 file mkdir $out_dir
 gds write $out_dir/sesfla_bias.gds
 quit -noprompt

@@ -214,15 +214,11 @@ set labels(clk) [list m3 [expr {$spine_x - 0.3}] 0 [expr {$spine_x + 0.3}] 0.6]
 set labels(ck) [list m3 [expr {$ck_x - 1.2}] $top_band [expr {$ck_x + 1.2}] $cell_y1]
 set labels(vdda) [list m4 $vdda_strap_x0 $top_band $cell_x1 $cell_y1]
 set labels(vssa) [list m4 0 $top_band $vssa_strap_x1 $cell_y1]
-set index 1
+set ports {}
 foreach net {clk ck vdda vssa} {
-    lassign $labels($net) layer x0 y0 x1 y1
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $net c $layer
-    port make $index
-    puts "port $net: $layer x [grid $x0] to [grid $x1], y [grid $y0] to [grid $y1]"
-    incr index
+    lappend ports $net {*}$labels($net)
 }
+port_labels $ports
 
 # WRITE
 puts "sesfla_clkdrv: [grid $cell_x1] x [grid $cell_y1] um"

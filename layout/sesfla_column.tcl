@@ -211,14 +211,10 @@ for {set k 1} {$k <= $slices} {incr k} {
         $slice_width [expr {$y + 0.15}]
 }
 lappend labels vdda m4 $vdda_x0 0 $vdda_x1 $edge vssa m4 $vssa_feed_x0 0 $vssa_feed_x1 $edge
-set index 1
 foreach {net layer x0 y0 x1 y1} $labels {
     rect $layer $x0 $y0 $x1 $y1
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $net c $layer
-    port make $index
-    incr index
 }
+port_labels $labels
 
 # WRITE
 puts "sesfla_column: [grid $slice_width] x [grid $height] um"

@@ -551,14 +551,11 @@ set labels(vrefn) [list m4 [d xdecap_tap plate_x0] $top_band [d xdecap_tap plate
 set labels(vssa) [list m4 [d xdecap_vbl plate_x0] $top_band [d xdecap_vbl plate_x1] $pitch]
 set labels(vdda) [list m4 $vdda_strap_x0 $top_band $vdda_strap_x1 $pitch]
 set labels(q) [list m2 [expr {$cell_x1 - 0.6}] [expr {$q_y - 0.15}] $cell_x1 [expr {$q_y + 0.15}]]
-set index 1
+set ports {}
 foreach net $order {
-    lassign $labels($net) layer x0 y0 x1 y1
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $net c $layer
-    port make $index
-    incr index
+    lappend ports $net {*}$labels($net)
 }
+port_labels $ports
 
 # WRITE
 puts "sesfla_slice: [grid $cell_x1] x [grid $pitch] um"
