@@ -20,7 +20,7 @@ that covers it now, or the later part that will.
        segment, ladder INL up to 0.14 LSB.
      - moderate
      - Each segment is two stripes of w = 5.73 um in parallel, segment 32 too.
-     - Schematic of every segment (spice/sesfla_slice.spice, spice/sesfla_adc.spice).
+     - Schematic of every segment (spice/sesfla_slice.spice, spice/sesfla_column.spice).
        The model bench's ladder mismatch figure and LVS of the drawn slice come later.
    * - R2
      - CI misses its 30-minute aim, and 31 offsets bisected one at a time cost 15 CPU-min.
@@ -201,7 +201,7 @@ Review of the converter as built
 
 The landed converter was read again, with a few runs on copies of its benches, and the plan
 was changed for the tap decoupling, the supplies, the drawn blocks and CI's budget, then
-reviewed once more (I1 to I4). The rows below are closed. H4 and I4 are not closed yet.
+reviewed once more (I1 to I4). Every row below is closed.
 
 .. list-table::
    :header-rows: 1
@@ -231,10 +231,11 @@ reviewed once more (I1 to I4). The rows below are closed. H4 and I4 are not clos
      - serious
      - vdda runs on an 8 um metal 4 strap, vssa on the 42.6 um bottom plate of the vbl
        capacitor, both through the full height and fed from both ends of the column. The
-       column wire estimates in spice/sesfla_adc.spice give every slice its own vdda, vssa
+       column wire estimates in spice/sesfla_column.spice give every slice its own vdda, vssa
        and vrefn nodes with one pitch of drawn strap between them (0.1175, 0.022 and
        0.0155 ohm). The worst slice's mean drop reads 2.8 mV on vdda and 0.5 mV on vssa.
      - Row supply_drop on the power bench, typical, fast mode.
+   * - H3
      - CI took 4533 s on 8 cores, and 340 CPU-minutes in a second run, so it would not end
        within two hours on a machine with 2 cores.
      - serious
@@ -246,6 +247,21 @@ reviewed once more (I1 to I4). The rows below are closed. H4 and I4 are not clos
        154.9 CPU-minutes, every row and fault kept.
      - CI wall time and CPU time printed by .ci/run; the cost table in the README;
        doc/notes/ci-budget.md.
+   * - H4
+     - The decision row of the drawn slice stayed open because the bias generator and the
+       clock driver were not drawn, and no bench saw the column's own wiring, supplies or
+       abutment.
+     - moderate
+     - The bias generator (its mirror in common centroid with dummies) and the clock driver
+       (fingers of 4 um) are drawn by their own scripts, and every bench simulates their
+       extracted netlists. The column script abuts the 31 slices, places segment 32 above
+       them and both blocks below slice 1, and draws the feeds, the ladder foot and the
+       ports. Drawing them found the low-power switch drop, the clock edge under the drawn
+       ck load and the strap estimates counted twice (doc/notes/bias-lowpower-switch.md,
+       clock-driver-edge.md and column-wire-estimates.md).
+     - signoff/bias.toml, signoff/clkdrv.toml and signoff/column.toml, each with DRC, LVS
+       and its rows; the decision row of signoff/slice.toml on all three drawn blocks; the
+       ramp on the extracted column.
    * - H5
      - The model bench ran an operating point only to read taps that its offset search
        already returns, and the datasheet plots repeated the agreement bench's replay loop.
@@ -277,3 +293,12 @@ reviewed once more (I1 to I4). The rows below are closed. H4 and I4 are not clos
      - The straps are sized to 5 mV of mean drop at the worst slice, and meet it with
        room: 2.8 mV on vdda and 0.5 mV on vssa at typical in fast mode.
      - As H2.
+   * - I4
+     - A column extracted with capacitance only joins each supply into one node, so its
+       drawn straps would never be simulated.
+     - moderate
+     - Extraction stays capacitance only. The supply drop is held by the drawn strap widths
+       and the estimates in spice/sesfla_column.spice taken from them, which every
+       whole-converter bench of signoff/sesfla.toml simulates. signoff/column.toml says so
+       beside its cell.
+     - Row supply_drop; the table of drawn and estimated figures in the README.

@@ -258,3 +258,20 @@ proc port_labels {labels} {
         incr index
     }
 }
+
+proc port_array {array order} {
+    upvar 1 $array labels
+    set ports {}
+    foreach net $order {
+        lappend ports $net {*}$labels($net)
+    }
+    port_labels $ports
+}
+
+# WRITE
+proc write_cell {name width height folder} {
+    puts "$name: [grid $width] x [grid $height] um"
+    file mkdir $folder
+    gds write $folder/$name.gds
+    quit -noprompt
+}

@@ -311,14 +311,7 @@ foreach {net x} [list lowpower $lowpower_x vbp $vbp_x vbl $vbl_x] {
 }
 set labels(vdda) [list m4 $vdda_strap_x0 $top_band $vdda_strap_x1 $height]
 set labels(vssa) [list m4 $vssa_strap_x0 $top_band $vssa_strap_x1 $height]
-set ports {}
-foreach net {iref lowpower vbp vbl vdda vssa} {
-    lappend ports $net {*}$labels($net)
-}
-port_labels $ports
+port_array labels {iref lowpower vbp vbl vdda vssa}
 
 # WRITE
-puts "sesfla_bias: [grid $cell_x1] x [grid $height] um"
-file mkdir $out_dir
-gds write $out_dir/sesfla_bias.gds
-quit -noprompt
+write_cell sesfla_bias $cell_x1 $height $out_dir

@@ -214,14 +214,7 @@ set labels(clk) [list m3 [expr {$spine_x - 0.3}] 0 [expr {$spine_x + 0.3}] 0.6]
 set labels(ck) [list m3 [expr {$ck_x - 1.2}] $top_band [expr {$ck_x + 1.2}] $cell_y1]
 set labels(vdda) [list m4 $vdda_strap_x0 $top_band $cell_x1 $cell_y1]
 set labels(vssa) [list m4 0 $top_band $vssa_strap_x1 $cell_y1]
-set ports {}
-foreach net {clk ck vdda vssa} {
-    lappend ports $net {*}$labels($net)
-}
-port_labels $ports
+port_array labels {clk ck vdda vssa}
 
 # WRITE
-puts "sesfla_clkdrv: [grid $cell_x1] x [grid $cell_y1] um"
-file mkdir $out_dir
-gds write $out_dir/sesfla_clkdrv.gds
-quit -noprompt
+write_cell sesfla_clkdrv $cell_x1 $cell_y1 $out_dir

@@ -217,6 +217,4 @@ foreach {net layer x0 y0 x1 y1} $labels {
 port_labels $labels
 
 # WRITE
-puts "sesfla_column: [grid $slice_width] x [grid $height] um"
-gds write $out_dir/sesfla_column.gds
-quit -noprompt
+write_cell sesfla_column $slice_width $height $out_dir

@@ -551,14 +551,7 @@ set labels(vrefn) [list m4 [d xdecap_tap plate_x0] $top_band [d xdecap_tap plate
 set labels(vssa) [list m4 [d xdecap_vbl plate_x0] $top_band [d xdecap_vbl plate_x1] $pitch]
 set labels(vdda) [list m4 $vdda_strap_x0 $top_band $vdda_strap_x1 $pitch]
 set labels(q) [list m2 [expr {$cell_x1 - 0.6}] [expr {$q_y - 0.15}] $cell_x1 [expr {$q_y + 0.15}]]
-set ports {}
-foreach net $order {
-    lappend ports $net {*}$labels($net)
-}
-port_labels $ports
+port_array labels $order
 
 # WRITE
-puts "sesfla_slice: [grid $cell_x1] x [grid $pitch] um"
-file mkdir $out_dir
-gds write $out_dir/sesfla_slice.gds
-quit -noprompt
+write_cell sesfla_slice $cell_x1 $pitch $out_dir

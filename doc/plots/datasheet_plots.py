@@ -234,7 +234,7 @@ def transfer_figure(parameters, ramps, folder):
     axes.set_ylabel("output code")
     axes.set_ylim(-1, model.CODES)
     axes.legend(loc="upper left", fontsize=7, frameon=False)
-    source_note(axes, "extracted slice")
+    source_note(axes, "extracted blocks")
     figure.tight_layout()
     save(figure, folder, "transfer.png")
 
@@ -257,7 +257,7 @@ def linearity_figure(transistor, replayed, spread, folder):
     inl_axes.set_xlim(0, model.CODES)
     handles, labels = dnl_axes.get_legend_handles_labels()
     figure.legend(handles[::-1], labels[::-1], loc="upper center", ncol=1, fontsize=6.5, frameon=False)
-    source_note(inl_axes, "extracted slice and model")
+    source_note(inl_axes, "extracted blocks and model")
     figure.tight_layout(rect=(0, 0, 1, 0.8))
     save(figure, folder, "linearity.png")
 
@@ -275,7 +275,7 @@ def spectrum_figure(parameters, transistor, replayed, folder):
     axes.set_xlim(0, rate_mhz / 2)
     axes.set_ylim(SPECTRUM_FLOOR_DBFS, 5)
     axes.legend(loc="upper left", fontsize=7, frameon=False)
-    source_note(axes, "extracted slice and model", "lower left")
+    source_note(axes, "extracted blocks and model", "lower left")
     figure.tight_layout()
     save(figure, folder, "spectrum.png")
 
@@ -291,7 +291,7 @@ def offsets_figure(fast, low_power, corner, folder):
     axes.set_ylabel("samples")
     axes.yaxis.get_major_locator().set_params(integer=True)
     axes.legend(loc="upper left", fontsize=7, frameon=False)
-    source_note(axes, f"extracted slice, {corner}", "upper right")
+    source_note(axes, f"extracted blocks, {corner}", "upper right")
     figure.tight_layout()
     save(figure, folder, "offsets.png")
 
@@ -318,7 +318,7 @@ def decision_figure(models, points, folder):
     axes.set_xlabel("input overdrive (mV)")
     axes.set_ylabel("decision time (ps)")
     axes.legend(loc="center right", fontsize=7, frameon=False)
-    source_note(axes, "model and extracted slice", "lower left")
+    source_note(axes, "model and extracted blocks", "lower left")
     figure.tight_layout()
     save(figure, folder, "decision.png")
 
@@ -334,7 +334,7 @@ def power_figure(fast, low_power, folder):
     axes.set_ylabel("power (mW)")
     axes.set_ylim(0, 1.2 * max(fast + low_power))
     axes.legend(loc="upper right", fontsize=7, frameon=False)
-    source_note(axes, "extracted slice, bias on schematic", "upper left")
+    source_note(axes, "extracted blocks", "upper left")
     figure.tight_layout()
     save(figure, folder, "power.png")
 

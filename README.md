@@ -2,7 +2,7 @@
 
 Sesfla is a 5-bit flash ADC hard macro in SKY130 for the equalizer front end of an optical-link receiver. It converts a single-ended input between 0.75 V and 1.55 V (1 LSB = 25 mV) at 250 MS/s, or at 62.5 MS/s when the static `lowpower` pin is high. Each of 31 comparator slices holds one segment of a res_high_po reference ladder, an lvt preamplifier, a StrongARM latch and an SR latch. A thermometer-to-Gray encoder on sky130_fd_sc_hd turns their outputs into a binary code, so that a bubble or a metastable slice costs at most one LSB.
 
-The analog blocks are hand-written SPICE on the kit's devices. The encoder is synthesised onto sky130_fd_sc_hd. The power and late benches simulate its cells as the kit's transistors, and the long whole-converter runs (ramp, agreement, sine) simulate the same gate-level netlist as XSPICE logic (rtl/netlist_to_xspice.py). The comparator slice is also drawn, by a Magic script from the kit's device generators, and every bench simulates its extracted netlist. The bias generator and the clock driver are simulated from their SPICE.
+The analog blocks are hand-written SPICE on the kit's devices. The encoder is synthesised onto sky130_fd_sc_hd. The power and late benches simulate its cells as the kit's transistors, and the long whole-converter runs (ramp, agreement, sine) simulate the same gate-level netlist as XSPICE logic (rtl/netlist_to_xspice.py). The comparator slice, the bias generator, the clock driver and the column that joins them are drawn by Magic scripts from the kit's device generators. Every bench of signoff/sesfla.toml simulates the extracted slice, bias generator and clock driver inside the column's SPICE, and signoff/column.toml runs the whole-converter ramp on the extracted column.
 
 ## Block diagram
 
@@ -22,28 +22,30 @@ The analog blocks are hand-written SPICE on the kit's devices. The encoder is sy
 | sesfla_bias | spice/sesfla_bias.spice | iref mirror into vbp and vbl, x4 switched by lowpower (the decoupling sits in the slices) |
 | sesfla_clkdrv | spice/sesfla_clkdrv.spice | tapered inverter chain to the 31 latch clocks |
 | sesfla_encoder | rtl/sesfla_encoder.sv | therm register, majority filter, Gray register, binary, code register |
-| sesfla_adc | spice/sesfla_adc.spice | the column, ladder top segment, bias, clock driver, encoder, wire estimates |
+| sesfla_column | spice/sesfla_column.spice | 31 slices, ladder segment 32, bias generator, clock driver, the column's wire and strap estimates |
+| sesfla_adc | spice/sesfla_adc.spice | the column, the encoder, the thermometer wires between them |
 
 ## Main results
 
-The figures come from the clean-clone CI run of commit a56e190. The datasheet holds every row, with its corners and modes.
+The figures come from the clean-clone CI run of commit 167b5c0. The datasheet holds every row, with its corners and modes. "Extracted blocks" are the slice, the bias generator and the clock driver as extracted from their layouts, joined by the column's SPICE.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| Ramp at tt, ss_cold, ss_hot and ff_cold, both modes | 32 codes in order | 0 missing, 0 reversals | extracted slice |
-| Comparator offset sigma, worst corner and mode | at most 4 mV | 3.12 mV (ss_hot, fast) | extracted slice, 30 samples |
-| Decision time at 12.5 mV, worst corner | at most 1.6 ns | 0.76 ns (ss_hot) | extracted slice |
-| Power, fast mode, tt | at most 15 mW | 11.77 mW | extracted slice, encoder as transistors |
-| Power, low-power mode, tt | at most 4.5 mW | 3.21 mW | extracted slice, encoder as transistors |
+| Ramp at tt, ss_cold, ss_hot and ff_cold, both modes | 32 codes in order | 0 missing, 0 reversals | extracted blocks |
+| Ramp at tt, fast mode, on the drawn column | 32 codes in order | 0 missing, 0 reversals | extracted column |
+| Comparator offset sigma, worst corner and mode | at most 4 mV | 3.07 mV (ss_cold, fast) | extracted blocks, 30 samples |
+| Decision time at 12.5 mV, worst corner | at most 1.6 ns | 0.78 ns (ss_hot) | extracted blocks |
+| Power, fast mode, tt | at most 15 mW | 11.77 mW | extracted blocks, encoder as transistors |
+| Power, low-power mode, tt | at most 4.5 mW | 3.11 mW | extracted blocks, encoder as transistors |
 | No-missing-code yield, ss_cold and ss_hot | at least 99% | 100% | model, 2 draws each |
-| INL agreement, model against transistors | at most 0.15 LSB | 0.060 LSB | model and extracted slice |
-| SNDR near Nyquist (stretch) | at least 29 dB | 31.25 and 31.27 dB | model, 2 draws |
-| SNDR near Nyquist, tt, fast mode (project row) | at least 29 dB | 33.6 dB on 64 samples at 121.1 MHz | extracted slice |
-| Tap disturbance at the sampling edges (project row) | at most 10 mV | 5.1 mV | extracted slice |
+| INL agreement, model against transistors | at most 0.15 LSB | 0.060 LSB | model and extracted blocks |
+| SNDR near Nyquist (stretch) | at least 29 dB | 31.47 and 31.60 dB | model, 2 draws |
+| SNDR near Nyquist, tt, fast mode (project row) | at least 29 dB | 32.1 dB on 64 samples at 121.1 MHz | extracted blocks |
+| Tap disturbance at the sampling edges (project row) | at most 10 mV | 5.1 mV | extracted blocks |
 | Supply drop at the worst slice, tt, fast mode (project row) | at most 5 mV | 2.8 mV on vdda, 0.5 mV on vssa | column strap estimates |
 | Encoder setup and hold slack at 250 MHz | at least 0 ns | 0.554 and 0.066 ns | routed encoder |
 
-The SNDR row runs a coherent record of 64 samples with 31 sine cycles, which costs half the 128-sample record with 61 cycles of `make sine`. The longer record reads 31.8 dB on the extracted slice, against 31.5 to 31.9 dB for an ideal 5-bit quantizer (doc/notes/tap-disturbance.md).
+The drawn cells' own rows (decision time with all three drawn, the bias generator's tail current, the clock edge and skew) are under Layout. The SNDR row runs a coherent record of 64 samples with 31 sine cycles, which costs half the 128-sample record with 61 cycles of `make sine`. The longer record reads 31.9 dB on the extracted blocks, against 31.5 to 31.9 dB for an ideal 5-bit quantizer (doc/notes/tap-disturbance.md).
 
 ## Datasheet
 
@@ -53,9 +55,22 @@ doc/datasheet.md holds the ports, the operating conditions, every row of the spe
 
 The behavioural model in model/sesfla_model.py places transition k at ladder tap k plus the offset of slice k, adds the input-referred noise, lets each slice see vin through its preamplifier's rising or falling lag at the input's slope, and lets a latch left with too little overdrive resolve at random, which the majority filter bounds to 1 LSB. It gives yield, DNL, INL and SNDR.
 
-Its parameters come from the model bench (model/model_bench.py), which simulates the extracted column at the corner that it runs at. In one ngspice session it bisects the 31 trip points of one mismatch draw together, reads gain and bandwidth from operating points and .ac, times the latch's regeneration, and in fast mode ramps the column at three slopes for the lag tables. A second session estimates the noise with .noise. The agreement bench (model/agreement_bench.py) sets a mismatch-free transistor ramp in four parts, run at once, against the model replaying the same input samples. Both run in CI. The model's figures are in the datasheet. doc/notes/model-first-runs.md and doc/notes/ci-budget.md record how the benches were brought to their present cost.
+Its parameters come from the model bench (model/model_bench.py), which simulates the column of extracted blocks at the corner that it runs at. In one ngspice session it bisects the 31 trip points of one mismatch draw together, reads gain and bandwidth from operating points and .ac, times the latch's regeneration, and in fast mode ramps the column at three slopes for the lag tables. A second session estimates the noise with .noise. The agreement bench (model/agreement_bench.py) sets a mismatch-free transistor ramp in four parts, run at once, against the model replaying the same input samples. Both run in CI. The model's figures are in the datasheet. doc/notes/model-first-runs.md and doc/notes/ci-budget.md record how the benches were brought to their present cost.
 
-## Slice layout
+## Layout
+
+The slice, the bias generator, the clock driver and the column are each drawn by one Magic script in layout/, from the kit's device generators and the drawing helpers in layout/draw.tcl. `make layout` writes them to build/layout/, and `make layout-plot` redraws the PNGs below from those files.
+
+Each drawn cell has a configuration of its own, which checks it with both DRC decks and LVS and holds its rows on the extracted netlist:
+
+| Cell | Configuration | DRC, KLayout and Magic | LVS | Row |
+|---|---|---|---|---|
+| sesfla_slice | signoff/slice.toml | 0 | 39 devices, 11 ports | decision time, 0.78 ns at ss_hot with the drawn bias generator and clock driver |
+| sesfla_bias | signoff/bias.toml | 0 | 24 devices, 6 ports | tail at slice 16 within 10% of 150 and 37.5 uA, worst -4.8% (ss_cold, fast) |
+| sesfla_clkdrv | signoff/clkdrv.toml | 0 | 8 devices, 4 ports | far-slice edge 90.7 ps (at most 100), skew 11.7 ps (at most 20), tt, fast mode |
+| sesfla_column | signoff/column.toml | 0 | 1243 devices, 39 ports | ramp at tt in fast mode, all 32 codes in order |
+
+### Slice
 
 ![sesfla_slice layout](doc/sesfla_slice_layout.png)
 
@@ -82,14 +97,73 @@ The vssa and vdda straps meet their first metal rails through rows of stacked vi
 
 The loads are ten 1.41 um stripes across the cell in the order dummy, A B B A A B B A, dummy, and each side's four units turn at the heads. The input pair is drawn as two-finger units in ABBA order with a dummy finger at each end, whose gate and outer side sit on vssa. The ladder tap, vin, ck, vbp, vbl and lowpower run vertically on metal 3 at the same x on both edges, and tap at the top edge meets rlo of the slice above.
 
-| Check | Result | Where |
-|---|---|---|
-| DRC errors, KLayout deck and Magic full rules | 0 | signoff/slice.toml |
-| LVS | 39 devices and 11 ports match | signoff/slice.toml |
-| Wiring capacitance | 366 fF | extraction |
-| Layout fault, missing load via | caught by LVS | signoff/slice.toml |
+Its extracted netlist holds 366 fF of wiring. The pair, tail, load, latch-input and capacitor sizes and the vdda strap width are variables at the top of layout/sesfla_slice.tcl.
 
-In signoff/slice.toml the decision row stays open until the bias generator and the clock driver are drawn, because its bench still runs them as schematics. The same row is met on the extracted slice in signoff/sesfla.toml, where undrawn blocks are simulated from their SPICE. The pair, tail, load, latch-input and capacitor sizes and the vdda strap width are variables at the top of layout/sesfla_slice.tcl.
+### Bias generator
+
+![sesfla_bias layout](doc/sesfla_bias_layout.png)
+
+The bias generator is 65.2 um wide and 16.8 um high (1095 um2). Every unit is one finger on its own diffusion at one pitch, and each row ends in dummies tied to its rail:
+
+- along vssa, from the left: the vbl switch, the vbl diode among its three switched units, the reference row, the vbp diode among its three switched units, and the vbp switch
+- the reference row is a dummy, four iref units with the copy at the centre, and a dummy
+- the vbp row is the vbl row's mirror image, so the two sit symmetric about the reference
+- along vdda: the pfet diode over the copy, with the four vbp sources and the four vbl sources interleaved about it
+
+The two lowpower switches are ten 4 um fingers each, so they drop under 0.5 mV (doc/notes/bias-lowpower-switch.md). vbp, vbl and lowpower leave on metal 3 at the top edge and iref at the bottom edge. vssa and vdda run on metal 4 straps at the two ends.
+
+### Clock driver
+
+![sesfla_clkdrv layout](doc/sesfla_clkdrv_layout.png)
+
+The clock driver is 20.04 um wide and 27.15 um high (544 um2), one row a stage with stage 4 at the top beside the ck port. The nfets sit on the left and the pfets on the right in one n-well, and a metal 1 spine between them takes each stage's output to the next stage's gates. At l = 0.15 the generator contacts each gate at one end only, so every device is split into fingers of about 4 um.
+
+| Stage | nfet | pfet |
+|---|---|---|
+| 1 | 0.8 um | 2 um |
+| 2 | 3 um | 8 um, 2 fingers |
+| 3 | 9 um, 2 fingers | 26 um, 8 fingers |
+| 4 | 32 um, 8 fingers | 96 um, 24 fingers |
+
+clk enters on metal 3 at the bottom edge and ck leaves on metal 3 at the top edge. vssa and vdda run on metal 4 over the two halves.
+
+### Column
+
+![sesfla_column layout](doc/sesfla_column_layout.png)
+
+The column is 149.55 um wide and 669.15 um high (100,071 um2), the macro's analog part. From the bottom it holds:
+
+- a 30 um band with the bias generator at the left and the clock driver at the right, whose ck port sits under slice 1's ck strap
+- a 9 um channel, where short metal 2 and metal 3 wires take vbp, vbl and lowpower to slice 1's straps, and slice 1's rlo meets vrefn
+- the 31 slices, abutted on the 20 um pitch
+- segment 32 in a 10 um band at the top, drawn like a slice's segment, its upper head on vrefp
+
+vdda reaches the bottom edge on a metal 5 feed over the clock driver, vssa on a 49 um metal 4 feed, and vrefn on a 7.5 um metal 4 feed left of the bias generator. The vdda and vssa straps also run out to the top edge, so that the macro can feed them from both ends.
+
+| Port | Edge | Metal |
+|---|---|---|
+| vin, iref, clk, lowpower | bottom | 3 |
+| vrefn, vdda, vssa | bottom | 4 |
+| vrefp | top | 3 |
+| therm0 to therm30, slice k's q as therm(k-1) | right | 2 |
+
+### Column wire estimates
+
+signoff/sesfla.toml lists the slice, the bias generator and the clock driver with their layouts, so its whole-converter benches simulate their extracted netlists inside the column's SPICE (spice/sesfla_column.spice, which spice/sesfla_adc.spice includes). The column's own wiring there is an estimate. signoff/column.toml simulates the extracted column, so the two can be compared net by net. Each figure below sums every capacitor on the net in the netlists that `signoff extract` wrote for each configuration on commit 167b5c0 (`python3 layout/net_capacitance.py`).
+
+| Net | Drawn column, extracted | 31 extracted slices, bias generator and clock driver | Estimate in the column's SPICE | Estimate before the column was drawn |
+|---|---|---|---|---|
+| vin | 264.5 fF | 256.7 fF | 8 fF at the feed, 1.57 ohm a pitch | 2 fF and 1 ohm a pitch |
+| ck | 198.0 fF | 198.9 fF (29.98 in the driver) | 1.57 ohm a pitch | 3 fF and 2.5 ohm a pitch, 10 fF at the driver |
+| vbp | 982.1 fF | 985.0 fF | 1.57 ohm a pitch | 3 fF and 5 ohm a pitch |
+| vbl | 2097.6 fF | 2135.3 fF | 1.57 ohm a pitch | 3 fF and 5 ohm a pitch |
+| tap, mean of 31 | 107.5 fF | 104.8 fF (tap and the next slice's rlo) | 3 fF | 3 fF |
+| vdda, vssa | one node each | | straps 0.1175 and 0.022 ohm a pitch, feeds 0.14 and 0.03 ohm | the same straps, feeds of one pitch |
+| vrefn | one node | | strap 0.0155 ohm a pitch, feed 0.25 ohm, ladder foot 0.47 ohm | the same strap, feed of one pitch, ladder foot 0.5 ohm |
+
+The earlier estimates counted each strap's capacitance a second time, because the extracted slice already holds its straps (doc/notes/column-wire-estimates.md). The column adds only the vin feed and the rlo heads beside the slices' own wiring, so those are all that the estimate keeps. The resistances are the drawn 0.6 um metal 3 straps at 0.047 ohm a square.
+
+Extraction stays capacitance only. Each supply of the extracted column is then one node, and no bench of signoff/column.toml sees the straps' resistance. The supply drop is held by the drawn strap widths and the estimates taken from them, which the power bench of signoff/sesfla.toml simulates in its supply_drop row.
 
 ## Tools
 
@@ -105,8 +179,9 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `make ramp` | builds the encoder and runs the whole-converter ramp at typical in both modes, printing its codes |
 | `make sine` | runs the whole converter on a full-scale sine near Nyquist at typical in fast mode, 128 samples, printing SNDR, SFDR, HD2, HD3 and the tap disturbance |
-| `make check` | installs pytest, builds everything, runs the short tests, then `signoff run signoff/sesfla.toml` and `signoff run signoff/slice.toml` |
-| `make layout` | draws the slice into build/layout/sesfla_slice.gds |
+| `make check` | installs pytest, builds everything, runs the short tests, then `signoff run` on signoff/sesfla.toml, slice.toml, bias.toml and clkdrv.toml, with signoff/column.toml beside them |
+| `make layout` | draws the slice, the bias generator, the clock driver and the column into build/layout/, and writes the column's netlist for LVS into build/spice/ |
+| `make layout-plot` | redraws the layout PNGs in doc/ from build/layout/ |
 | `make signoff-slice` | draws the slice and runs `signoff run signoff/slice.toml` (DRC, LVS, extraction, decision time, the layout fault) |
 | `make model` | runs the model bench at typical in fast mode on two mismatch draws, printing the model's parameters, yield, SNDR and DNL share |
 | `make agreement` | runs the agreement bench, a mismatch-free transistor ramp in four parts against the model |
@@ -116,25 +191,29 @@ Two commands do all the set-up on a fresh machine:
 
 CI runs `bash .ci/run`, which checks the tools, calls `make check`, prints its wall time and the CPU time of every process that it started, and prints `signoff/pending`. The budget is 30 minutes on 8 cores and 180 CPU-minutes in all, so that CI also ends within two hours on a machine with 2 cores.
 
-The clean-clone run of commit a56e190 beside the shared documents took 1641 s on 8 cores and 149.7 CPU-minutes, with nothing else running. `signoff run signoff/sesfla.toml` ended in SIGNOFF PASS, with the rows in 1102 s and the faults in 526 s, and signoff/slice.toml in SIGNOFF OPEN on its pending decision row. Tests and builds took under a minute.
+The clean-clone run of commit 167b5c0 beside the shared documents took 1460 s on 8 cores and 152.9 CPU-minutes, with nothing else running. `signoff run signoff/sesfla.toml` ended in SIGNOFF PASS, with the rows in 1198 s and the faults in 221 s. signoff/column.toml ran beside it from the start and ended in SIGNOFF PASS after about 600 s, and signoff/slice.toml, bias.toml and clkdrv.toml followed it, each in SIGNOFF PASS within 20 s. Tests and builds, the four layouts among them, took under a minute.
 
-Each time below is the wall time of one run in that CI run, from the first and last file times of its folder, while up to eight runs shared the cores. Every run is one ngspice process at a time, except the agreement bench, whose model run and four ramp parts run at once, and the flow, which uses 2 cores.
+Each time below is the wall time of one run in that CI run, from the first and last file times of its folder, while up to eight runs of signoff/sesfla.toml and the column's ramp shared the cores. Every run is one ngspice process at a time, except the agreement bench, whose model run and four ramp parts run at once, the flow, which uses 2 cores, and DRC, whose KLayout and Magic decks run side by side.
 
 | Bench | Runs for rows | Runs for faults | Time a run | Process time in all |
 |---|---|---|---|---|
-| ramp | 8 | 0 | 407 s (396 to 446 s) | 3307 s |
-| agreement | 1 | 0 | 509 s; model run 205 s, ramp parts 449 to 508 s | 2148 s |
-| model | 10 | 8 (preamplifier fault) | 121 s median for rows (82 to 220 s), 126 s for the fault | 2494 s |
-| power | 2 | 0 | 259 and 330 s | 589 s |
-| offset | 120 | 0 | 4.1 s | 497 s |
-| sine | 1 | 0 | 291 s | 291 s |
-| late | 1 | 1 (binary fault) | 181 s and 107 s | 288 s |
-| flow | 1 | 0 | 113 s on 2 cores | 226 s |
-| decision | 2 | 2 (latch diode fault) | 2 s | 7 s |
-| encoder, encoder_gates, reset | 1 each | 1 (majority fault) | under 1 s | 1 s |
-| signoff/slice.toml: extraction, DRC, LVS, decision, layout fault | 1 | 1 | under 10 s each | about 20 s |
+| ramp | 8 | 0 | 516 s (475 to 576 s) | 4133 s |
+| agreement | 1 | 0 | 433 s; model run 191 s, ramp parts 381 to 433 s | 1845 s |
+| model | 10 | 0 | 157 s median (110 to 199 s) | 1574 s |
+| offset | 120 | 0 | 6.1 s | 736 s |
+| power | 2 | 0 | 251 and 324 s | 575 s |
+| sine | 1 | 1 (preamplifier fault) | 242 s and 220 s | 462 s |
+| late | 1 | 1 (binary fault) | 152 s and 123 s | 275 s |
+| flow | 1 | 0 | 123 s on 2 cores | 246 s |
+| decision | 2, and 2 in signoff/slice.toml | 2 (latch diode fault) | 3 s | 19 s |
+| encoder, encoder_gates, reset | 1 each | 1 (majority fault) | under 1 s | 3 s |
+| ramp on the extracted column, signoff/column.toml | 1 | 0 | 502 s | 502 s |
+| column DRC, extraction and LVS, signoff/column.toml | 1 | 0 | 31 s for DRC, 24 s for extraction and LVS | about 86 s |
+| bias | 8 in signoff/bias.toml | 0 | 4 to 9 s | 45 s |
+| clkdrv | 1 in signoff/clkdrv.toml | 0 | 4 s | 4 s |
+| DRC, extraction and LVS of the slice, bias generator and clock driver, and the layout fault | 1 each in their configurations | 1 | under 10 s each | about 60 s |
 
-The sum, 9868 s or 164 minutes, is somewhat above the CPU time that `.ci/run` measured, because a run waits for a core part of the time when more than eight processes share the machine. doc/notes/ci-budget.md records how the benches were brought to this cost: the encoder as XSPICE logic in the long whole-converter runs, MIM decoupling in the slice, the model bench in one ngspice session with KLU, and KLU in the offset and late decks.
+The sum, 10,565 s or 176 minutes, is above the CPU time that `.ci/run` measured, because a run waits for a core part of the time when more processes than cores share the machine. doc/notes/ci-budget.md records how the benches were brought to this cost: the encoder as XSPICE logic in the long whole-converter runs, MIM decoupling in the slice, the model bench in one ngspice session with KLU, KLU in the offset and late decks, and the preamplifier fault caught on the sine row.
 
 ## Planted faults
 
@@ -142,25 +221,25 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 | Patch | Slip | Row that catches it |
 |---|---|---|
-| preamp_diode_tail_size.patch | the vbp diode drawn at the preamplifier tail's size, so each tail carries 20 uA instead of 150 uA | yield (model) |
-| latch_diode_tail_size.patch | the vbl diode drawn at the latch tail's size, so each latch runs on 20 uA | decision_time |
+| preamp_diode_tail_size.patch | the vbp diode at the preamplifier tail's size in the schematic and the drawing, so each tail carries 20 uA instead of 150 uA | sndr_transistors |
+| latch_diode_tail_size.patch | the vbl diode at the latch tail's size in the schematic and the drawing, so each latch runs on 20 uA | decision_time |
 | encoder_no_majority.patch | the majority filter bypassed | encoder_bench |
 | encoder_binary_before_register.patch | binary formed ahead of the Gray register | late_tap16 |
 | load_via_missing.patch | one via of the load array left out of the drawn slice | LVS (signoff/slice.toml) |
 
-With the preamplifier fault the model bench reads a preamplifier gain of 1.08 to 1.38 and an offset sigma of 8.2 to 13.6 mV in fast mode, against 5.8 to 7.2 and 2.7 to 3.2 mV without it, and a yield of 13.5 and 61.7% at ss_cold and 2.7 and 39.2% at ss_hot on the two draws (CI run of commit 9edf73e). In low-power mode the mirror shares its 20 uA among the big diode and three small ones, and the yield stays at 99.8 to 100%. The mismatch-free ramp at typical in fast mode still gives all 32 codes in order on that copy, so the ramp rows do not see the slip.
+Each bias fault plants its slip in both spice/sesfla_bias.spice and layout/sesfla_bias.tcl and rebuilds the cell, so the copy passes LVS and only the simulation shows it (doc/notes/bias-faults-drawn.md). With the preamplifier fault the sine bench reads 22.21 dB near Nyquist at typical in fast mode, against 29 dB, and the offset bench a sigma of 9.36 mV at ss_hot in fast mode. On the schematic copy an earlier run of the mismatch-free ramp at typical in fast mode still gave all 32 codes in order (CI run of commit 9edf73e), so the ramp rows do not see the slip.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file, hand-written subcircuits |
+| spice/ | one block a file, hand-written subcircuits, and the writer of the column's netlist for LVS |
 | rtl/ | the encoder, its synthesis script, and the writers of its SPICE and XSPICE views |
-| layout/ | the Magic script of the slice, its make rules and its plot script |
+| layout/ | one Magic script a drawn cell, their drawing helpers, make rules, plot script and capacitance reader |
 | benches/ | ngspice decks and the benches' own scripts |
 | model/ | the behavioural model and its command benches |
 | flow/ | ORFS configuration, SDC and the flow script of the encoder |
-| signoff/ | sesfla.toml, slice.toml, the copied limits, pending |
+| signoff/ | sesfla.toml, slice.toml, bias.toml, clkdrv.toml, column.toml, the copied limits, pending |
 | tests/ | short tests of the project's own measurements, the encoder benches |
 | doc/ | datasheet and its plot script, design review, design notes |
 

@@ -9,7 +9,7 @@ The locked corners pair slow transistors with high resistors and fast transistor
 | tt_high_r | tt | 1.8 V | 27 C | high | passives against typical transistors |
 | tt_low_r | tt | 1.8 V | 27 C | low | passives against typical transistors |
 
-The corners are defined in benches/crossings.toml, which includes signoff/sesfla.toml and so runs the same benches and netlists as CI. It is not in signoff/, so CI never runs it. Every run simulates the extracted slice and the schematics of sesfla_bias and sesfla_clkdrv with the kit's models, and no mismatch unless 30 samples are named.
+The corners are defined in benches/crossings.toml, which includes signoff/sesfla.toml and so runs the same benches and netlists as CI. It is not in signoff/, so CI never runs it. The runs before the last section simulate the extracted slice and the schematics of sesfla_bias and sesfla_clkdrv with the kit's models. Those of the last section simulate all three extracted, after both blocks were drawn. No run simulates mismatch unless 30 samples are named.
 
 ## Clock driver and bias generator
 
@@ -97,3 +97,21 @@ The whole-converter ramp ran at each crossing in both modes, on the same slice. 
 | tt_low_r | low power | 0 | 0 | 0 and 0 | same run |
 
 Each ramp run took about 2.4 GB and 11 to 14 minutes of wall time, beside other simulations on the same machine.
+
+## Drawn bias generator and clock driver
+
+Once the bias generator and the clock driver were drawn, with the wider lowpower switches, the wider last clock stage and the slice benches' pitch estimates taken from the extracted slice, we repeated the clkdrv, bias, decision and offset runs at every crossing with the commands of the results table (the offset runs with -j 6). The ramp runs were not repeated. signoff/column.toml runs the ramp on the extracted column at typical in fast mode.
+
+| Crossing | Mode | Clock edge, skew | Wake-up, change of mode | Decision time, kick far | Offset sigma near, far | Offset margin |
+|---|---|---|---|---|---|---|
+| ss_cold_low_r | fast | 113.6 ps, 10.8 ps | 2.12 us, 0.25 us | 0.683 ns, 7.0 mV | 3.22 mV, 2.01 mV | 0.78 mV |
+| ss_cold_low_r | low power | 113.6 ps, 10.8 ps | 1.74 us, 0.54 us | 1.148 ns, 5.5 mV | 3.07 mV, 2.05 mV | 0.93 mV |
+| ff_hot_low_vdd | fast | 98.9 ps, 11.7 ps | 2.08 us, 0.35 us | 0.622 ns, 9.0 mV | 3.27 mV, 2.11 mV | 0.73 mV |
+| ff_hot_low_vdd | low power | 98.9 ps, 11.7 ps | 1.60 us, 0.74 us | 0.931 ns, 7.1 mV | 3.12 mV, 2.13 mV | 0.88 mV |
+| tt_high_r | fast | 90.7 ps, 11.7 ps | 2.59 us, 0.38 us | 0.524 ns, 7.1 mV | 3.23 mV, 2.24 mV | 0.77 mV |
+| tt_high_r | low power | 90.7 ps, 11.7 ps | 2.05 us, 0.81 us | 0.874 ns, 5.8 mV | 3.11 mV, 2.10 mV | 0.89 mV |
+| tt_low_r | fast | 90.7 ps, 11.7 ps | 2.07 us, 0.31 us | 0.542 ns, 8.8 mV | 3.34 mV, 2.79 mV | 0.66 mV |
+| tt_low_r | low power | 90.7 ps, 11.7 ps | 1.64 us, 0.65 us | 0.878 ns, 7.0 mV | 3.31 mV, 2.36 mV | 0.69 mV |
+
+The clock edge meets its 100 ps budget at both typical crossings, where the budget applies, and also at ff_hot_low_vdd. The decision time stays under 1.15 ns and the kick under 10 mV. The smallest offset margin is 0.66 mV, at tt_low_r in fast mode, so no crossing becomes a row. In low-power mode the preamplifier tail at slice 16 reads 36.6 uA at ss_cold_low_r and 38.8 uA at ff_hot_low_vdd, within 3.5% of its 37.5 uA budget.
+

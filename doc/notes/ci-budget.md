@@ -27,6 +27,12 @@ Each change was checked by a run before and after, outside CI unless noted. Time
 
 Clean-clone CI of commit 9edf73e took 1692 s on 8 cores and 154.9 CPU-minutes, as .ci/run printed: 1136 s for the rows, 541 s for the faults and under a minute for tests and builds. Every row and fault passed, and the README tables each bench's cost. The faults take the time of four model runs, because signoff gives each of the four faults a quarter of the cores and the yield row needs eight runs.
 
+## With the drawn column
+
+Drawing the bias generator, the clock driver and the column added three configurations, the column's extraction and a ramp on the extracted column. The first clean-clone run with them (commit 582a25b) took 1819 s and 182.8 CPU-minutes, over both budgets. The column's ramp and DRC ran beside the converter's rows, which lengthened them from 1135 to 1344 s, and the preamplifier fault, then caught on the offset row, took 436 s for its 120 samples at two cores.
+
+The preamplifier fault is now caught on the SNDR row near Nyquist, one sine run of about 3.5 minutes, which reads 22.21 dB on the faulty copy (doc/notes/bias-faults-drawn.md). Clean-clone CI of commit 167b5c0 then took 1460 s on 8 cores and 152.9 CPU-minutes: 1198 s for the converter's rows and 221 s for its faults, with the column's configuration beside them.
+
 ## Failures on the way
 
 - XSPICE's d_dff, and a master and slave pair of d_dlatch, both missed every other clock edge in a bench of their own on this ngspice. A flip-flop of the logic view is therefore a master and a slave d_lut, each holding its own output. tests/encoder/test_logic_view.py drives the logic view through every code and the single bubbles near each transition, and fails on one wrong gate table.
