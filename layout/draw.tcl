@@ -121,6 +121,21 @@ proc d {name key} {
     return [dict get $dev($name) $key]
 }
 
+# The stripes of a multi-finger device that have the parity given: 0 for its sources, 1 for
+# its drains.
+proc stripes {name parity} {
+    global dev
+    set xs {}
+    set i 0
+    foreach x [dict get $dev($name) s] {
+        if {$i % 2 == $parity} {
+            lappend xs $x
+        }
+        incr i
+    }
+    return $xs
+}
+
 # A riser of first metal that starts at the centre of a gate pad, so that it does not
 # reach down (or up) towards the source and drain stripes.
 proc pad_riser {x from to {width 0.29}} {
@@ -215,34 +230,54 @@ proc plate_drop {edge x y via3_y} {
     via3 $x $via3_y
 }
 
-# A stack from a first metal rail up to a metal 4 strap above it. The metal 3 pad is
-# painted first so that it meets the minimum area without painting over the vias.
-proc rail_stack {x y} {
+# Stacks from second metal, or from a first metal rail, up to a metal 4 strap above. The
+# metal 3 pad is painted first so that it meets the minimum area without painting over the
+# vias.
+proc supply_stack {x y} {
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    via1 $x $y
     via2 $x $y
     via3 $x $y
 }
 
+proc rail_stack {x y} {
+    supply_stack $x $y
+    via1 $x $y
+}
+
 # SUPPLY RAILS AND TAPS
+# Strips run along x and columns along y, 0.18 um wide.
 proc ptap_strip {x0 x1 y} {
     box [um $x0] [um [expr {$y - 0.09}]] [um $x1] [um [expr {$y + 0.09}]]
     sky130::subconn_draw
     paint mcon
 }
 
-proc ntap_strip {x0 x1 y} {
-    box [um $x0] [um [expr {$y - 0.09}]] [um $x1] [um [expr {$y + 0.09}]]
+proc ptap_column {x y0 y1} {
+    box [um [expr {$x - 0.09}]] [um $y0] [um [expr {$x + 0.09}]] [um $y1]
+    sky130::subconn_draw
+    paint mcon
+}
+
+# The n tap's local interconnect and implant reach past the box at its two ends.
+proc ntap_box {ends} {
     paint nsc
     pushbox
-    box grow e 0.08um
-    box grow w 0.08um
+    foreach side $ends { box grow $side 0.08um }
     paint li
-    box grow e 0.04um
-    box grow w 0.04um
+    foreach side $ends { box grow $side 0.04um }
     paint nsd
     popbox
     paint mcon
+}
+
+proc ntap_strip {x0 x1 y} {
+    box [um $x0] [um [expr {$y - 0.09}]] [um $x1] [um [expr {$y + 0.09}]]
+    ntap_box {e w}
+}
+
+proc ntap_column {x y0 y1} {
+    box [um [expr {$x - 0.09}]] [um $y0] [um [expr {$x + 0.09}]] [um $y1]
+    ntap_box {n s}
 }
 
 # PORTS

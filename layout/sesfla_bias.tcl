@@ -96,21 +96,6 @@ proc units {names role} {
     return [lsearch -all -inline $names *_${role}_*]
 }
 
-# The stripes of a multi-finger device that have the parity given: 0 for its sources, 1 for
-# its drains.
-proc stripes {name parity} {
-    global dev
-    set xs {}
-    set i 0
-    foreach x [dict get $dev($name) s] {
-        if {$i % 2 == $parity} {
-            lappend xs $x
-        }
-        incr i
-    }
-    return $xs
-}
-
 # SWITCHES
 # Magic's generator interleaves the gate contacts of a multi-finger device shorter than
 # 0.26 um, top and bottom, so a switch has gate pads on both sides.

@@ -34,32 +34,6 @@ proc stripe_via {x y0 y1} {
     paint via1
 }
 
-proc supply_stack {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    via2 $x $y
-    via3 $x $y
-}
-
-proc ptap_column {x y0 y1} {
-    box [um [expr {$x - 0.09}]] [um $y0] [um [expr {$x + 0.09}]] [um $y1]
-    sky130::subconn_draw
-    paint mcon
-}
-
-proc ntap_column {x y0 y1} {
-    box [um [expr {$x - 0.09}]] [um $y0] [um [expr {$x + 0.09}]] [um $y1]
-    paint nsc
-    pushbox
-    box grow n 0.08um
-    box grow s 0.08um
-    paint li
-    box grow n 0.04um
-    box grow s 0.04um
-    paint nsd
-    popbox
-    paint mcon
-}
-
 # START
 drc off
 cellname create sesfla_clkdrv
@@ -102,24 +76,10 @@ foreach {stage size} $sizes {
     # stripes
     # A single-finger nfet has its drain on the right and a single-finger pfet on the left,
     # so that both drains face the spine.
-    foreach name [list $n $p] {
-        set sources($name) {}
-        set drains($name) {}
-    }
-    for {set i 0} {$i <= $nfn} {incr i} {
-        if {$i % 2 == 0} {
-            lappend sources($n) [s $n $i]
-        } else {
-            lappend drains($n) [s $n $i]
-        }
-    }
-    for {set i 0} {$i <= $nfp} {incr i} {
-        if {$nfp == 1 ? $i == 1 : $i % 2 == 0} {
-            lappend sources($p) [s $p $i]
-        } else {
-            lappend drains($p) [s $p $i]
-        }
-    }
+    set sources($n) [stripes $n 0]
+    set drains($n) [stripes $n 1]
+    set sources($p) [stripes $p [expr {$nfp == 1}]]
+    set drains($p) [stripes $p [expr {$nfp != 1}]]
 
     set source_y1 [expr {$y0 - $bar_offset}]
     set source_y0 [expr {$source_y1 - $source_bar_h}]
