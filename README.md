@@ -193,7 +193,7 @@ CI runs `bash .ci/run`, which checks the tools, calls `make check`, prints its w
 
 The clean-clone run of commit 167b5c0 beside the shared documents took 1460 s on 8 cores and 152.9 CPU-minutes, with nothing else running. `signoff run signoff/sesfla.toml` ended in SIGNOFF PASS, with the rows in 1198 s and the faults in 221 s. signoff/column.toml ran beside it from the start and ended in SIGNOFF PASS after about 600 s, and signoff/slice.toml, bias.toml and clkdrv.toml followed it, each in SIGNOFF PASS within 20 s. Tests and builds, the four layouts among them, took under a minute.
 
-A later clean-clone run of commit 1e61bcd, with the same circuits, drawings and runs, took 1735 s and 179.5 CPU-minutes. Every bench took 10 to 25% longer on the same machine with nothing else of ours running, so the CPU budget holds with little margin when the machine runs slow, and the ramps are the first place to look for more.
+A later clean-clone run of commit 1e61bcd, with the same circuits, drawings and runs, took 1735 s and 179.5 CPU-minutes. Every bench took 10 to 36% longer on the same machine with nothing else of ours running, so the CPU budget holds with little margin when the machine runs slow, and the ramps are the first place to look for more.
 
 Each time below is the wall time of one run in that CI run, from the first and last file times of its folder, while up to eight runs of signoff/sesfla.toml and the column's ramp shared the cores. Every run is one ngspice process at a time, except the agreement bench, whose model run and four ramp parts run at once, the flow, which uses 2 cores, and DRC, whose KLayout and Magic decks run side by side.
 

@@ -46,4 +46,4 @@ The preamplifier fault is now caught on the SNDR row near Nyquist, one sine run 
 - A lag deck step of 100 ps saved 18% of that deck and moved the falling lags by up to 6.6 ps.
 - The low-power offset search on the 4 ns clock moved the offsets by up to 1.6 mV.
 
-The final clean-clone run, of commit 1e61bcd with the same circuits, drawings and runs, took 1735 s and 179.5 CPU-minutes: each bench 10 to 25% slower than in the run of 167b5c0, and nothing else of ours running. The CPU budget therefore holds with almost no margin on a slow day.
+The final clean-clone run, of commit 1e61bcd with the same circuits, drawings and runs, took 1735 s and 179.5 CPU-minutes: each bench 10 to 36% slower than in the run of 167b5c0, and nothing else of ours running. The CPU budget therefore holds with almost no margin on a slow day.
