@@ -92,10 +92,10 @@ def counted_edges(columns, vdd):
     return edges[first + SETTLING_EDGES:], period
 
 
-def code_at(columns, moment, vdd):
+def code_at(columns, moment, vdd, bits=CODE_BITS):
     """The code on the code pins at one moment, each bit near a rail."""
     code = 0
-    for bit in range(CODE_BITS):
+    for bit in range(bits):
         level = value_at(columns["time"], columns[f"v(code{bit})"], moment)
         if RAIL_MARGIN * vdd < level < (1 - RAIL_MARGIN) * vdd:
             raise WaveError(f"code{bit} is {level:.3f} V at {moment:.4g} s, between the rails")
@@ -120,8 +120,8 @@ def sample_codes(columns, vdd):
     return codes, inputs
 
 
-def missing_codes(codes):
-    return sum(code not in codes for code in range(2 ** CODE_BITS))
+def missing_codes(codes, bits=CODE_BITS):
+    return sum(code not in codes for code in range(2 ** bits))
 
 
 def reversals(codes):
