@@ -2,19 +2,23 @@
 
 `timescale 1ns / 1ps
 
-module sesfla_encoder (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic [30:0] therm,
-    output logic [4:0]  code
+module sesfla_encoder #(
+    parameter int BITS = 5
+) (
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic [2**BITS-2:0]    therm,
+    output logic [BITS-1:0]       code
 );
 
-    logic [30:0] therm_q;
-    logic [32:0] padded;    // padded[k] is T k, with T0 = 1 and T32 = 0
-    logic [31:1] level;     // level[k] is the filtered T k
-    logic [4:0]  gray_d;
-    logic [4:0]  gray_q;
-    logic [4:0]  binary;
+    localparam int SLICES = 2**BITS - 1;
+
+    logic [SLICES-1:0] therm_q;
+    logic [SLICES+1:0] padded;    // padded[k] is T k, with T0 = 1 and T(SLICES + 1) = 0
+    logic [SLICES:1]   level;     // level[k] is the filtered T k
+    logic [BITS-1:0]   gray_d;
+    logic [BITS-1:0]   gray_q;
+    logic [BITS-1:0]   binary;
 
     // INPUT REGISTER
     always_ff @(posedge clk) begin
@@ -26,21 +30,31 @@ module sesfla_encoder (
 
     // MAJORITY FILTER
     assign padded = {1'b0, therm_q, 1'b1};
-    assign level = (padded[30:0] & padded[31:1]) | (padded[30:0] & padded[32:2]) | (padded[31:1] & padded[32:2]);
+    assign level = (padded[SLICES-1:0] & padded[SLICES:1]) | (padded[SLICES-1:0] & padded[SLICES+1:2])
+                 | (padded[SLICES:1] & padded[SLICES+1:2]);
 
     // THERMOMETER TO GRAY
-    assign gray_d[4] = level[16];
-    assign gray_d[3] = level[8] & ~level[24];
-    assign gray_d[2] = (level[4] & ~level[12]) | (level[20] & ~level[28]);
-    assign gray_d[1] = (level[2] & ~level[6]) | (level[10] & ~level[14])
-                     | (level[18] & ~level[22]) | (level[26] & ~level[30]);
-    assign gray_d[0] = (level[1] & ~level[3]) | (level[5] & ~level[7])
-                     | (level[9] & ~level[11]) | (level[13] & ~level[15])
-                     | (level[17] & ~level[19]) | (level[21] & ~level[23])
-                     | (level[25] & ~level[27]) | (level[29] & ~level[31]);
+    // Gray bit i is the OR of T a & !T(a + 2^(i+1)) for a = 2^i, 2^i + 2^(i+2), ... below 2^BITS.
+    // A term whose upper tap lies beyond the array keeps T a alone, as in G(BITS-1) = T(2^(BITS-1)).
+    function automatic logic gray_bit(logic [SLICES:1] filtered, int i);
+        logic result;
+        for (int low = 2**i; low <= SLICES; low += 2**(i+2)) begin
+            if (low + 2**(i+1) > SLICES)
+                result = filtered[low];
+            else if (low == 2**i)
+                result = filtered[low] & ~filtered[low + 2**(i+1)];
+            else
+                result = result | (filtered[low] & ~filtered[low + 2**(i+1)]);
+        end
+        return result;
+    endfunction
+
+    for (genvar i = BITS - 1; i >= 0; i--) begin : thermometer_to_gray
+        assign gray_d[i] = gray_bit(level, i);
+    end
 
     // GRAY REGISTER
-    // Gray is registered before the XOR chain so that a late tap 16 moves one Gray bit
+    // Gray is registered before the XOR chain so that a late middle tap moves one Gray bit
     // in one cycle and never reaches the lower binary bits through the chain.
     always_ff @(posedge clk) begin
         if (!rst_n)
@@ -50,8 +64,8 @@ module sesfla_encoder (
     end
 
     // GRAY TO BINARY
-    for (genvar i = 0; i < 5; i++) begin : gray_to_binary
-        assign binary[i] = ^gray_q[4:i];
+    for (genvar i = 0; i < BITS; i++) begin : gray_to_binary
+        assign binary[i] = ^gray_q[BITS-1:i];
     end
 
     // OUTPUT REGISTER
