@@ -10,6 +10,7 @@ include rtl/encoder.mk
 include layout/layout.mk
 include rtl/views.mk
 include layout/macro.mk
+include rtl/sesfla6.mk
 
 # PYTHON PACKAGES
 deps:

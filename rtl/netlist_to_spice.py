@@ -40,8 +40,11 @@ def read_cell_ports(path):
 
 
 def spice_node(net):
-    """therm[3] becomes therm3, escaped names lose their backslash."""
-    net = net.strip().lstrip("\\").strip()
+    """therm[3] becomes therm3, escaped names lose their backslash, and an escaped name with
+    more brackets (slice[18].votes[0]) has each odd character as _."""
+    net = net.strip()
+    escaped = net.startswith("\\")
+    net = net.lstrip("\\").strip()
     if net in CONSTANT_NETS:
         return CONSTANT_NETS[net]
     if re.fullmatch(r"\d+'[bh][01xz]+", net):
@@ -49,6 +52,8 @@ def spice_node(net):
     bit = re.fullmatch(r"([\w$.]+)\s*\[(\d+)\]", net)
     if bit:
         return f"{bit.group(1)}{bit.group(2)}"
+    if escaped and re.fullmatch(r"\S+", net):
+        return re.sub(r"[^\w$]", "_", net)
     if not re.fullmatch(r"[\w$.]+", net) or "{" in net:
         raise NetlistError(f"net {net!r} is not a single bit")
     return net
@@ -106,9 +111,19 @@ def read_module(text, cell_ports):
             step = 1 if msb >= lsb else -1
             ports.extend(f"{port}{bit}" for bit in range(lsb, msb + step, step))
 
+    # Two nets must never meet in one SPICE node through the renaming of odd characters.
+    named = {}
+
+    def node_of(net):
+        node = spice_node(net)
+        plain = re.sub(r"\s+", "", net.strip().lstrip("\\"))
+        if named.setdefault(node, plain) != plain:
+            raise NetlistError(f"nets {named[node]} and {plain} both become {node}")
+        return node
+
     aliases = Aliases(ports)
     for match in ASSIGNMENT.finditer(body):
-        aliases.join(spice_node(match.group(1)), spice_node(match.group(2)))
+        aliases.join(node_of(match.group(1)), node_of(match.group(2)))
 
     instances = []
     for match in INSTANCE.finditer(body):
@@ -117,7 +132,7 @@ def read_module(text, cell_ports):
             continue
         if cell not in cell_ports:
             raise NetlistError(f"cell {cell} of {instance} is not in the kit's netlist")
-        pins = {pin: spice_node(net) for pin, net in CONNECTION.findall(connections)}
+        pins = {pin: node_of(net) for pin, net in CONNECTION.findall(connections)}
         nodes = []
         for pin in cell_ports[cell]:
             if pin in SUPPLY_NETS:

@@ -65,9 +65,14 @@ def read_liberty(text, wanted):
         if name not in wanted or name in cells:
             continue
         body = group_body(text, match.end() - 1)
-        cell = {"inputs": {}, "output": None, "function": None, "flip_flop": None}
+        cell = {"inputs": {}, "output": None, "function": None, "flip_flop": None, "clock_gate": None}
+        gate_kind = attribute(body_attributes(body), "clock_gating_integrated_cell")
+        gate_pins = {}
         for pin, block in direct_groups(body, PIN):
             direction = attribute(block, "direction")
+            for role in ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin"):
+                if attribute(block, role) == "true":
+                    gate_pins[role] = pin.group(1)
             if direction == "input":
                 cell["inputs"][pin.group(1)] = float(attribute(block, "capacitance") or 0.0)
             elif direction == "output":
@@ -75,6 +80,10 @@ def read_liberty(text, wanted):
                     raise NetlistError(f"{name} has more than one output")
                 cell["output"] = pin.group(1)
                 cell["function"] = attribute(block, "function")
+        if gate_kind is not None:
+            cell["clock_gate"] = read_clock_gate(name, gate_kind, gate_pins, cell)
+            cells[name] = cell
+            continue
         for flop, block in direct_groups(body, FLIP_FLOP):
             if attribute(block, "clear") or attribute(block, "preset"):
                 raise NetlistError(f"{name} has a clear or preset, which the writer does not model")
@@ -87,6 +96,32 @@ def read_liberty(text, wanted):
     if missing:
         raise NetlistError(f"cells {', '.join(missing)} are not in the Liberty file")
     return cells
+
+
+def body_attributes(body):
+    """The simple attributes at the top level of a group, with its inner groups left out."""
+    text, depth = [], 0
+    for character in body:
+        if character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+        elif depth == 0:
+            text.append(character)
+    return "".join(text)
+
+
+def read_clock_gate(name, kind, pins, cell):
+    """Clock and enable pins of an integrated clock gate whose latch opens while the clock is low."""
+    if kind != "latch_posedge":
+        raise NetlistError(f"{name} is a clock gate of kind {kind}, which the writer does not model")
+    roles = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin")
+    missing = [role for role in roles if role not in pins]
+    if missing:
+        raise NetlistError(f"{name} has no {', '.join(missing)}")
+    if pins["clock_gate_out_pin"] != cell["output"] or len(cell["inputs"]) != 2:
+        raise NetlistError(f"{name} is not a clock gate of one clock, one enable and one output")
+    return {"clock": pins["clock_gate_clock_pin"], "enable": pins["clock_gate_enable_pin"]}
 
 
 # FUNCTIONS
@@ -188,8 +223,27 @@ def truth_table(function, inputs):
 MASTER_TABLE = "01000111"
 SLAVE_TABLE = "01000111"
 
+# A clock gate is a latch like the master, open while the clock is low, and an AND of the
+# clock and the latch. Inputs of the AND are (clock, latch).
+CLOCK_GATE_AND_TABLE = "0001"
+
 
 # WRITER
+# ngspice crashes on an XSPICE card a few thousand characters long (seen with 255 bridge ports
+# on one card), so a bridge takes at most this many ports and further ports go on more cards.
+BRIDGE_PORTS = 64
+
+
+def bridges(card, sources, targets, model):
+    """Bridge cards of at most BRIDGE_PORTS ports, the first named card, the next card_64 and so on."""
+    lines = []
+    for first in range(0, len(sources), BRIDGE_PORTS):
+        name = card if first == 0 else f"{card}_{first}"
+        chunk = slice(first, first + BRIDGE_PORTS)
+        lines.append(f"{name} [{' '.join(sources[chunk])}] [{' '.join(targets[chunk])}] {model}")
+    return lines
+
+
 def write_xspice(name, ports, instances, liberty, cell_ports, source, tool):
     driven = {nodes[cell_ports[cell].index(liberty[cell]["output"])] for _, nodes, cell in instances}
     outputs = [port for port in ports if port in driven]
@@ -202,6 +256,7 @@ def write_xspice(name, ports, instances, liberty, cell_ports, source, tool):
 
     loads = {port: 0.0 for port in inputs}
     gates, used, constants = [], {}, set()
+    clock_gates = False
     for instance, nodes, cell in instances:
         pins = dict(zip(cell_ports[cell], nodes))
         described = liberty[cell]
@@ -212,7 +267,14 @@ def write_xspice(name, ports, instances, liberty, cell_ports, source, tool):
                 constants.add(node(pins[pin]))
         output = node(pins[described["output"]])
         flop = described["flip_flop"]
-        if flop:
+        gate = described["clock_gate"]
+        if gate:
+            enable, clock = node(pins[gate["enable"]]), node(pins[gate["clock"]])
+            latch = f"{instance}_latch"
+            gates.append(f"a{instance}_latch [{enable} {clock} {latch}] {latch} sesfla_logic_master")
+            gates.append(f"a{instance}_and [{clock} {latch}] {output} sesfla_logic_clock_gate")
+            clock_gates = True
+        elif flop:
             data, clock = node(pins[flop["next"]]), node(pins[flop["clock"]])
             master = f"{instance}_master"
             gates.append(f"a{instance}_master [{data} {clock} {master}] {master} sesfla_logic_master")
@@ -229,8 +291,10 @@ def write_xspice(name, ports, instances, liberty, cell_ports, source, tool):
         f".subckt {name} {' '.join(ports)} vddd vssd",
         "",
         "* BRIDGES",
-        f"abridge_in [{' '.join(inputs)}] [{' '.join(node(port) for port in inputs)}] {name}_input",
-        f"abridge_out [{' '.join(node(port) for port in outputs)}] [{' '.join(outputs)}] {name}_output",
+    ]
+    lines += bridges("abridge_in", inputs, [node(port) for port in inputs], f"{name}_input")
+    lines += bridges("abridge_out", [node(port) for port in outputs], outputs, f"{name}_output")
+    lines += [
         f".model {name}_input adc_bridge (in_low={{vdd / 2}} in_high={{vdd / 2}} rise_delay=1p fall_delay=1p)",
         f".model {name}_output dac_bridge (out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)",
         "",
@@ -251,6 +315,11 @@ def write_xspice(name, ports, instances, liberty, cell_ports, source, tool):
         f'.model sesfla_logic_master d_lut (rise_delay=1p fall_delay=1p input_load=0 table_values="{MASTER_TABLE}")',
         f".model sesfla_logic_slave d_lut (rise_delay={CLOCK_TO_OUTPUT_PS}p fall_delay={CLOCK_TO_OUTPUT_PS}p "
         f'input_load=0 table_values="{SLAVE_TABLE}")',
+    ]
+    if clock_gates:
+        lines.append(f".model sesfla_logic_clock_gate d_lut (rise_delay={GATE_DELAY_PS}p fall_delay={GATE_DELAY_PS}p "
+                     f'input_load=0 table_values="{CLOCK_GATE_AND_TABLE}")')
+    lines += [
         "",
         f".ends {name}",
     ]

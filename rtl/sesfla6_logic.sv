@@ -17,21 +17,24 @@ module sesfla6_logic (
     localparam int SLICES = 63;
     localparam int WAIT_CYCLES = 32;
     localparam int BIT_CYCLES = 7;
-    localparam int SETTLE_CYCLES = 4;
+    localparam int CALEN_CYCLES = WAIT_CYCLES + 6 * BIT_CYCLES;
+    localparam int READY_CYCLES = CALEN_CYCLES + 4;
     localparam logic [5:0] TRIM_START = 6'b100000;
 
-    typedef enum logic [1:0] {IDLE, WAIT, SEARCH, SETTLE} state_t;
-
-    state_t            state;
-    logic              calibrating;
-    logic              start;
-    logic              mode_change;
+    logic              reset_q;          // rst_n taken through one flip-flop
     logic              released;
     logic [2:0]        cal_sync;         // two synchronising stages, then the level one edge before
     logic [2:0]        lowpower_sync;
-    logic [4:0]        timer;
-    logic [2:0]        bit_index;
-    logic              bit_done;
+    logic              mode_change;
+    logic              start;
+    logic              launch;           // start, one cycle later
+    logic              busy;
+    logic              clear;
+    logic [6:0]        count;            // edges since calen rose
+    logic [6:0]        next_count;
+    logic              counting;         // the next edge adds a vote
+    logic              deciding;         // the next edge keeps or clears the trial bit
+    logic [5:0]        trial;            // one-hot, the bit under trial
     logic [SLICES-1:0] therm_q;
     logic              calibration_clk;
     logic [5:0]        encoder_code;
@@ -57,12 +60,19 @@ module sesfla6_logic (
             therm_q <= therm;
     end
 
+    // RESET
+    // The calibration takes rst_n through one flip-flop, because rst_n arrives late in the
+    // cycle and the search's 567 registers cannot all be reached from the pin in the rest of
+    // it. rst_n must therefore be low for at least two clock edges.
+    always_ff @(posedge clk)
+        reset_q <= rst_n;
+
     // CONTROL INPUTS
     // lowpower is loaded straight into its synchroniser during reset, so that the release
     // never reads as a change of mode. cal's stages reset high, so a rising edge needs cal
     // low at one clock edge after reset first.
     always_ff @(posedge clk) begin
-        if (!rst_n) begin
+        if (!reset_q) begin
             cal_sync <= '1;
             lowpower_sync <= {3{lowpower}};
             released <= 1'b0;
@@ -73,74 +83,84 @@ module sesfla6_logic (
         end
     end
 
-    assign calibrating = state != IDLE;
     assign mode_change = lowpower_sync[1] ^ lowpower_sync[2];
-    assign start = (rst_n & ~released) | (cal_sync[1] & ~cal_sync[2] & ~calibrating);
-    assign bit_done = state == SEARCH && timer == BIT_CYCLES - 1;
+    assign start = (reset_q & ~released) | (cal_sync[1] & ~cal_sync[2] & ~busy & ~launch);
 
     // SEQUENCE
     // A change of mode stops a calibration in progress and leaves ready low until cal starts
     // a new one. A rising edge of cal during a calibration is ignored.
     always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            state <= IDLE;
+        if (!reset_q) begin
+            launch <= 1'b0;
+            busy <= 1'b0;
             calen <= 1'b0;
             ready <= 1'b0;
         end else if (mode_change) begin
-            state <= IDLE;
+            launch <= 1'b0;
+            busy <= 1'b0;
             calen <= 1'b0;
             ready <= 1'b0;
-        end else if (start) begin
-            state <= WAIT;
-            calen <= 1'b1;
-            ready <= 1'b0;
         end else begin
-            case (state)
-                WAIT:
-                    if (timer == WAIT_CYCLES - 1)
-                        state <= SEARCH;
-                SEARCH:
-                    if (bit_done && bit_index == 0) begin
-                        state <= SETTLE;
-                        calen <= 1'b0;
-                    end
-                SETTLE:
-                    if (timer == SETTLE_CYCLES - 1) begin
-                        state <= IDLE;
-                        ready <= 1'b1;
-                    end
-                default: ;
-            endcase
+            launch <= start;
+            if (start)
+                ready <= 1'b0;
+            if (launch) begin
+                busy <= 1'b1;
+                calen <= 1'b1;
+            end else if (busy && deciding && trial[0]) begin
+                calen <= 1'b0;
+            end else if (busy && count == READY_CYCLES - 1) begin
+                busy <= 1'b0;
+                ready <= 1'b1;
+            end
         end
     end
 
     // CLOCK GATE
     // The search's registers run only in reset and while a calibration is under way.
+    assign clear = !reset_q || launch;
+
     sesfla6_clock_gate calibration_gate (
         .clk(clk),
-        .enable(!rst_n || start || calibrating),
+        .enable(clear || busy),
         .gated_clk(calibration_clk)
     );
 
-    // TIMER
-    // It counts the wait, the cycles of each bit and the settling. The wait ends as the
-    // timer wraps from 31 to 0.
+    // STROBES
+    // The strobes that reach all 63 slices are decoded one cycle ahead and registered, so that
+    // each slice sees them straight from a flip-flop. The trial of bit b is set as count
+    // reaches 32 + 7 (5 - b), the slices decide on it at the next five edges, and each decision
+    // reaches therm_q one edge later. Four votes are added at the edges after counts 34 to 37
+    // of each bit, and the fifth is read from therm_q at the edge after count 38, which keeps
+    // or clears the bit and sets the next trial.
+    assign next_count = clear ? 7'd0 : count + 7'd1;
+
+    function automatic logic counts_after(logic [6:0] value);
+        logic result = 1'b0;
+        for (int i = 0; i < 6; i++)
+            for (int j = 2; j < BIT_CYCLES - 1; j++)
+                result |= value == WAIT_CYCLES + BIT_CYCLES * i + j;
+        return result;
+    endfunction
+
+    function automatic logic decides_after(logic [6:0] value);
+        logic result = 1'b0;
+        for (int i = 0; i < 6; i++)
+            result |= value == WAIT_CYCLES + BIT_CYCLES * i + BIT_CYCLES - 1;
+        return result;
+    endfunction
+
     always_ff @(posedge calibration_clk) begin
-        if (!rst_n || start) begin
-            timer <= '0;
-            bit_index <= 3'd5;
-        end else if (bit_done) begin
-            timer <= '0;
-            bit_index <= bit_index - 3'd1;
-        end else begin
-            timer <= timer + 5'd1;
-        end
+        count <= next_count;
+        counting <= !clear && counts_after(next_count);
+        deciding <= !clear && decides_after(next_count);
+        if (clear)
+            trial <= TRIM_START;
+        else if (deciding)
+            trial <= trial >> 1;
     end
 
     // SEARCH
-    // The trial bit is set at cycle 0 of its 7, the slice decides on it at cycles 1 to 5,
-    // and each decision reaches therm_q one cycle later. Four votes are counted at cycles 2
-    // to 5, and the fifth is read from therm_q as the bit is kept or cleared.
     for (genvar k = 0; k < SLICES; k++) begin : slice
         logic [5:0] value;
         logic [2:0] votes;
@@ -149,15 +169,17 @@ module sesfla6_logic (
         assign majority = votes + therm_q[k] >= 3'd3;
 
         always_ff @(posedge calibration_clk) begin
-            if (!rst_n || start) begin
+            if (clear) begin
                 value <= TRIM_START;
                 votes <= '0;
-            end else if (bit_done) begin
-                value[bit_index] <= majority;
-                if (bit_index != 0)
-                    value[bit_index - 1] <= 1'b1;
+            end else if (deciding) begin
+                for (int b = 0; b < 6; b++)
+                    if (trial[b])
+                        value[b] <= majority;
+                    else if (b < 5 && trial[b + 1])
+                        value[b] <= 1'b1;
                 votes <= '0;
-            end else if (state == SEARCH && timer >= 2) begin
+            end else if (counting) begin
                 votes <= votes + therm_q[k];
             end
         end

@@ -133,3 +133,25 @@ def test_instance_names_that_meet_once_replaced_fail(cells):
     twice = ROUTED.replace(" _1_ (", " y_0___SDFF_PN0_ (")
     with pytest.raises(netlist_to_spice.NetlistError):
         netlist_to_spice.read_module(twice, cells)
+
+
+# ESCAPED NET NAMES
+# Flattening a generate loop leaves nets such as \slice[18].votes[0], one bit each.
+GENERATED = ROUTED.replace("\\q[0] ", "\\slice[18].votes[0] ")
+
+
+def test_escaped_net_of_a_generate_loop_is_one_node(cells):
+    _, _, instances = netlist_to_spice.read_module(GENERATED, cells)
+    assert instances[0][1][-1] == "slice_18__votes_0_"
+    assert instances[1][1][0] == "slice_18__votes_0_"
+
+
+def test_plain_bit_of_an_escaped_bus_keeps_its_short_name():
+    assert netlist_to_spice.spice_node("\\padded[16] ") == "padded16"
+    assert netlist_to_spice.spice_node("therm[3]") == "therm3"
+
+
+def test_escaped_nets_that_meet_once_replaced_fail(cells):
+    text = GENERATED.replace(".B(a[1]),\n    .Y(y[0])", ".B(\\slice_18__votes_0_ ),\n    .Y(y[0])")
+    with pytest.raises(netlist_to_spice.NetlistError, match="slice_18__votes_0_"):
+        netlist_to_spice.read_module(text, cells)

@@ -155,3 +155,103 @@ def test_master_follows_data_while_the_clock_is_low_and_holds_while_high(data, c
 ])
 def test_slave_holds_while_the_clock_is_low_and_follows_the_master_while_high(output, clock, master, expected):
     assert netlist_to_xspice.SLAVE_TABLE[output + 2 * clock + 4 * master] == str(expected)
+
+
+# CLOCK GATE
+GATE_CELLS = CELLS + """\
+.subckt sky130_fd_sc_hd__dlclkp_1 CLK GATE VGND VNB VPB VPWR GCLK
+.ends
+"""
+
+GATE_LIBERTY = LIBERTY.rstrip()[:-1] + """\
+    cell ("sky130_fd_sc_hd__dlclkp_1") {
+        clock_gating_integrated_cell : "latch_posedge";
+        pin ("CLK") { clock_gate_clock_pin : "true"; capacitance : 0.0042; direction : "input"; }
+        pin ("GATE") { clock_gate_enable_pin : "true"; capacitance : 0.0018; direction : "input"; }
+        pin ("GCLK") {
+            clock_gate_out_pin : "true";
+            direction : "output";
+            state_function : "(CLK*M0)";
+        }
+        statetable ("CLK GATE","M0") { table : "L L : - : L,L H : - : H,H - : - : N"; }
+    }
+}
+"""
+
+GATE_NETLIST = """\
+module block(clk, enable, d, y);
+  input clk;
+  input enable;
+  input d;
+  output y;
+  wire gated;
+  sky130_fd_sc_hd__dlclkp_1 gate (
+    .CLK(clk),
+    .GATE(enable),
+    .GCLK(gated)
+  );
+  sky130_fd_sc_hd__dfxtp_1 _1_ (
+    .CLK(gated),
+    .D(d),
+    .Q(y)
+  );
+endmodule
+"""
+
+
+@pytest.fixture
+def gate_parts(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(GATE_CELLS)
+    cell_ports = netlist_to_xspice.read_cell_ports(path)
+    name, ports, instances = netlist_to_xspice.read_module(GATE_NETLIST, cell_ports)
+    liberty = netlist_to_xspice.read_liberty(GATE_LIBERTY, {cell for _, _, cell in instances})
+    return name, ports, instances, liberty, cell_ports
+
+
+def test_liberty_gives_the_clock_gate_its_clock_and_enable(gate_parts):
+    liberty = gate_parts[3]
+    gate = liberty["sky130_fd_sc_hd__dlclkp_1"]
+    assert gate["clock_gate"] == {"clock": "CLK", "enable": "GATE"}
+    assert gate["output"] == "GCLK" and gate["flip_flop"] is None
+
+
+def test_clock_gate_is_a_latch_open_while_the_clock_is_low_and_an_and(gate_parts):
+    lines = netlist_to_xspice.write_xspice(*gate_parts, "block.v", "test").splitlines()
+    assert "agate_latch [enable_logic clk_logic gate_latch] gate_latch sesfla_logic_master" in lines
+    assert "agate_and [clk_logic gate_latch] gated sesfla_logic_clock_gate" in lines
+    assert "a_1__master [d_logic gated _1__master] _1__master sesfla_logic_master" in lines
+    assert any(line.startswith(".model sesfla_logic_clock_gate d_lut") and '"0001"' in line for line in lines)
+    assert "cclk_pins clk vssd 4.2f" in lines
+
+
+@pytest.mark.parametrize("clock, latch, expected", [(0, 0, 0), (1, 0, 0), (0, 1, 0), (1, 1, 1)])
+def test_gated_clock_is_high_only_with_the_clock_and_the_latch(clock, latch, expected):
+    assert netlist_to_xspice.CLOCK_GATE_AND_TABLE[clock + 2 * latch] == str(expected)
+
+
+def test_view_without_a_clock_gate_has_no_clock_gate_model(parts):
+    text = netlist_to_xspice.write_xspice(*parts, "block.v", "test")
+    assert "sesfla_logic_clock_gate" not in text
+
+
+@pytest.mark.parametrize("change", [
+    ('"latch_posedge"', '"latch_negedge"'),
+    ('clock_gate_enable_pin : "true"; ', ""),
+], ids=["other kind", "no enable pin"])
+def test_clock_gate_that_the_writer_cannot_model_fails(change):
+    with pytest.raises(NetlistError):
+        netlist_to_xspice.read_liberty(GATE_LIBERTY.replace(*change), {"sky130_fd_sc_hd__dlclkp_1"})
+
+
+# BRIDGE CARDS
+def test_bridges_of_many_ports_are_split_into_cards_of_at_most_64():
+    sources = [f"p{k}" for k in range(130)]
+    lines = netlist_to_xspice.bridges("abridge_in", sources, [f"{port}_logic" for port in sources], "m")
+    assert [line.split()[0] for line in lines] == ["abridge_in", "abridge_in_64", "abridge_in_128"]
+    assert lines[1].startswith("abridge_in_64 [p64 p65 ") and lines[1].endswith("p127_logic] m")
+    assert lines[2] == "abridge_in_128 [p128 p129] [p128_logic p129_logic] m"
+
+
+def test_few_ports_keep_one_bridge_card():
+    assert netlist_to_xspice.bridges("abridge_out", ["a"], ["b"], "m") == ["abridge_out [a] [b] m"]

@@ -10,6 +10,9 @@ module logic_tb;
     localparam int  LATENCY = 3;             // edges from the sampling edge to its code
     localparam int  CALIBRATION_CYCLES = 78;
     localparam int  CALEN_CYCLES = 74;
+    localparam int  RELEASE_TO_CALEN = 2;    // edges from the first that samples rst_n high
+    localparam int  CAL_TO_CALEN = 3;        // edges from the first that samples cal high
+    localparam int  MODE_TO_READY = 2;       // edges from the first that samples a new lowpower
     localparam int  RANDOM_SLICE = 40;       // slice k, read on therm[k-1]
     localparam real OFFSET_SIGMA_UV = 5000.0;
     localparam real NOISE_SIGMA_UV = 300.0;
@@ -81,7 +84,7 @@ module logic_tb;
                 if (offset_mv[mode][k] > largest || -offset_mv[mode][k] > largest)
                     largest = offset_mv[mode][k] > 0 ? offset_mv[mode][k] : -offset_mv[mode][k];
             end
-        $display("largest offset = %.2f mV", largest);
+        $display("largest_offset_mv = %.2f", largest);
     end
 
     always @(negedge clk) begin
@@ -298,7 +301,7 @@ module logic_tb;
         edge_seen = sampling_edge();
         wait_ready(300, "release");
         cycles_to_ready = ready_rise - edge_seen;
-        if (calen_rise != edge_seen)
+        if (calen_rise != edge_seen + RELEASE_TO_CALEN)
             fail($sformatf("release: calen rose %0d cycles after the release", calen_rise - edge_seen));
         check_trims("release");
         check_search("release");
@@ -319,7 +322,7 @@ module logic_tb;
         next_edges(100);
         if (calibrations != count + 1)
             fail($sformatf("cal held: %0d calibrations started", calibrations - count));
-        if (calen_rise != edge_seen + 2)
+        if (calen_rise != edge_seen + CAL_TO_CALEN)
             fail($sformatf("cal held: calen rose %0d cycles after cal", calen_rise - edge_seen));
         if (!ready)
             fail("cal held: ready is low at the end");
@@ -356,7 +359,7 @@ module logic_tb;
         lowpower = 1'b1;
         edge_seen = sampling_edge();
         next_edges(200);
-        if (ready || ready_fall != edge_seen + 2)
+        if (ready || ready_fall != edge_seen + MODE_TO_READY)
             fail($sformatf("lowpower: ready fell %0d cycles after the change", ready_fall - edge_seen));
         if (calibrations != count)
             fail("lowpower: a calibration started without cal");
@@ -381,7 +384,7 @@ module logic_tb;
         edge_seen = sampling_edge();
         next_edges(200);
         abort_expected = 1'b0;
-        if (calen_fall != edge_seen + 2 || calen || ready || completed != count)
+        if (calen_fall != edge_seen + MODE_TO_READY || calen || ready || completed != count)
             fail("lowpower during calibration: the calibration did not stop with ready low");
         cal = 1'b1;
         next_edges(1);

@@ -23,6 +23,8 @@ case "$netlist" in
         defines=""
         ;;
     gates)
+        # The gates are synthesised here when the RTL is newer, since no other target builds them.
+        make -s build/sesfla6/sesfla6_logic_gates.v >&2
         sources="build/sesfla6/sesfla6_logic_gates.v $cells/primitives.v $cells/sky130_fd_sc_hd.v"
         defines="-DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#0.02"
         ;;
