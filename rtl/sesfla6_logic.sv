@@ -15,6 +15,8 @@ module sesfla6_logic (
 );
 
     localparam int SLICES = 63;
+    localparam int GROUP_SLICES = 4;
+    localparam int GROUPS = (SLICES + GROUP_SLICES - 1) / GROUP_SLICES;
     localparam int WAIT_CYCLES = 32;
     localparam int BIT_CYCLES = 7;
     localparam int CALEN_CYCLES = WAIT_CYCLES + 6 * BIT_CYCLES;
@@ -36,7 +38,9 @@ module sesfla6_logic (
     logic              deciding;         // the next edge keeps or clears the trial bit
     logic [5:0]        trial;            // one-hot, the bit under trial
     logic [SLICES-1:0] therm_q;
-    logic              calibration_clk;
+    logic              gate_enable;
+    logic              strobe_clk;
+    logic [GROUPS-1:0] group_clk;
     logic [5:0]        encoder_code;
 
     // ENCODER
@@ -116,15 +120,27 @@ module sesfla6_logic (
         end
     end
 
-    // CLOCK GATE
-    // The search's registers run only in reset and while a calibration is under way.
+    // CLOCK GATES
+    // The search's registers run only in reset and while a calibration is under way. Each
+    // group of four slices, and the strobes, have a gate of their own close to them. A single
+    // gate ahead of all 582 registers put about 2 ns of insertion delay on every clock of the
+    // logic at the slow corner, which the outputs could not afford.
     assign clear = !reset_q || launch;
+    assign gate_enable = clear || busy;
 
-    sesfla6_clock_gate calibration_gate (
+    sesfla6_clock_gate strobe_gate (
         .clk(clk),
-        .enable(clear || busy),
-        .gated_clk(calibration_clk)
+        .enable(gate_enable),
+        .gated_clk(strobe_clk)
     );
+
+    for (genvar g = 0; g < GROUPS; g++) begin : group
+        sesfla6_clock_gate gate (
+            .clk(clk),
+            .enable(gate_enable),
+            .gated_clk(group_clk[g])
+        );
+    end
 
     // STROBES
     // The strobes that reach all 63 slices are decoded one cycle ahead and registered, so that
@@ -150,7 +166,7 @@ module sesfla6_logic (
         return result;
     endfunction
 
-    always_ff @(posedge calibration_clk) begin
+    always_ff @(posedge strobe_clk) begin
         count <= next_count;
         counting <= !clear && counts_after(next_count);
         deciding <= !clear && decides_after(next_count);
@@ -168,7 +184,7 @@ module sesfla6_logic (
 
         assign majority = votes + therm_q[k] >= 3'd3;
 
-        always_ff @(posedge calibration_clk) begin
+        always_ff @(posedge group_clk[k / GROUP_SLICES]) begin
             if (clear) begin
                 value <= TRIM_START;
                 votes <= '0;

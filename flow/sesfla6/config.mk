@@ -33,6 +33,12 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__or4_* sky130_fd_sc_hd__or4b_* sky130_f
     sky130_fd_sc_hd__nor4_* sky130_fd_sc_hd__nor4b_* sky130_fd_sc_hd__nor4bb_* \
     sky130_fd_sc_hd__o41a_* sky130_fd_sc_hd__o41ai_*
 
+# CLOCK TREE
+# The tree is not balanced against the clock gates' own insertion delay. Balancing lifted
+# every ungated register, and with it code, to the latency of the gated registers, while
+# the hold repair of the paths from therm_q into the slices' gated registers costs less.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+
 # REPAIR
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
