@@ -33,7 +33,6 @@ module sesfla6_logic (
     logic              busy;
     logic              clear;
     logic [6:0]        count;            // edges since calen rose
-    logic [6:0]        next_count;
     logic              counting;         // the next edge adds a vote
     logic              deciding;         // the next edge keeps or clears the trial bit
     logic [5:0]        trial;            // one-hot, the bit under trial
@@ -143,37 +142,41 @@ module sesfla6_logic (
     end
 
     // STROBES
-    // The strobes that reach all 63 slices are decoded one cycle ahead and registered, so that
-    // each slice sees them straight from a flip-flop. The trial of bit b is set as count
-    // reaches 32 + 7 (5 - b), the slices decide on it at the next five edges, and each decision
-    // reaches therm_q one edge later. Four votes are added at the edges after counts 34 to 37
-    // of each bit, and the fifth is read from therm_q at the edge after count 38, which keeps
-    // or clears the bit and sets the next trial.
-    assign next_count = clear ? 7'd0 : count + 7'd1;
-
-    function automatic logic counts_after(logic [6:0] value);
+    // The strobes that reach all 63 slices are registered, so that each slice sees them
+    // straight from a flip-flop. They are decoded from the count before the edge, one less
+    // than the count that they belong to, which keeps the incrementer out of their paths. The trial of bit b is set as count
+    // reaches 32 + 7 (5 - b), the slices decide on it at the next five edges, and each
+    // decision reaches therm_q one edge later. Four votes are added at the edges after counts
+    // 34 to 37 of each bit, and the fifth is read from therm_q at the edge after count 38,
+    // which keeps or clears the bit and sets the next trial.
+    function automatic logic counts_next(logic [6:0] value);
         logic result = 1'b0;
         for (int i = 0; i < 6; i++)
             for (int j = 2; j < BIT_CYCLES - 1; j++)
-                result |= value == WAIT_CYCLES + BIT_CYCLES * i + j;
+                result |= value == WAIT_CYCLES + BIT_CYCLES * i + j - 1;
         return result;
     endfunction
 
-    function automatic logic decides_after(logic [6:0] value);
+    function automatic logic decides_next(logic [6:0] value);
         logic result = 1'b0;
         for (int i = 0; i < 6; i++)
-            result |= value == WAIT_CYCLES + BIT_CYCLES * i + BIT_CYCLES - 1;
+            result |= value == WAIT_CYCLES + BIT_CYCLES * i + BIT_CYCLES - 2;
         return result;
     endfunction
 
     always_ff @(posedge strobe_clk) begin
-        count <= next_count;
-        counting <= !clear && counts_after(next_count);
-        deciding <= !clear && decides_after(next_count);
-        if (clear)
+        if (clear) begin
+            count <= '0;
+            counting <= 1'b0;
+            deciding <= 1'b0;
             trial <= TRIM_START;
-        else if (deciding)
-            trial <= trial >> 1;
+        end else begin
+            count <= count + 7'd1;
+            counting <= counts_next(count);
+            deciding <= decides_next(count);
+            if (deciding)
+                trial <= trial >> 1;
+        end
     end
 
     // SEARCH

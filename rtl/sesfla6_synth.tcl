@@ -9,9 +9,9 @@ read_slang -D SYNTHESIS rtl/sesfla_encoder.sv rtl/sesfla6_logic.sv
 synth -top sesfla6_logic -flatten
 
 # MAPPING
-# The same cells are kept out as in the 5-bit encoder's synthesis and flow.
+# The same cells are kept out as in flow/sesfla6/config.mk.
 set avoid {}
-foreach pattern {lpflow_* probe* or4_* or4b_* or4bb_* nor4_* nor4b_* nor4bb_* o41a_* o41ai_*} {
+foreach pattern {lpflow_* probe* or4_* or4b_* or4bb_* nor4_* nor4b_* nor4bb_* o41a_* o41ai_* a2111oi_* a2111o_*} {
     lappend avoid -dont_use sky130_fd_sc_hd__$pattern
 }
 dfflibmap -liberty $liberty {*}$avoid

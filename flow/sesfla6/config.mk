@@ -28,10 +28,11 @@ export IO_PLACER_V = met4
 
 # SYNTHESIS
 # The cells with four stacked pfets are kept out, as in the 5-bit encoder's flow, because
-# they are three to four times slower at ss and -40 C than abc's typical view shows.
+# they are three to four times slower at ss and -40 C than abc's typical view shows. The
+# 6-bit Gray tree also reached a2111oi, whose four stacked pfets took 1.45 ns there.
 export DONT_USE_CELLS += sky130_fd_sc_hd__or4_* sky130_fd_sc_hd__or4b_* sky130_fd_sc_hd__or4bb_* \
     sky130_fd_sc_hd__nor4_* sky130_fd_sc_hd__nor4b_* sky130_fd_sc_hd__nor4bb_* \
-    sky130_fd_sc_hd__o41a_* sky130_fd_sc_hd__o41ai_*
+    sky130_fd_sc_hd__o41a_* sky130_fd_sc_hd__o41ai_* sky130_fd_sc_hd__a2111oi_* sky130_fd_sc_hd__a2111o_*
 
 # CLOCK TREE
 # The tree is not balanced against the clock gates' own insertion delay. Balancing lifted

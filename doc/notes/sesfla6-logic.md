@@ -26,7 +26,7 @@ A calibration starts at the release of rst_n or at a rising edge of cal. rst_n i
 - the six bits follow, sign first, 7 cycles a bit: the trial bit is set, the slices decide on it at the next five edges, and the bit is kept when at least 3 of the 5 decisions are 1,
 - calen falls 74 cycles after it rose, and ready rises 4 cycles later, 78 cycles after calen.
 
-The votes are read from the registered therm bits ahead of the majority filter. The strobes that reach the slices (count a vote, decide, the one-hot trial bit) are decoded one cycle ahead and registered.
+The votes are read from the registered therm bits ahead of the majority filter. The strobes that reach the slices (count a vote, decide, the one-hot trial bit) are decoded one cycle ahead from the count and registered.
 
 | Event | Edges after the first edge that samples it |
 |---|---|
@@ -62,6 +62,6 @@ tests/sesfla6/xspice_check.py replays 112 cycles (reset, a calibration on biased
 | logic bench, gates | 0 failures | 1.8 s |
 | reset test, RTL and gates | 0 unknown outputs | 0.1 s and 0.5 s |
 | XSPICE view against the RTL | 0 mismatches in 112 cycles | 4.6 s |
-| synthesis and conversion (make sesfla6) | 2302 cells, 669 flip-flops, 17 clock gates | 3.4 s |
+| synthesis and conversion (make sesfla6) | 2276 cells, 669 flip-flops, 17 clock gates | 3.4 s |
 
 The planted fault tests/faults/sesfla6_stale_vote.patch opens the vote window one edge early. The logic bench reports 31 failures on it, all from the replay.
