@@ -15,8 +15,6 @@ module sesfla6_logic (
 );
 
     localparam int SLICES = 63;
-    localparam int GROUP_SLICES = 4;
-    localparam int GROUPS = (SLICES + GROUP_SLICES - 1) / GROUP_SLICES;
     localparam int WAIT_CYCLES = 32;
     localparam int BIT_CYCLES = 7;
     localparam int CALEN_CYCLES = WAIT_CYCLES + 6 * BIT_CYCLES;
@@ -36,10 +34,8 @@ module sesfla6_logic (
     logic              counting;         // the next edge adds a vote
     logic              deciding;         // the next edge keeps or clears the trial bit
     logic [5:0]        trial;            // one-hot, the bit under trial
-    logic [SLICES-1:0] therm_q;
     logic              gate_enable;
     logic              strobe_clk;
-    logic [GROUPS-1:0] group_clk;
     logic [5:0]        encoder_code;
 
     // ENCODER
@@ -51,17 +47,6 @@ module sesfla6_logic (
     );
 
     assign code = encoder_code & {6{ready}};
-
-    // CALIBRATION INPUT REGISTER
-    // The same register as the encoder's own input register, which synthesis merges with it.
-    // The search reads each slice here, ahead of the majority filter, because in calibration
-    // every slice decides on its own offset and its neighbours' decisions mean nothing.
-    always_ff @(posedge clk) begin
-        if (!rst_n)
-            therm_q <= '0;
-        else
-            therm_q <= therm;
-    end
 
     // RESET
     // The calibration takes rst_n through one flip-flop, because rst_n arrives late in the
@@ -121,9 +106,9 @@ module sesfla6_logic (
 
     // CLOCK GATES
     // The search's registers run only in reset and while a calibration is under way. Each
-    // group of four slices, and the strobes, have a gate of their own close to them. A single
-    // gate ahead of all 582 registers put about 2 ns of insertion delay on every clock of the
-    // logic at the slow corner, which the outputs could not afford.
+    // slice, and the strobes, have a gate of their own close to them. A single gate ahead of
+    // all the search's registers put about 2 ns of insertion delay on every clock of the logic
+    // at the slow corner, and one gate for four slices left trim about 3.1 ns behind clk.
     assign clear = !reset_q || launch;
     assign gate_enable = clear || busy;
 
@@ -133,21 +118,13 @@ module sesfla6_logic (
         .gated_clk(strobe_clk)
     );
 
-    for (genvar g = 0; g < GROUPS; g++) begin : group
-        sesfla6_clock_gate gate (
-            .clk(clk),
-            .enable(gate_enable),
-            .gated_clk(group_clk[g])
-        );
-    end
-
     // STROBES
     // The strobes that reach all 63 slices are registered, so that each slice sees them
     // straight from a flip-flop. They are decoded from the count before the edge, one less
     // than the count that they belong to, which keeps the incrementer out of their paths. The trial of bit b is set as count
     // reaches 32 + 7 (5 - b), the slices decide on it at the next five edges, and each
-    // decision reaches therm_q one edge later. Four votes are added at the edges after counts
-    // 34 to 37 of each bit, and the fifth is read from therm_q at the edge after count 38,
+    // decision is registered one edge later. Four votes are added at the edges after counts
+    // 34 to 37 of each bit, and the fifth is read from its register at the edge after count 38,
     // which keeps or clears the bit and sets the next trial.
     function automatic logic counts_next(logic [6:0] value);
         logic result = 1'b0;
@@ -180,14 +157,27 @@ module sesfla6_logic (
     end
 
     // SEARCH
+    // Each slice registers its own therm bit on its gated clock, apart from the encoder's input
+    // register, because in calibration every slice decides on its own offset and its
+    // neighbours' decisions mean nothing. Sharing the encoder's register put the votes' load on
+    // it and cost the Gray tree 0.5 ns at the slow corner.
     for (genvar k = 0; k < SLICES; k++) begin : slice
+        logic       slice_clk;
+        logic       decision;
         logic [5:0] value;
         logic [2:0] votes;
         logic       majority;
 
-        assign majority = votes + therm_q[k] >= 3'd3;
+        sesfla6_clock_gate gate (
+            .clk(clk),
+            .enable(gate_enable),
+            .gated_clk(slice_clk)
+        );
 
-        always_ff @(posedge group_clk[k / GROUP_SLICES]) begin
+        assign majority = votes + decision >= 3'd3;
+
+        always_ff @(posedge slice_clk) begin
+            decision <= therm[k];
             if (clear) begin
                 value <= TRIM_START;
                 votes <= '0;
@@ -199,7 +189,7 @@ module sesfla6_logic (
                         value[b] <= 1'b1;
                 votes <= '0;
             end else if (counting) begin
-                votes <= votes + therm_q[k];
+                votes <= votes + decision;
             end
         end
 

@@ -26,7 +26,7 @@ A calibration starts at the release of rst_n or at a rising edge of cal. rst_n i
 - the six bits follow, sign first, 7 cycles a bit: the trial bit is set, the slices decide on it at the next five edges, and the bit is kept when at least 3 of the 5 decisions are 1,
 - calen falls 74 cycles after it rose, and ready rises 4 cycles later, 78 cycles after calen.
 
-The votes are read from the registered therm bits ahead of the majority filter. The strobes that reach the slices (count a vote, decide, the one-hot trial bit) are decoded one cycle ahead from the count and registered.
+Each slice registers its own therm bit for the votes, ahead of the majority filter and apart from the encoder's input register, whose extra load cost the Gray tree 0.5 ns at the slow corner. The strobes that reach the slices (count a vote, decide, the one-hot trial bit) are decoded one cycle ahead from the count and registered.
 
 | Event | Edges after the first edge that samples it |
 |---|---|
@@ -35,7 +35,7 @@ The votes are read from the registered therm bits ahead of the majority filter. 
 | change of lowpower to ready low | 2 |
 | release of rst_n to ready high | 80 |
 
-A rising edge of cal during a calibration is ignored, so holding cal high starts exactly one. A change of lowpower drops ready and stops a calibration in progress, and a new one waits for cal. The search's registers are clock gated with sky130_fd_sc_hd__dlclkp_1, which the RTL instantiates behind sesfla6_clock_gate (a latch and an AND in simulation). Each group of four slices and the strobes have a gate of their own, because one gate ahead of all of them put about 2 ns of insertion delay on every clock at the slow corner.
+A rising edge of cal during a calibration is ignored, so holding cal high starts exactly one. A change of lowpower drops ready and stops a calibration in progress, and a new one waits for cal. The search's registers are clock gated with sky130_fd_sc_hd__dlclkp_1, which the RTL instantiates behind sesfla6_clock_gate (a latch and an AND in simulation). Each slice and the strobes have a gate of their own. One gate ahead of all of them put about 2 ns of insertion delay on every clock at the slow corner, and one gate for four slices left trim 3.1 ns behind clk there.
 
 The search ends on the largest code whose trip point lies below the tap, so the residue lies between one step below the tap and the tap, with a mean near half a step below it. The half unit on the sign side shifts every trim level alike and does not centre the residue. The bench shows means of -0.45 to -0.56 mV with steps of 1.0 and 1.2 mV.
 
@@ -62,6 +62,6 @@ tests/sesfla6/xspice_check.py replays 112 cycles (reset, a calibration on biased
 | logic bench, gates | 0 failures | 1.8 s |
 | reset test, RTL and gates | 0 unknown outputs | 0.1 s and 0.5 s |
 | XSPICE view against the RTL | 0 mismatches in 112 cycles | 4.6 s |
-| synthesis and conversion (make sesfla6) | 2276 cells, 669 flip-flops, 17 clock gates | 3.4 s |
+| synthesis and conversion (make sesfla6) | 2411 cells, 732 flip-flops, 64 clock gates | 3.4 s |
 
 The planted fault tests/faults/sesfla6_stale_vote.patch opens the vote window one edge early. The logic bench reports 31 failures on it, all from the replay.
