@@ -106,9 +106,10 @@ module sesfla6_logic (
 
     // CLOCK GATES
     // The search's registers run only in reset and while a calibration is under way. Each
-    // slice, and the strobes, have a gate of their own close to them. A single gate ahead of
-    // all the search's registers put about 2 ns of insertion delay on every clock of the logic
-    // at the slow corner, and one gate for four slices left trim about 3.1 ns behind clk.
+    // slice, and the strobes, have a gate of their own, strong enough to drive their ten
+    // registers without a tree. A single gate ahead of all the search's registers put about
+    // 2 ns of insertion delay on every clock of the logic at the slow corner, and one gate for
+    // four slices left trim about 3.1 ns behind clk.
     assign clear = !reset_q || launch;
     assign gate_enable = clear || busy;
 
@@ -205,7 +206,7 @@ module sesfla6_clock_gate (
 );
 
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+    sky130_fd_sc_hd__dlclkp_4 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
 `else
     logic enable_latched;
 

@@ -35,10 +35,11 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__or4_* sky130_fd_sc_hd__or4b_* sky130_f
     sky130_fd_sc_hd__o41a_* sky130_fd_sc_hd__o41ai_* sky130_fd_sc_hd__a2111oi_* sky130_fd_sc_hd__a2111o_*
 
 # CLOCK TREE
-# The tree is not balanced against the clock gates' own insertion delay. Balancing lifted
-# every ungated register, and with it code, to the latency of the gated registers, while
-# the hold repair of the paths from therm_q into the slices' gated registers costs less.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+# The tree is built on clk alone, and each slice's clock gate (dlclkp_4) drives its ten
+# registers straight. A tree of two buffers under every gate, and balancing the tree against
+# the gates' insertion delay, each left trim or code short of its output delay at the slow
+# corner.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -clk_nets clk
 
 # REPAIR
 export HOLD_SLACK_MARGIN = 0.05
