@@ -54,6 +54,12 @@ Every calibration is replayed from the decisions that the model made, and each t
 
 tests/sesfla6/xspice_check.py replays 112 cycles (reset, a calibration on biased random decisions and some codes) into the RTL and into the XSPICE view in ngspice, and compares calen, ready, code and every trim bit after each edge.
 
+## Flow
+
+The flow places the logic on a die of 100.28 um x 650.08 um between the two slice columns, with the 5-bit encoder's corners (ss at 1.60 V and -40 C, ff at 1.95 V and -40 C), its 5% derate and its SDC rules at 4 ns. Slices 1 to 31 have their therm and trim pins on the left edge from the bottom, slices 32 to 63 on the right edge from the top, 20 um a slice. clk, rst_n, cal, lowpower, calen, ready and code sit at the bottom. trim and calen have the same 1.0 ns output delay as code, because each trial bit must reach its slice before the next sampling edge.
+
+The clock tree is built on clk alone. Each slice's gate drives its ten registers without a tree of its own, and the tree is not balanced against the gates' insertion delay, which kept code within its output delay. Setup is closest on the Gray-to-binary chain and the trim outputs at the slow corner, and hold on the therm inputs at the fast corner.
+
 ## Results
 
 | Check | Result | CPU time |
@@ -62,6 +68,7 @@ tests/sesfla6/xspice_check.py replays 112 cycles (reset, a calibration on biased
 | logic bench, gates | 0 failures | 1.8 s |
 | reset test, RTL and gates | 0 unknown outputs | 0.1 s and 0.5 s |
 | XSPICE view against the RTL | 0 mismatches in 112 cycles | 4.6 s |
-| synthesis and conversion (make sesfla6) | 2411 cells, 732 flip-flops, 64 clock gates | 3.4 s |
+| synthesis and conversion (make sesfla6) | 2411 cells, 732 flip-flops, 64 clock gates | 3.1 s and 0.7 s |
+| flow (flow/sesfla6/run_flow.sh) | setup slack 0.127 ns, hold slack 0.058 ns, 0 route violations | 522 s |
 
 The planted fault tests/faults/sesfla6_stale_vote.patch opens the vote window one edge early. The logic bench reports 31 failures on it, all from the replay.
