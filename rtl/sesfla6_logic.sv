@@ -50,8 +50,8 @@ module sesfla6_logic (
 
     // RESET
     // The calibration takes rst_n through one flip-flop, because rst_n arrives late in the
-    // cycle and the search's 567 registers cannot all be reached from the pin in the rest of
-    // it. rst_n must therefore be low for at least two clock edges.
+    // cycle and the 582 registers that it clears cannot all be reached from the pin in the
+    // rest of it. rst_n must therefore be low for at least two clock edges.
     always_ff @(posedge clk)
         reset_q <= rst_n;
 
@@ -122,11 +122,11 @@ module sesfla6_logic (
     // STROBES
     // The strobes that reach all 63 slices are registered, so that each slice sees them
     // straight from a flip-flop. They are decoded from the count before the edge, one less
-    // than the count that they belong to, which keeps the incrementer out of their paths. The trial of bit b is set as count
-    // reaches 32 + 7 (5 - b), the slices decide on it at the next five edges, and each
-    // decision is registered one edge later. Four votes are added at the edges after counts
-    // 34 to 37 of each bit, and the fifth is read from its register at the edge after count 38,
-    // which keeps or clears the bit and sets the next trial.
+    // than the count that they belong to, which keeps the incrementer out of their paths.
+    // The trial of bit b is set as count reaches 32 + 7 (5 - b), the slices decide on it at
+    // the next five edges, and each decision is registered one edge later. Four votes are
+    // added at the edges after counts 34 to 37 of each bit, and the fifth is read from its
+    // register at the edge after count 38, which keeps or clears the bit and sets the next trial.
     function automatic logic counts_next(logic [6:0] value);
         logic result = 1'b0;
         for (int i = 0; i < 6; i++)
