@@ -58,7 +58,7 @@ tests/sesfla6/xspice_check.py replays 112 cycles (reset, a calibration on biased
 
 The flow places the logic on a die of 100.28 um x 650.08 um between the two slice columns, with the 5-bit encoder's corners (ss at 1.60 V and -40 C, ff at 1.95 V and -40 C), its 5% derate and its SDC rules at 4 ns. Slices 1 to 31 have their therm and trim pins on the left edge from the bottom, slices 32 to 63 on the right edge from the top, 20 um a slice. clk, rst_n, cal, lowpower, calen, ready and code sit at the bottom. trim and calen have the same 1.0 ns output delay as code, because each trial bit must reach its slice before the next sampling edge.
 
-The clock tree is built on clk alone. Each slice's gate drives its ten registers without a tree of its own, and the tree is not balanced against the gates' insertion delay, which kept code within its output delay. Setup is closest on the Gray-to-binary chain and the trim outputs at the slow corner, and hold on the therm inputs at the fast corner.
+The clock tree is built on clk alone. Each slice's gate drives its ten registers without a tree of its own, and the tree is not balanced against the gates' insertion delay, which kept code within its output delay. Setup is closest on the trim outputs at the slow corner, and hold on the paths from rst_n and therm into the encoder's input register at the fast corner.
 
 ## Results
 
