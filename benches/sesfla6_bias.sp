@@ -4,8 +4,8 @@ Sesfla6 bias lines waking up with the 63 slices' tails and decoupling
 
 .param lowpower=0
 .param tramp=20n
-.param tswitch=12u
-.param tstop=15u
+.param tswitch=10u
+.param tstop=16u
 
 * SUPPLIES AND REFERENCES
 * Everything rises together from zero, as at power-up.

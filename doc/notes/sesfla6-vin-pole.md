@@ -1,0 +1,36 @@
+# Sesfla6 input pole below 1.5 GHz
+
+The input must reach 1.5 GHz from 50 ohm with the 63 pairs, their calibration switches and the vin wire. The vin_pole bench drives vin from 50 ohm with the slices at their operating point (clk low, trims at code 32, calen low) and reads the lowest -3 dB frequency at the pin and at the far slice of each column, with the input near both ends of the range and at mid-scale.
+
+## What we saw
+
+On the first Sesfla6 slice, with the 5-bit column's 0.6 um metal 3 vin strap, the far slices' pole read 1.06 GHz at typical in fast mode. The pin itself read 1.36 GHz. The capacitance on vin at 10 MHz was 1.91 pF, under the 2.1 pF that a plain 50 ohm pole allows.
+
+## Cause
+
+Two things hold the pole below what the capacitance alone gives.
+
+- The strap's resistance. Each far slice sat behind 52 ohm of feed and strap, as much as the source.
+- The calibration switch. Each pair's gate is reached through the switch's on-resistance, so every slice loads vin with a capacitance in series with a resistance. At 1.16 GHz the pin's admittance has 4.4 mS of conductance beside 11 mS of susceptance, and the loss, which grows with frequency, pulls the pin's -3 dB point down to 1.36 to 1.46 GHz.
+
+## Fix so far
+
+We widened the vin strap to 2 um metal 3 (0.47 ohm a pitch) and its feeds from the band to 4 um, which puts 16 ohm between the pin and the far slices. The estimate for each pitch keeps the 8.3 fF that the drawn 5-bit slice holds on vin, plus the wider strap's area.
+
+| Run, tt, fast mode | vin strap | Capacitance on vin | Pin | Far slices |
+|---|---|---|---|---|
+| first cut | 0.6 um | 1.91 pF | 1.36 GHz | 1.06 GHz |
+| wider strap | 2 um | 1.94 pF | 1.36 GHz | 1.25 GHz |
+| wider strap, no wire resistance at all | 2 um | 1.94 pF | 1.38 GHz | 1.38 GHz |
+| wider strap, half the wire capacitance | 2 um | 1.65 pF | 1.57 GHz | 1.41 GHz |
+
+The last two rows were trial runs on a changed copy of the netlist and show that the wire alone cannot close the gap. With the 2 um strap the bench reads at each corner:
+
+| Corner | Mode | Capacitance on vin | Lowest pole |
+|---|---|---|---|
+| tt | fast | 1.94 pF | 1.25 GHz |
+| tt | low power | 1.87 pF | 1.27 GHz |
+| ss_cold | fast | 1.94 pF | 1.37 GHz |
+| ss_hot | fast | 2.00 pF | 1.21 GHz |
+
+The row runs at tt and ss_hot in fast mode and still misses. Closing it needs less loss in the slice, where a calibration switch of lower on-resistance or less gate behind it raises the pole, or a drawn vin strap well under the 5-bit slice's 8.3 fF a pitch. The row stays in as a known miss until then.
