@@ -23,8 +23,11 @@ We widened the vin strap to 2 um metal 3 (0.47 ohm a pitch) and its feeds from t
 | wider strap | 2 um | 1.94 pF | 1.36 GHz | 1.25 GHz |
 | wider strap, no wire resistance at all | 2 um | 1.94 pF | 1.38 GHz | 1.38 GHz |
 | wider strap, half the wire capacitance | 2 um | 1.65 pF | 1.57 GHz | 1.41 GHz |
+| wider strap, vin switch three times wider | 2 um | 2.72 pF | 0.98 GHz | 0.94 GHz |
 
-The last two rows were trial runs on a changed copy of the netlist and show that the wire alone cannot close the gap. With the 2 um strap the bench reads at each corner:
+The last three rows were trial runs on changed copies of the netlist or the slice. The wire alone cannot close the gap, and a wider switch adds more capacitance than it removes loss. A plain 1.94 pF would put the pin's pole at 1.64 GHz, so the 2.1 pF allowance holds for a lossless load only.
+
+With the 2 um strap the bench reads at each corner:
 
 | Corner | Mode | Capacitance on vin | Lowest pole |
 |---|---|---|---|
@@ -33,4 +36,4 @@ The last two rows were trial runs on a changed copy of the netlist and show that
 | ss_cold | fast | 1.94 pF | 1.37 GHz |
 | ss_hot | fast | 2.00 pF | 1.21 GHz |
 
-The row runs at tt and ss_hot in fast mode and still misses. Closing it needs less loss in the slice, where a calibration switch of lower on-resistance or less gate behind it raises the pole, or a drawn vin strap well under the 5-bit slice's 8.3 fF a pitch. The row stays in as a known miss until then.
+The row runs at tt and ss_hot in fast mode and still misses. Closing it needs about 0.3 pF less on vin, as the half-wire trial shows, taken from the slices (less gate behind each switch) or from a drawn vin strap well under the 5-bit slice's 8.3 fF a pitch. The row stays in as a known miss until then.
