@@ -87,7 +87,7 @@ def netlist():
     add("cvin_entry vin vssa 8f ; from the pin to the split, as the 5-bit column's vin feed")
     for net, source in (("vin", "vin"), ("ck", "ck0"), ("vbp", "vbp0"), ("vbl", "vbl0"), ("calen", "calen")):
         resistance, wire, strap = ("feed_vin", "feed_vin_wire", "strap_vin") if net == "vin" else ("feed_signal", "feed_wire", "strap_signal")
-        add(f"c{net}_source {source} vssa {{{wire} / 2}}")
+        add(f"c{net}_source {source} vssa {{{wire}}}")
         for side in ("left", "right"):
             add(f"r{net}_{side}_feed {source} {net}_{side}0 {{{resistance}}}")
             add(f"c{net}_{side}_feed {net}_{side}0 vssa {{{wire} / 2}}")

@@ -27,13 +27,13 @@ We widened the vin strap to 2 um metal 3 (0.47 ohm a pitch) and its feeds from t
 
 The last three rows were trial runs on changed copies of the netlist or the slice. The wire alone cannot close the gap, and a wider switch adds more capacitance than it removes loss. A plain 1.94 pF would put the pin's pole at 1.64 GHz, so the 2.1 pF allowance holds for a lossless load only.
 
-With the 2 um strap the bench reads at each corner:
+With the 2 um strap the bench reads at each corner. The low-power and ss_cold runs were made before the feeds' capacitance at the source was counted in full, which adds 9.5 fF.
 
 | Corner | Mode | Capacitance on vin | Lowest pole |
 |---|---|---|---|
-| tt | fast | 1.94 pF | 1.25 GHz |
+| tt | fast | 1.95 pF | 1.25 GHz |
 | tt | low power | 1.87 pF | 1.27 GHz |
 | ss_cold | fast | 1.94 pF | 1.37 GHz |
-| ss_hot | fast | 2.00 pF | 1.21 GHz |
+| ss_hot | fast | 2.01 pF | 1.20 GHz |
 
 The row runs at tt and ss_hot in fast mode and still misses. Closing it needs about 0.3 pF less on vin, as the half-wire trial shows, taken from the slices (less gate behind each switch) or from a drawn vin strap well under the 5-bit slice's 8.3 fF a pitch. The row stays in as a known miss until then.
