@@ -27,7 +27,7 @@ We widened the vin strap to 2 um metal 3 (0.47 ohm a pitch) and its feeds from t
 
 The last three rows were trial runs on changed copies of the netlist or the slice. The wire alone cannot close the gap, and a wider switch adds more capacitance than it removes loss. A plain 1.94 pF would put the pin's pole at 1.64 GHz, so the 2.1 pF allowance holds for a lossless load only.
 
-With the 2 um strap the bench reads at each corner. The low-power and ss_cold runs were made before the feeds' capacitance at the source was counted in full, which adds 9.5 fF.
+With the 2 um strap the bench reads at each corner. Only the tt and ss_hot runs in fast mode carry the full capacitance of the feeds where they meet at the source. The other runs in this note were made before it was counted and hold 9.5 fF less.
 
 | Corner | Mode | Capacitance on vin | Lowest pole |
 |---|---|---|---|
