@@ -37,3 +37,7 @@ With the 2 um strap the bench reads at each corner. Only the tt and ss_hot runs 
 | ss_hot | fast | 2.01 pF | 1.20 GHz |
 
 The row runs at tt and ss_hot in fast mode and still misses. Closing it needs about 0.3 pF less on vin, as the half-wire trial shows, taken from the slices (less gate behind each switch) or from a drawn vin strap well under the 5-bit slice's 8.3 fF a pitch. The row stays in as a known miss until then.
+
+## Larger calibration switches
+
+The slice's next cut (low-threshold switches of 4/0.15 um nfet and 6/0.35 um pfet on each side) was run on the same netlist. vin then holds 3.80 pF at typical and 3.89 pF at ss_hot, and the lowest pole falls to 673 MHz and 644 MHz, under half of the budget. The switch's channel and junctions on vin now outweigh the pair, so the switch must shrink again, or move to where it loads vin less, before this row can pass.
