@@ -28,10 +28,12 @@ xvin_inv_n vin_on_b vin_on vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xvin_inv_p vin_on_b vin_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
 * CALIBRATION SWITCH
-xswitch_vin_n gate vin_on vin vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 4 fF on vin with its pfet
-xswitch_vin_p gate vin_on_b vin vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; carries the top of the range, where the nfet is off
-xswitch_tap_n gate tap_on tap vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_tap_p gate tap_on_b tap vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Low-threshold devices, since the body effect left a standard nfet nearly off at tap 1 at
+* ss_cold and the gate then took several cycles to follow a step of vin.
+xswitch_vin_n gate vin_on vin vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; carries the bottom of the range
+xswitch_vin_p gate vin_on_b vin vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; carries the top of the range, where the nfet is off
+xswitch_tap_n gate tap_on tap vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; the tap has 32 cycles to settle, so minimum devices
+xswitch_tap_p gate tap_on_b tap vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PREAMPLIFIER PAIR
 * preamp_p is the drain on the tap side, so it rises when vin is above tap.
@@ -55,8 +57,8 @@ xshort_n load_n_mid lowpower vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.1
 * kit bins its models by total width, so every cell device is 7 um wide or more and falls in
 * one bin. Cells of 0.5 to 16 units then keep their ratios at the slow corners too.
 * The common device sits near the edge of saturation. In low power its share of vbp falls
-* less than the tail's, so the unit is about 1/3 of the fast one rather than 1/4 and the step
-* keeps within 20% of the fast step without a switch.
+* less than the tail's, so the unit keeps more than a quarter of its fast current and the step
+* stays within 20% of the fast step without a switch.
 xtrim_half_a cell0 vbp half_stack vssa sky130_fd_pr__nfet_01v8 w=7 l=1.9 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; half a unit as two units in series
 xtrim_half_b half_stack vbp trim_source vssa sky130_fd_pr__nfet_01v8 w=7 l=1.9 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xtrim_cell1 cell1 vbp trim_source vssa sky130_fd_pr__nfet_01v8 w=7 l=1.9 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; one unit, a 1 mV step at gm 0.49 mS
@@ -113,16 +115,25 @@ xreset_dn drain_n ck vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xclocked common ck foot vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; above the mirror, so vbl sees Cgd rather than a swinging source
 xlatch_tail foot vbl vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 ; 16 fingers of the vbl diode, 300 uA peak fast
 
+* LATCH BUFFERS
+* The SR latch's gates load latch_p and latch_n unequally in its two states, which made the
+* StrongARM lean toward its last decision. Equal inverters now take that load, and both sit
+* in the same state in every reset phase.
+xbuffer_p_n set latch_p vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer_p_p set latch_p vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer_n_n reset latch_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer_n_p reset latch_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * SR LATCH
-* latch_p falls when vin is above tap, which sets q.
-xset_p1 q latch_p vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum NAND2, drives one flip-flop input and its wire
-xset_p2 q qb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xset_n1 q latch_p set_stack vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xset_n2 set_stack qb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_p1 qb latch_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_p2 qb q vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_n1 qb latch_n reset_stack vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_n2 reset_stack q vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* set rises when vin is above tap, which sets q.
+xset_n1 qb set vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum NOR2, drives one flip-flop input and its wire
+xset_n2 qb q vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_p1 set_stack set vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xset_p2 qb q set_stack vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreset_n1 q reset vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_n2 q qb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_p1 reset_stack reset vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreset_p2 q qb reset_stack vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DECOUPLING
 * Each slice carries its share of the bias line decoupling, so the far end of a column is held
