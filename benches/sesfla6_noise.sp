@@ -30,6 +30,17 @@ setplot const
 destroy all
 let gain = $gain_value
 
+* LOAD ON VIN
+* The slice's capacitance at 100 MHz, from the current through the 50 ohm source resistor,
+* less the fixture's 2 fF of vin wire.
+ac lin 1 100Meg 100Meg
+let admittance = (v(vin_source) - v(vin)) / 50 / v(vin)
+let load_value = imag(admittance) / (2 * pi * 100Meg) - 2f
+set load_value = "$&load_value"
+setplot const
+destroy all
+let vin_load_ff = 1e15 * $load_value
+
 * NOISE AT THE PREAMPLIFIER OUTPUTS
 * The latch is held in reset, so this is the noise that the latch samples, referred to the
 * input by the low-frequency gain.
@@ -73,6 +84,7 @@ else
   echo noise_uv = $&noise_uv
   echo noise_gain = $&gain
   echo switch_pole_ghz = $&switch_pole_ghz
+  echo vin_load_ff = $&vin_load_ff
 end
 .endc
 .end

@@ -1,0 +1,17 @@
+# Calibration switch too slow and unequal
+
+The calibration switch puts vin or the slice's own tap on the vin-side gate of the pair through two transmission gates. Two faults of its first sizing showed on the fixture.
+
+## Slow at the bottom of the range
+
+The first switch was a standard nfet of 1/0.15 um beside a pfet of 2/0.15 um. At tap 1 at ss_cold the nfet's source sits at 0.76 V, and with the body effect its threshold leaves it nearly off, while the pfet has 0.76 V of gate drive. After a 50 mV step of vin the gate took about 8 ns to settle, so the first decisions after the step still saw the old input. The memory bench read this as a trip point 16 mV or more away from rest.
+
+We moved the switch to low-threshold devices and widened it to nfet_01v8_lvt 4/0.15 um and pfet_01v8_lvt 6/0.35 um. The noise bench now finds the pole from vin to the gate at 3.3 GHz or more at ss_cold over the input range, against 1.25 GHz.
+
+## Unequal source resistance in calibration
+
+The tap-side gate was first left at the minimum size, since the tap has 32 cycles to settle. The mismatch-free residue after the search then read -2.6 and -3.0 mV in fast mode and -1.4 and -1.2 mV in low power at ss_cold and ss_hot, where the search alone leaves a residue between minus one step and zero.
+
+The latch kicks the preamplifier outputs at every clock edge, and the kick reaches the vin-side gate through the pair's gate-drain capacitance. The gate's source resistance sets how much of the kick is still there when the next decision starts. With a small tap-side switch that resistance was several times larger in calibration than in conversion, so the slice was calibrated with a different offset from the one it converts with.
+
+The tap-side switch is now the same size as the vin-side one. The residue after the search is now -0.59 mV at ss_cold in both modes, and -0.41 mV in fast mode and -0.03 mV in low power at ss_hot, each within one step below the tap.
