@@ -28,12 +28,13 @@ xvin_inv_n vin_on_b vin_on vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xvin_inv_p vin_on_b vin_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
 * CALIBRATION SWITCH
-* Low-threshold devices, since the body effect left a standard nfet nearly off at tap 1 at
-* ss_cold and the gate then took several cycles to follow a step of vin.
+* The nfets are low-threshold, since the body effect left a standard nfet nearly off at tap 1
+* at ss_cold and the gate then took several cycles to follow a step of vin. The pfets keep
+* the standard threshold, because a low-threshold pfet's 0.35 um length doubled the load on vin.
 xswitch_vin_n gate vin_on vin vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; carries the bottom of the range
-xswitch_vin_p gate vin_on_b vin vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; carries the top of the range, where the nfet is off
+xswitch_vin_p gate vin_on_b vin vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; carries the top of the range, where the nfet is off
 xswitch_tap_n gate tap_on tap vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as the vin gate, so the latch's kick meets the same source resistance in calibration
-xswitch_tap_p gate tap_on_b tap vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswitch_tap_p gate tap_on_b tap vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PREAMPLIFIER PAIR
 * preamp_p is the drain on the tap side, so it rises when vin is above tap.

@@ -6,7 +6,9 @@ The calibration switch puts vin or the slice's own tap on the vin-side gate of t
 
 The first switch was a standard nfet of 1/0.15 um beside a pfet of 2/0.15 um. At tap 1 at ss_cold the nfet's source sits at 0.76 V, and with the body effect its threshold leaves it nearly off, while the pfet has 0.76 V of gate drive. After a 50 mV step of vin the gate took about 8 ns to settle, so the first decisions after the step still saw the old input. The memory bench read this as a trip point 16 mV or more away from rest.
 
-We moved the switch to low-threshold devices and widened it to nfet_01v8_lvt 4/0.15 um and pfet_01v8_lvt 6/0.35 um. The noise bench now finds the pole from vin to the gate at 3.3 GHz or more at ss_cold over the input range, against 1.25 GHz.
+We first moved both devices to low-threshold ones and widened them to nfet_01v8_lvt 4/0.15 um and pfet_01v8_lvt 6/0.35 um. The pole from vin to the gate rose to 2.7 GHz or more, but the slice then loaded vin with 41 to 54 fF, since the low-threshold pfet's 0.35 um minimum length puts 2.1 um2 of channel on vin.
+
+Only the nfet needs the low threshold, because the pfet has at least 0.75 V of gate drive over the whole range. The switch is now nfet_01v8_lvt 4/0.15 um beside pfet_01v8 5/0.15 um. The noise bench finds the lowest pole at vin = 1.15 V, where both devices are weakest: 1.45 GHz in fast mode and 1.30 GHz in low power at ss_cold, against 1.25 GHz. A switch of 3 and 4 um gave 1.21 GHz in low power, where the pair's larger gain multiplies its gate-drain capacitance further.
 
 ## Unequal source resistance in calibration
 
@@ -15,3 +17,7 @@ The tap-side gate was first left at the minimum size, since the tap has 32 cycle
 The latch kicks the preamplifier outputs at every clock edge, and the kick reaches the vin-side gate through the pair's gate-drain capacitance. The gate's source resistance sets how much of the kick is still there when the next decision starts. With a small tap-side switch that resistance was several times larger in calibration than in conversion, so the slice was calibrated with a different offset from the one it converts with.
 
 The tap-side switch is now the same size as the vin-side one. The residue after the search is now -0.59 mV at ss_cold in both modes, and -0.41 mV in fast mode and -0.03 mV in low power at ss_hot, each within one step below the tap.
+
+## Load on vin
+
+With the final switch the slice loads vin with 38 to 42 fF at 100 MHz at the slow corners, against the 20 fF a slice that the input bandwidth allows. Most of it is the pair itself. The vin-side gate sees half its gate-source capacitance, since the common source follows half the input, and its gate-drain capacitance is multiplied by about half the preamplifier's gain of 4. The switch adds its junctions and half its channel. The figure is printed on a stretch row, and the converter's input bandwidth has to be judged with it.
