@@ -16,7 +16,7 @@ The tap-side gate was first left at the minimum size, since the tap has 32 cycle
 
 The latch kicks the preamplifier outputs at every clock edge, and the kick reaches the vin-side gate through the pair's gate-drain capacitance. The gate's source resistance sets how much of the kick is still there when the next decision starts. With a small tap-side switch that resistance was several times larger in calibration than in conversion, so the slice was calibrated with a different offset from the one it converts with.
 
-The tap-side switch is now the same size as the vin-side one. The residue after the search is now -0.59 mV at ss_cold in both modes, and -0.41 mV in fast mode and -0.03 mV in low power at ss_hot, each within one step below the tap.
+The tap-side switch is now the same size as the vin-side one. With the final switch the mismatch-free residue after the search is -0.47 and -0.53 mV at ss_cold and -0.16 and -0.97 mV at ss_hot, in fast and low-power mode, each within one step below the tap.
 
 ## Load on vin
 

@@ -28,9 +28,9 @@ The memory bench bisects the trip point three times at tap 1 and the reset code:
 | Corner | Mode | After a low run (steps) | After a high run (steps) |
 |---|---|---|---|
 | ss_cold | fast | 0.00 | -0.05 |
-| ss_cold | low power | 0.00 | 0.07 |
-| ss_hot | fast | 0.00 | -0.05 |
-| ss_hot | low power | 0.10 | -0.05 |
+| ss_cold | low power | -0.07 | -0.07 |
+| ss_hot | fast | 0.05 | 0.00 |
+| ss_hot | low power | 0.00 | 0.00 |
 
 The bisection resolves 62 uV, about 0.05 steps.
 

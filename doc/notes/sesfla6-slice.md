@@ -1,0 +1,57 @@
+# Sesfla6 slice
+
+## Design
+
+The slice keeps the three stages of the 5-bit slice and adds the calibration switch and the trim.
+
+| Block | Devices | Reason |
+|---|---|---|
+| Calibration switch | two transmission gates, nfet_01v8_lvt 4/0.15 um and pfet_01v8 5/0.15 um each, driven from a NAND and a NOR of calen and its delayed copy | break before make, pole above 1.25 GHz at ss_cold |
+| Pair | nfet_01v8_lvt 12/0.25 um, 3 um2 a side | gate area on vin, gm/ID near 13 |
+| Tail | nfet_01v8 30/0.5 um in four fingers, 3.75 times the vbp diode | 75 uA in fast mode, a quarter in low power |
+| Loads | res_high_po_1p41, 22 um below and 55 um above the mode switch | gain near 4 and the IR drop with the trim at full range, load 3.5 times higher in low power |
+| Trim DAC | 6-bit binary steering DAC, see doc/notes/sesfla6-trim.md | 0.76 to 1.18 mV a step |
+| StrongARM and latch tail | as in the 5-bit slice | |
+| SR latch | two equal inverters, then NOR2 gates | no memory, see doc/notes/sesfla6-comparator-memory.md |
+
+The fixture (benches/sesfla6_slice_fixture.spice) puts the slice at the far end of one of two columns of 32 positions, with 62 clocked latch tails and their decoupling on vbl and ck, sesfla_bias and sesfla6_clkdrv. The rest of the ladder is lumped into one resistor below and one above the slice, and the deck parameter tap_index puts the slice at tap 1 or tap 63.
+
+## Calibration in the deck
+
+The offset bench runs the logic's search: from code 32, each bit from the most significant is set on trial and kept when at least 3 of 5 decisions are high, with calen high. The trip point at the final code then comes from a bisection with vin on the pair. The untrimmed offset is that trip point less the trim's shift at the final code, read from the preamplifier's trip points at codes 31, 32 and the final code.
+
+The search keeps the highest code whose trip point lies below the tap, so the residue lies between minus one step and zero and centres on minus half a step, about -0.5 mV, whatever the half unit. That is the same shift for every slice and does not move a code width.
+
+## Results
+
+Rows at ss_cold and ss_hot in both modes, on the schematic, from the last runs. Sigma rows use 30 samples.
+
+| Row | Limit | Worst |
+|---|---|---|
+| Untrimmed offset sigma, tap 1 | 5 mV | 4.99 mV (ss_cold, fast) |
+| Trim range less two steps less the offset | 0 mV or more | 17.0 mV |
+| Offset sigma after calibration | 1.5 mV | 0.39 mV |
+| Trim step, up and down, tap 63 | 0.5 to 1.6 mV | 0.76 to 1.18 mV |
+| Codes out of order | 0 | 0 |
+| Worst step error | 0.5 steps | 0.20 steps |
+| IR drop, trim at full range, tap 63 | 0.45 V | 0.44 V (ss_hot, fast) |
+| Trimmed-side saturation margin, tap 63 | 0 mV or more | 269 mV |
+| Memory after a low or a high run | 0.25 steps | 0.07 steps |
+| Decision time at 6.25 mV, fast | 1.6 ns | 0.66 ns |
+| Input-referred noise | 0.7 mV | 0.65 mV (ss_hot, fast) |
+| Switch pole | 1.25 GHz or more | 1.30 GHz (ss_cold, low power) |
+| Load on vin (stretch) | 20 fF | 42 fF |
+
+The untrimmed sigma sits at its limit. The pair's 3 um2 set it, and a larger pair would add to the load on vin, which is already twice its share.
+
+## Cost
+
+| Bench | Runs | CPU seconds |
+|---|---|---|
+| offset, 30 samples | 120 | 1142 |
+| memory | 4 | 124 |
+| trim | 4 | 62 |
+| decision | 2 | 8 |
+| noise | 4 | 6 to 8 |
+
+All slice rows together take about 22 CPU-minutes, 95% of it in the sampled offset runs.
