@@ -9,9 +9,10 @@ Sesfla6 calibrated converter: code centres, sine near Nyquist and power
 .param lsb=12.5m
 .param edge=100p
 
-* Coherent sine after the code centres, 31 cycles in 64 samples, 121.1 MHz in fast mode.
-.param record=64
-.param cycles=31
+* Coherent sine after the code centres. The SNDR row runs 31 cycles in 64 samples, 121.1 MHz in
+* fast mode; the deck's own 7 cycles in 16 samples serve the power of the other runs.
+.param record=16
+.param cycles=7
 .param centre=1.15
 .param amplitude=0.4
 
@@ -96,6 +97,8 @@ save v(clk) v(rst_n) v(ready) v(vin) v(code0) v(code1) v(code2) v(code3) v(code4
 * XSPICE lowers trtol to 1 for its gates, which doubles the time points of the analog
 * column. The 5-bit decks keep ngspice's own default of 7.
 set xtrtol=7
+* The codes leave the logic through bridges as analog nodes, so no digital event need be kept.
+esave none
 run
 wrdata converter_waves.txt v(clk) v(rst_n) v(ready) v(vin) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 wrdata converter_taps.txt v(xadc.ck32) v(xadc.tap1) v(xadc.tap2) v(xadc.tap3) v(xadc.tap4) v(xadc.tap5) v(xadc.tap6) v(xadc.tap7) v(xadc.tap8) v(xadc.tap9) v(xadc.tap10) v(xadc.tap11) v(xadc.tap12) v(xadc.tap13) v(xadc.tap14) v(xadc.tap15) v(xadc.tap16) v(xadc.tap17) v(xadc.tap18) v(xadc.tap19) v(xadc.tap20) v(xadc.tap21) v(xadc.tap22) v(xadc.tap23) v(xadc.tap24) v(xadc.tap25) v(xadc.tap26) v(xadc.tap27) v(xadc.tap28) v(xadc.tap29) v(xadc.tap30) v(xadc.tap31) v(xadc.tap32) v(xadc.tap33) v(xadc.tap34) v(xadc.tap35) v(xadc.tap36) v(xadc.tap37) v(xadc.tap38) v(xadc.tap39) v(xadc.tap40) v(xadc.tap41) v(xadc.tap42) v(xadc.tap43) v(xadc.tap44) v(xadc.tap45) v(xadc.tap46) v(xadc.tap47) v(xadc.tap48) v(xadc.tap49) v(xadc.tap50) v(xadc.tap51) v(xadc.tap52) v(xadc.tap53) v(xadc.tap54) v(xadc.tap55) v(xadc.tap56) v(xadc.tap57) v(xadc.tap58) v(xadc.tap59) v(xadc.tap60) v(xadc.tap61) v(xadc.tap62) v(xadc.tap63)

@@ -142,4 +142,14 @@ xreset_p2 q qb reset_stack vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 xdecap_vbl vbl vssa sky130_fd_pr__cap_mim_m3_2 w=38.5 l=17.5 ; 1.2 pF, one slice's share against the kick of its own latch tail
 xdecap_vbp vbp vssa sky130_fd_pr__cap_mim_m3_2 w=9.6 l=17.5 ; 0.3 pF
 
+* SEARCH CENTRING
+* The search keeps the highest code whose trip point lies below the tap, which leaves every
+* slice up to one step low. A half-unit cell sinks from preamp_n while calen is high, which
+* lowers the trip point by half a step, and is dumped into vdda after, so the residue centres
+* on the tap. Its devices come last, so that the slice's other devices keep their mismatch draws.
+xcentre_a centre_cell vbp centre_stack vssa sky130_fd_pr__nfet_01v8 w=7 l=1.9 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; half a unit, as the trim's half cell
+xcentre_b centre_stack vbp trim_source vssa sky130_fd_pr__nfet_01v8 w=7 l=1.9 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xcentre_cal preamp_n calen centre_cell vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcentre_dump vdda calen_b centre_cell vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 .ends sesfla6_slice
