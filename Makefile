@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/sesfla.toml
 
-.PHONY: all deps test ramp sine model agreement plots signoff signoff-all check clean
+.PHONY: all deps test ramp sine model agreement plots signoff signoff-all sesfla6-converter sesfla6-corners check clean
 
 all: encoder layout macro views
 
@@ -70,6 +70,17 @@ signoff-all: all
 	wait $$macro || status=1; \
 	cat build/signoff-column.log build/signoff-views.log build/signoff-macro.log; \
 	exit $$status
+
+# SESFLA6 CALIBRATED CONVERTER
+# A calibrated run of the whole 6-bit converter costs about 40 CPU-minutes, more than CI holds,
+# so these targets run it outside CI and their results are recorded in the README.
+SESFLA6_CORNERS ?= ss_cold,ss_hot,ff_cold
+
+sesfla6-converter: all sesfla6
+	$(SIGNOFF) run signoff/sesfla6_converter.toml -j 2
+
+sesfla6-corners: all sesfla6
+	$(SIGNOFF) sim signoff/sesfla6_converter.toml converter --corner $(SESFLA6_CORNERS) --at lowpower=0,1 -j 6 --out build/sesfla6-corners
 
 check: test views-check signoff-all
 
