@@ -4,7 +4,7 @@ CONFIG := signoff/sesfla.toml
 
 .PHONY: all deps test ramp sine model agreement plots signoff signoff-all sesfla6-converter sesfla6-corners check clean
 
-all: encoder layout macro views
+all: encoder layout macro views sesfla6
 
 include rtl/encoder.mk
 include layout/layout.mk
@@ -54,8 +54,8 @@ plots: deps
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-# The column's, the views' and the macro's configurations start beside the converter's. Each
-# runs one or two long benches, which share the cores with the converter's rows and cost less
+# The column's, the views', the macro's and Sesfla6's configurations start beside the converter's.
+# Each runs a few long benches, which share the cores with the converter's rows and cost less
 # wall time there than after the converter's faults.
 signoff-all: all
 	mkdir -p build
@@ -63,12 +63,14 @@ signoff-all: all
 	$(SIGNOFF) run signoff/column.toml > build/signoff-column.log 2>&1 & column=$$!; \
 	$(SIGNOFF) run signoff/views.toml -j 2 > build/signoff-views.log 2>&1 & views=$$!; \
 	$(SIGNOFF) run signoff/macro.toml -j 2 > build/signoff-macro.log 2>&1 & macro=$$!; \
+	$(SIGNOFF) run signoff/sesfla6.toml -j 3 > build/signoff-sesfla6.log 2>&1 & sesfla6=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	for config in slice bias clkdrv; do $(SIGNOFF) run signoff/$$config.toml || status=1; done; \
 	wait $$column || status=1; \
 	wait $$views || status=1; \
 	wait $$macro || status=1; \
-	cat build/signoff-column.log build/signoff-views.log build/signoff-macro.log; \
+	wait $$sesfla6 || status=1; \
+	cat build/signoff-column.log build/signoff-views.log build/signoff-macro.log build/signoff-sesfla6.log; \
 	exit $$status
 
 # SESFLA6 CALIBRATED CONVERTER
@@ -82,7 +84,7 @@ sesfla6-converter: all sesfla6
 sesfla6-corners: all sesfla6
 	$(SIGNOFF) sim signoff/sesfla6_converter.toml converter --corner $(SESFLA6_CORNERS) --at lowpower=0,1 -j 6 --out build/sesfla6-corners
 
-check: test views-check signoff-all
+check: test views-check sesfla6-view-check signoff-all
 
 clean:
 	rm -rf build
