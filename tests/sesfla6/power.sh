@@ -44,7 +44,7 @@ vvp -n "$work/power_tb.vvp" "+lowpower=$lowpower" "+vcd=$work/window.vcd" > "$wo
     exit 1
 }
 grep -E '^[a-z_]+ = [0-9.]+$' "$work/activity.log"
-for result in 'unknown_samples = 0' 'ready_drops = 0' 'trims_outside = 0'; do
+for result in 'unknown_samples = 0' 'ready_drops = 0' 'code_errors = 0' 'trims_outside = 0'; do
     grep -qx "$result" "$work/activity.log" || {
         echo "power.sh: the activity run did not end with $result" >&2
         exit 1

@@ -6,6 +6,7 @@ module power_tb;
 
     localparam int  SLICES = 63;
     localparam real LSB_MV = 12.5;
+    localparam int  LATENCY = 3;             // edges from the sampling edge to its code
     localparam int  RESET_EDGES = 4;
     localparam int  READY_LIMIT = 300;       // edges from the release
     localparam int  SETTLE_EDGES = 8;        // from ready to the window, the code pipeline full
@@ -51,6 +52,7 @@ module power_tb;
     real offset_mv [SLICES];
     real step_mv;
     real vin_mv = 0.0;                       // input above vrefn
+    real vin_sampled [LATENCY + 1];          // by edges since sampling
     logic [377:0] trim_held;
     logic         calen_held;
 
@@ -70,6 +72,9 @@ module power_tb;
         real         tap;
         real         trip;
         real         noise;
+        for (int age = LATENCY; age > 0; age--)
+            vin_sampled[age] = vin_sampled[age - 1];
+        vin_sampled[0] = vin_mv;
         for (int slice = 1; slice <= SLICES; slice++) begin
             tap = slice * LSB_MV;
             trip = tap + offset_mv[slice - 1] + (int'(trim_held[6 * (slice - 1) +: 6]) - 31.5) * step_mv;
@@ -79,12 +84,22 @@ module power_tb;
         therm <= #1 decisions;
     end
 
+    // The count of taps below vin. A calibrated code may differ from it by 1 near a tap.
+    function automatic int ideal_code(real vin);
+        int taps = 0;
+        for (int slice = 1; slice <= SLICES; slice++)
+            if (vin > slice * LSB_MV)
+                taps++;
+        return taps;
+    endfunction
+
     // SEQUENCE
     int edges = 0;
     int codes_seen = 0;
     int unknown = 0;
     int ready_drops = 0;
     int trims_outside = 0;
+    int code_errors = 0;
     bit seen [64];
 
     always @(posedge clk)
@@ -115,8 +130,8 @@ module power_tb;
         end
         $display("trims_outside = %0d", trims_outside);
 
-        // Full-scale sine across the ladder, from the tap below tap 1 to the one above tap 63,
-        // held from a quarter period after each rising edge, where the slices sample it next.
+        // Full-scale sine from vrefn to vrefp, held from a quarter period after each rising
+        // edge, so that the next edge samples it.
         fork
             forever begin
                 @(posedge clk);
@@ -143,6 +158,8 @@ module power_tb;
                 seen[code] = 1'b1;
                 codes_seen++;
             end
+            if (int'(code) > ideal_code(vin_sampled[LATENCY]) + 1 || int'(code) < ideal_code(vin_sampled[LATENCY]) - 1)
+                code_errors++;
         end
         #(period / 2 - 1.5);
         $dumpflush;
@@ -151,6 +168,7 @@ module power_tb;
         $display("codes_seen = %0d", codes_seen);
         $display("unknown_samples = %0d", unknown);
         $display("ready_drops = %0d", ready_drops);
+        $display("code_errors = %0d", code_errors);
         $finish(0);
     end
 
