@@ -9,13 +9,20 @@ We measure the power of the routed sesfla6_logic from its own switching activity
 - The VCD covers only the 128 cycles of the window, which opens 8 cycles after ready. It holds every cell instance's pins under power_tb.dut, the top module of 6_final.v, so OpenROAD's read_vcd with the scope power_tb/dut finds each routed pin by its own name.
 - OpenROAD reads 6_final.odb, its SDC and SPEF and the kit's tt_025C_1v80 Liberty, sets the clock to 4 ns or 16 ns, propagates it, reads the VCD and reports power.
 
-The bench fails when a file is missing, when the calibration leaves a trim outside one step below its tap, when ready drops or an output is unknown in the window, when OpenROAD warns, or when the VCD leaves any pin without activity other than the three antenna diodes. 6_final.v does not hold those diodes, and a diode has no power arc of its own. OpenSTA keeps the clock's own activity on the pins of the ungated clock tree and takes the VCD's on the gated clocks and everything else. Glitches of the real cell delays are not in the VCD.
+The bench fails when:
+
+- a file is missing, or OpenROAD warns,
+- the calibration leaves a trim outside one step below its tap,
+- in the window ready drops, an output is unknown, or a code lies more than 1 LSB from the sine's count of taps,
+- the VCD leaves any pin without activity other than those of the three antenna diodes.
+
+6_final.v does not hold the antenna diodes, and a diode has no power arc of its own. OpenSTA keeps the clock's own activity on the pins of the ungated clock tree and takes the VCD's everywhere else, the gated clocks included. Glitches of the real cell delays are not in the VCD.
 
 The bench reads build/sesfla6/flow and does not run the flow, so flow/sesfla6/run_flow.sh must run first on the same RTL.
 
 ## Results
 
-Both runs are of the routed design of commit bf71f06's RTL at typical.
+Both runs read the routed design that the flow built from the RTL of commit bf71f06. The row logic_power_fast gates the sign-off, and logic_power_lowpower is printed against its limit.
 
 | Figure | Fast mode, 250 MHz | Low-power mode, 62.5 MHz |
 |---|---|---|
@@ -28,7 +35,7 @@ Both runs are of the routed design of commit bf71f06's RTL at typical.
 | gated_register_uw, 645 registers | 24.2 | 6.0 |
 | gated_clock_transitions_per_cycle, all 64 gates | 0 | 0 |
 | annotated pins, unannotated pins | 10921, 3 | 10921, 3 |
-| cycles_to_ready, trims_outside | 81, 0 | 81, 0 |
+| cycles_to_ready, trims_outside, code_errors | 81, 0, 0 | 81, 0, 0 |
 
 Both rows miss their limits by about 4.5 times. The clock gates do cut the calibration's clock after ready, since none of the 64 gated clocks moves in the window. The 645 registers behind them cost 24 uW, their leakage and the internal power of their data pins.
 
@@ -42,6 +49,6 @@ The power goes mostly to parts that run in every cycle:
 
 | Run | CPU time |
 |---|---|
-| logic_power, fast mode | 2.1 s |
-| logic_power, low-power mode | 1.7 s |
+| logic_power, fast mode | 2.3 s |
+| logic_power, low-power mode | 2.2 s |
 | signoff sim of both modes | 4.7 s |
