@@ -1,3 +1,4 @@
+# SETTINGS
 foreach name {POWER_RESULTS POWER_LIBERTY POWER_VCD POWER_PERIOD_NS POWER_WORK} {
     if {![info exists env($name)]} {
         puts stderr "power.tcl: $name is not set"

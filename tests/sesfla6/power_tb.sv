@@ -1,4 +1,4 @@
-// Activity bench of the routed sesfla6_logic: a calibration, then a sine near Nyquist in a VCD window.
+// Switching activity of the routed sesfla6_logic converting a sine after its calibration.
 
 `timescale 1ns / 1ps
 
