@@ -45,6 +45,8 @@ The power goes mostly to parts that run in every cycle:
 - the 63 registers at the encoder's input, 1.22 mW in all, because the sine near Nyquist toggles 40.6 therm bits a cycle on average,
 - the 64 clock gates' own clock pins, 0.42 mW while their outputs stay still.
 
+We also ran the flow once with the tree built of smaller buffers, adding `-buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8} -root_buf sky130_fd_sc_hd__clkbuf_8` to CTS_ARGS, and kept the configuration as it was. The tree then took 1.64 mW and the logic 5.48 mW in fast mode and 1.37 mW in low-power mode, with 0.018 ns of setup slack at the slow corner. The registers and the logic that run in every cycle already exceed the budget without the tree.
+
 ## Cost
 
 | Run | CPU time |
@@ -52,3 +54,4 @@ The power goes mostly to parts that run in every cycle:
 | logic_power, fast mode | 2.3 s |
 | logic_power, low-power mode | 2.2 s |
 | signoff sim of both modes | 4.7 s |
+| flow with the smaller tree buffers, one core | 611 s |
