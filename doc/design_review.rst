@@ -309,8 +309,8 @@ Review of the plan for the macro and for Sesfla6
 The plan gained the macro drawn as one cell with its views, and Sesfla6, the 6-bit converter
 with foreground offset calibration. One more review read the specification and the whole plan
 and worked cases by reading and arithmetic, without simulating. J4 and J5 bear on the 5-bit
-macro and are covered here. The others bear on Sesfla6, whose slice, logic and benches are not
-built yet, so no run covers them.
+macro and on CI's cost. The others bear on Sesfla6, and the rows named below cover them on the
+schematic of its slice and converter.
 
 .. list-table::
    :header-rows: 1
@@ -328,8 +328,10 @@ built yet, so no run covers them.
      - serious
      - A common-mode neutral trim that sinks from one output and sources a matched current
        into the other, 15 uA full scale, inside the preamplifier's IR-drop budget.
-     - Not built. The 6-bit offset-after-calibration and untrimmed-range rows at ss_cold and
-       ss_hot in both modes will cover it.
+     - signoff/sesfla6.toml at ss_cold and ss_hot in both modes: untrimmed_offset_sigma,
+       trim_margin, calibrated_offset_sigma, preamp_ir_drop and trimmed_side_margin (tap 63).
+       The trim steers a 6-bit current DAC between the two outputs, so their sum stays put
+       without a matched source (doc/notes/sesfla6-trim.md).
    * - J2
      - The votes of the search are taken while the comparator still remembers its last
        decisions, so a residue of +0.8 mV can read low five times and end 1.8 mV off, and a
@@ -337,15 +339,19 @@ built yet, so no run covers them.
      - serious
      - A comparator-memory row on the 6-bit slice fixture at every corner, the memory's
        cause removed in the 6-bit slice, half a unit on the sign side, 7 cycles a bit.
-     - Not built. The 6-bit comparator-memory and offset-after-calibration rows will cover it.
+     - memory_after_low and memory_after_high on the slice fixture at ss_cold and ss_hot in
+       both modes, and calibrated_offset_sigma. The memory came from the NAND SR latch
+       (doc/notes/sesfla6-comparator-memory.md). A search that keeps the highest code below
+       the tap leaves its residue up to a step low whatever the half unit does, so a half-unit
+       cell lowers the trip point by half a step while calen is high (spice/sesfla6_slice.spice).
    * - J3
      - A calibration after power-up or a change of lowpower runs on bias lines that have
        not settled, since the lines take 2.3 to 2.6 us and the calibration ends after 288 ns.
      - serious
      - rst_n and cal wait for the wake-up time measured on the 6-bit bias bench, and a change
        of lowpower drops ready.
-     - Not built. The 6-bit bias bench's wake-up figure and a logic-bench case that changes
-       lowpower will cover it.
+     - bias_wakeup and bias_mode_change (benches/sesfla6_bias.sp, typical), given in the README
+       as the wait before rst_n or cal, and the logic bench's lowpower case in logic_bench.
    * - J4
      - The macro's LVS fails, because vssa and vssd meet in the p-substrate under the slices
        and the encoder's tap cells.
@@ -362,24 +368,30 @@ built yet, so no run covers them.
        cycle is measured on one run before its rows enter CI, and its corner runs stay a
        recorded make target while they do not fit.
      - The clean-clone CI run, which prints its wall time and CPU minutes, and the lever
-       table in doc/notes/ci-budget.md.
+       table in doc/notes/ci-budget.md. The calibrated converter's cost a cycle is measured
+       and given in the README, its rows stand in signoff/sesfla6_converter.toml, run by
+       `make sesfla6-converter` and `make sesfla6-corners`, and signoff/pending lists them.
    * - J6
      - At a quarter current gm/ID rises, so a trim unit scaled by 1/4 gives 0.63 to 0.69 of
        the fast step and a range of 3.7 to 4 sigma in low power.
      - minor
      - The trim unit has its own ratio in low power, about 1/2.6, so the step stays between
        0.5 and 1.6 mV in both modes.
-     - Not built. The 6-bit trim-step row in both modes will cover it.
+     - trim_step_up, trim_step_down, trim_monotonic and trim_carry at ss_cold and ss_hot in
+       both modes. The trim's common device keeps more than a quarter of its current in low
+       power, so the step stays within 20% of the fast one without a switch.
    * - J7
      - A host that holds cal high until ready sees ready for one cycle before a new
        calibration starts.
      - minor
      - A calibration starts on a rising edge of cal, taken through two flip-flops.
-     - Not built. A 6-bit logic-bench case with cal held high will cover it.
+     - The logic bench's cases with cal held high and cal pulsed during a calibration, in the
+       logic_bench row.
    * - J8
      - 63 pairs of 4.9 um2 load vin with about 2.0 pF before the wire and the switches,
        which leaves no room under the 2.1 pF that 1.5 GHz from 50 ohm allows.
      - minor
      - Pairs of about 3 um2, about 20 fF a slice, and the limit kept.
-     - Not built. The vin load printed by the 6-bit converter's bench and its SNDR row near
-       Nyquist will cover it.
+     - vin_pole (benches/sesfla6_vin_pole.sp at typical and ss_hot), the vin_load stretch row,
+       and sndr_transistors in signoff/sesfla6_converter.toml. The calibration switches still
+       load vin with more than the plan allows, and both rows stand in signoff/pending.
