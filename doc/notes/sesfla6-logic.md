@@ -37,7 +37,7 @@ Each slice registers its own therm bit for the votes, ahead of the majority filt
 
 A rising edge of cal during a calibration is ignored, so holding cal high starts exactly one. A change of lowpower drops ready and stops a calibration in progress, and a new one waits for cal. The search's registers are clock gated with sky130_fd_sc_hd__dlclkp_4, which the RTL instantiates behind sesfla6_clock_gate (a latch and an AND in simulation). Each slice and the strobes have a gate of their own, which drives its registers without a tree of its own. One gate ahead of all of them put about 2 ns of insertion delay on every clock at the slow corner, and one gate for four slices left trim 3.1 ns behind clk there.
 
-The search ends on the largest code whose trip point lies below the tap, so the residue lies between one step below the tap and the tap, with a mean near half a step below it. The half unit on the sign side shifts every trim level alike and does not centre the residue. The bench shows means of -0.45 to -0.56 mV with steps of 1.0 and 1.2 mV.
+The search ends on the largest code whose trip point lies below the tap, so the residue lies between one step below the tap and the tap, with a mean near half a step below it. The half unit on the sign side shifts every trim level alike and does not centre the residue. The logic bench's slice model shows means of -0.45 to -0.56 mV with steps of 1.0 and 1.2 mV. The slice centres it instead: a half-unit cell lowers its trip point by half a step while calen is high and gives it back when calen falls (spice/sesfla6_slice.spice).
 
 ## Verification
 
