@@ -63,7 +63,8 @@ ccode4 code4 0 5f
 ccode5 code5 0 5f
 
 .tran {period / 100} {tstop} 0 {period / 40}
-.option klu
+* The waves are kept on the tstep grid only, which keeps the wave files of 63 taps small.
+.option klu interp
 
 * POWER AFTER READY
 * Over the sine's whole periods, with every slice deciding in every cycle.
