@@ -31,15 +31,16 @@ xvin_inv_p vin_on_b vin_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.
 * The nfets are low-threshold, since the body effect left a standard nfet nearly off at tap 1
 * at ss_cold and the gate then took several cycles to follow a step of vin. The pfets keep
 * the standard threshold, because a low-threshold pfet's 0.35 um length doubled the load on vin.
-xswitch_vin_n gate vin_on vin vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; carries the bottom of the range
+* The pfet sets the pole over most of the range, so it keeps its width while the nfet is halved.
+xswitch_vin_n gate vin_on vin vssa sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; carries the bottom of the range
 xswitch_vin_p gate vin_on_b vin vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; carries the top of the range, where the nfet is off
-xswitch_tap_n gate tap_on tap vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as the vin gate, so the latch's kick meets the same source resistance in calibration
+xswitch_tap_n gate tap_on tap vssa sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; as the vin gate, so the latch's kick meets the same source resistance in calibration
 xswitch_tap_p gate tap_on_b tap vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PREAMPLIFIER PAIR
 * preamp_p is the drain on the tap side, so it rises when vin is above tap.
-xpair_in preamp_n gate preamp_source vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 3 um2 a side, W/L 48 for gm/ID near 13 at 37.5 uA
-xpair_tap preamp_p tap preamp_source vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xpair_in preamp_n gate preamp_source vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 3.6 um2 a side, W/L 40 for gm/ID near 13 at 37.5 uA
+xpair_tap preamp_p tap preamp_source vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xpreamp_tail preamp_source vbp vssa vssa sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 ; 3.75 times the vbp diode, 75 uA fast, in 7.5 um fingers
 
 * PREAMPLIFIER LOADS
