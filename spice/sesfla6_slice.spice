@@ -39,7 +39,7 @@ xswitch_tap_p gate tap_on_b tap vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 
 
 * PREAMPLIFIER PAIR
 * preamp_p is the drain on the tap side, so it rises when vin is above tap.
-xpair_in preamp_n gate preamp_source vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 3.6 um2 a side, W/L 40 for gm/ID near 13 at 37.5 uA
+xpair_in preamp_n gate preamp_source vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 3.6 um2 a side, the longer channel buys offset margin for about 2 fF on vin
 xpair_tap preamp_p tap preamp_source vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xpreamp_tail preamp_source vbp vssa vssa sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 ; 3.75 times the vbp diode, 75 uA fast, in 7.5 um fingers
 

@@ -6,11 +6,11 @@ The slice keeps the three stages of the 5-bit slice and adds the calibration swi
 
 | Block | Devices | Reason |
 |---|---|---|
-| Calibration switch | two transmission gates, nfet_01v8_lvt 4/0.15 um and pfet_01v8 5/0.15 um each, driven from a NAND and a NOR of calen and its delayed copy | break before make, pole above 1.25 GHz at ss_cold |
-| Pair | nfet_01v8_lvt 12/0.25 um, 3 um2 a side | gate area on vin, gm/ID near 13 |
+| Calibration switch | two transmission gates, nfet_01v8_lvt 2.5/0.15 um and pfet_01v8 5/0.15 um each, driven from a NAND and a NOR of calen and its delayed copy | break before make, pole above 1.25 GHz at ss_cold, see doc/notes/sesfla6-input-load.md |
+| Pair | nfet_01v8_lvt 12/0.3 um, 3.6 um2 a side | untrimmed offset with margin, gate area on vin |
 | Tail | nfet_01v8 30/0.5 um in four fingers, 3.75 times the vbp diode | 75 uA in fast mode, a quarter in low power |
 | Loads | res_high_po_1p41, 22 um below and 55 um above the mode switch | gain near 4 and the IR drop with the trim at full range, load 3.5 times higher in low power |
-| Trim DAC | 6-bit binary steering DAC, see doc/notes/sesfla6-trim.md | 0.76 to 1.18 mV a step |
+| Trim DAC | 6-bit binary steering DAC, see doc/notes/sesfla6-trim.md | 0.76 to 1.20 mV a step |
 | StrongARM and latch tail | as in the 5-bit slice | |
 | SR latch | two equal inverters, then NOR2 gates | no memory, see doc/notes/sesfla6-comparator-memory.md |
 
@@ -28,30 +28,37 @@ Rows at ss_cold and ss_hot in both modes, on the schematic, from the last runs. 
 
 | Row | Limit | Worst |
 |---|---|---|
-| Untrimmed offset sigma, tap 1 | 5 mV | 4.99 mV (ss_cold, fast) |
-| Trim range less two steps less the offset | 0 mV or more | 17.0 mV |
-| Offset sigma after calibration | 1.5 mV | 0.39 mV |
-| Trim step, up and down, tap 63 | 0.5 to 1.6 mV | 0.76 to 1.18 mV |
+| Untrimmed offset sigma, tap 1 | 5 mV | 4.53 mV (ss_hot, fast) |
+| Trim range less two steps less the offset | 0 mV or more | 17.6 mV |
+| Offset sigma after calibration | 1.5 mV | 0.35 mV |
+| Mean residue after calibration | | -0.12 to 0.13 mV |
+| Trim step, up and down, tap 63 | 0.5 to 1.6 mV | 0.76 to 1.20 mV |
 | Codes out of order | 0 | 0 |
 | Worst step error | 0.5 steps | 0.20 steps |
 | IR drop, trim at full range, tap 63 | 0.45 V | 0.44 V (ss_hot, fast) |
-| Trimmed-side saturation margin, tap 63 | 0 mV or more | 269 mV |
-| Memory after a low or a high run | 0.25 steps | 0.07 steps |
+| Trimmed-side saturation margin, tap 63 | 0 mV or more | 256 mV |
+| Memory after a low or a high run | 0.25 steps | 0.11 steps |
 | Decision time at 6.25 mV, fast | 1.6 ns | 0.66 ns |
-| Input-referred noise | 0.7 mV | 0.65 mV (ss_hot, fast) |
-| Switch pole | 1.25 GHz or more | 1.30 GHz (ss_cold, low power) |
-| Load on vin (stretch) | 20 fF | 42 fF |
+| Input-referred noise | 0.7 mV | 0.67 mV (ss_hot, fast) |
+| Switch pole | 1.25 GHz or more | 1.35 GHz (ss_cold, fast) |
+| Load on vin (stretch) | 20 fF | 39 fF (ss_hot, fast) |
 
-The untrimmed sigma sits at its limit. The pair's 3 um2 set it, and a larger pair would add to the load on vin, which is already twice its share.
+The load on vin is still about twice its share. doc/notes/sesfla6-input-load.md gives the trials and why a series switch in front of this pair cannot reach 20 fF.
+
+VIN_POLE_PLACEHOLDER
+
+APERTURE_PLACEHOLDER
 
 ## Cost
 
+The slice has 86 transistors.
+
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| offset, 30 samples | 120 | 1142 |
-| memory | 4 | 124 |
-| trim | 4 | 62 |
-| decision | 2 | 8 |
-| noise | 4 | 6 to 8 |
+| offset, 30 samples | 120 | 1229 |
+| memory | 4 | 122 |
+| trim | 4 | 52 |
+| decision | 2 | 10 |
+| noise | 4 | 7 |
 
-All slice rows together take about 22 CPU-minutes, 95% of it in the sampled offset runs.
+All slice rows together take about 24 CPU-minutes, 95% of it in the sampled offset runs.
