@@ -45,9 +45,31 @@ Rows at ss_cold and ss_hot in both modes, on the schematic, from the last runs. 
 
 The load on vin is still about twice its share. doc/notes/sesfla6-input-load.md gives the trials and why a series switch in front of this pair cannot reach 20 fF.
 
-VIN_POLE_PLACEHOLDER
+## Input pole on the converter
 
-APERTURE_PLACEHOLDER
+The vin_pole bench on spice/sesfla6_adc.spice with this slice reads 2.79 pF on vin and a lowest pole of 892 MHz at tt, and 2.88 pF and 865 MHz at ss_hot, both in fast mode (248 CPU-s for both runs). The row asks for 1.5 GHz and stays a known miss. The previous cut, with low-threshold switches of 4/0.15 and 6/0.35 um, read 673 and 644 MHz.
+
+## Aperture across the ladder
+
+A full-scale sine near Nyquist meets each tap with a different slope, and a slice that decides later at some taps than at others bends the converter's transfer and raises its odd harmonics. The aperture bench (benches/sesfla6_aperture.sp) puts the fixture's slice at taps 1, 32 and 63, bisects the time at which a 121.1 MHz full-scale sine crosses the tap so that the decision at the sampling edge lies midway, and averages a rising and a falling crossing. It prints the delay from the clock source's edge at each tap and their spread. One run at tt in fast mode costs 45 CPU-s.
+
+| Slice, tt, fast mode | Tap 1 | Tap 32 | Tap 63 | Spread |
+|---|---|---|---|---|
+| 12/0.25 um pair, 4 and 5 um switches | 203.0 ps | 162.7 ps | 195.5 ps | 40.3 ps |
+| 12/0.3 um pair, 2.5 and 5 um switches | 191.0 ps | 156.8 ps | 190.8 ps | 34.2 ps |
+| the same with the lower load resistors halved | 219.9 ps | 184.3 ps | 216.8 ps | 35.6 ps |
+
+The last row was a trial run on a changed copy of the slice, which was not kept. The ends decide later than the middle, though the noise bench finds the switch slowest in the middle of the range (its pole at tt is 7.3 GHz at the bottom, 3.1 GHz in the middle and 6.9 GHz at the top). The switch therefore takes some of the bow away rather than causing it. Halving the preamplifier's load delays every tap by about 28 ps and leaves the spread as it was, so the preamplifier's output time constant is not its cause either. The cause is still open.
+
+## Whole array on a sine
+
+The sine array bench (benches/sesfla6_sine_array.sp with benches/sesfla6_sine_array.py) runs the converter netlist with the logic's view held in reset, so every trim stays at code 32, and reads the 63 therm bits half a period after each of 64 sampling edges of a 121.1 MHz full-scale sine. One run at tt in fast mode cost 601 CPU-s.
+
+| Slice, tt, fast mode | SNDR | SFDR | HD2 | HD3 |
+|---|---|---|---|---|
+| 12/0.3 um pair, 2.5 and 5 um switches | 35.89 dB | 41.19 dB | -51.08 dBc | -41.19 dBc |
+
+This record has no calibration, so it holds the untrimmed offsets as well as the aperture bow. HD3 sets the SFDR. SINE_COMPARE
 
 ## Cost
 
