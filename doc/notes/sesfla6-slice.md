@@ -59,17 +59,18 @@ A full-scale sine near Nyquist meets each tap with a different slope, and a slic
 | 12/0.3 um pair, 2.5 and 5 um switches | 191.0 ps | 156.8 ps | 190.8 ps | 34.2 ps |
 | the same with the lower load resistors halved | 219.9 ps | 184.3 ps | 216.8 ps | 35.6 ps |
 
-The last row was a trial run on a changed copy of the slice, which was not kept. The ends decide later than the middle, though the noise bench finds the switch slowest in the middle of the range (its pole at tt is 7.3 GHz at the bottom, 3.1 GHz in the middle and 6.9 GHz at the top). The switch therefore takes some of the bow away rather than causing it. Halving the preamplifier's load delays every tap by about 28 ps and leaves the spread as it was, so the preamplifier's output time constant is not its cause either. The cause is still open.
+The last row was a trial run on a changed copy of the slice, which was not kept. The ends decide later than the middle, though the noise bench finds the switch slowest in the middle of the range (its pole at tt is 7.3 GHz at the bottom, 3.1 GHz in the middle and 6.9 GHz at the top). The switch therefore takes some of the bow away rather than causing it. Halving the preamplifier's load delays every tap by about 28 ps and leaves the spread as it was, so the preamplifier's output time constant is not its cause either. A run with the sine at half the frequency (60.5 MHz), which halves the slope at every tap, read 182.3, 144.6 and 172.1 ps, a spread of 37.7 ps. The bow therefore does not grow as the slope falls, so it is a delay that depends on the input level rather than an offset that the slope turns into time. Its cause is still open.
 
 ## Whole array on a sine
 
-The sine array bench (benches/sesfla6_sine_array.sp with benches/sesfla6_sine_array.py) runs the converter netlist with the logic's view held in reset, so every trim stays at code 32, and reads the 63 therm bits half a period after each of 64 sampling edges of a 121.1 MHz full-scale sine. One run at tt in fast mode cost 601 CPU-s.
+The sine array bench (benches/sesfla6_sine_array.sp with benches/sesfla6_sine_array.py) runs the converter netlist with the logic's view held in reset, so every trim stays at code 32, and reads the 63 therm bits half a period after each of 64 sampling edges of a 121.1 MHz full-scale sine. One run at tt in fast mode costs about 600 CPU-s.
 
 | Slice, tt, fast mode | SNDR | SFDR | HD2 | HD3 |
 |---|---|---|---|---|
+| 12/0.25 um pair, 4 and 5 um switches | 35.95 dB | 41.44 dB | -54.88 dBc | -41.44 dBc |
 | 12/0.3 um pair, 2.5 and 5 um switches | 35.89 dB | 41.19 dB | -51.08 dBc | -41.19 dBc |
 
-This record has no calibration, so it holds the untrimmed offsets as well as the aperture bow. HD3 sets the SFDR. SINE_COMPARE
+This record has no calibration, so it holds the untrimmed offsets as well as the aperture bow. HD3 sets the SFDR. The aperture spread fell from 40.3 to 34.2 ps between the two slices while HD3 stayed near -41 dBc, so the spread does not stand in for the SNDR, and the aperture bench has no row.
 
 ## Cost
 
