@@ -66,17 +66,15 @@ ccode5 code5 0 5f
 * The waves are kept on the tstep grid only, which keeps the wave files of 63 taps small.
 .option klu interp
 
-* POWER AFTER READY
-* Over the sine's whole periods, with every slice deciding in every cycle.
-.meas tran analog_current avg i(vdda) from={sine_start + 2 * period} to={sine_start + (record + 2) * period}
-.meas tran analog_mw param='-analog_current * vdd * 1e3'
-
 * TIMELINE VECTORS
 .csparam period={period}
 .csparam steps_start={steps_start}
 .csparam sine_start={sine_start}
 .csparam record={record}
 .csparam cycles={cycles}
+.csparam power_start={sine_start + 2 * period}
+.csparam power_stop={sine_start + (record + 2) * period}
+.csparam supply={vdd}
 
 .control
 set num_threads=1
@@ -103,5 +101,12 @@ esave none
 run
 wrdata converter_waves.txt v(clk) v(rst_n) v(ready) v(vin) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 wrdata converter_taps.txt v(xadc.ck32) v(xadc.tap1) v(xadc.tap2) v(xadc.tap3) v(xadc.tap4) v(xadc.tap5) v(xadc.tap6) v(xadc.tap7) v(xadc.tap8) v(xadc.tap9) v(xadc.tap10) v(xadc.tap11) v(xadc.tap12) v(xadc.tap13) v(xadc.tap14) v(xadc.tap15) v(xadc.tap16) v(xadc.tap17) v(xadc.tap18) v(xadc.tap19) v(xadc.tap20) v(xadc.tap21) v(xadc.tap22) v(xadc.tap23) v(xadc.tap24) v(xadc.tap25) v(xadc.tap26) v(xadc.tap27) v(xadc.tap28) v(xadc.tap29) v(xadc.tap30) v(xadc.tap31) v(xadc.tap32) v(xadc.tap33) v(xadc.tap34) v(xadc.tap35) v(xadc.tap36) v(xadc.tap37) v(xadc.tap38) v(xadc.tap39) v(xadc.tap40) v(xadc.tap41) v(xadc.tap42) v(xadc.tap43) v(xadc.tap44) v(xadc.tap45) v(xadc.tap46) v(xadc.tap47) v(xadc.tap48) v(xadc.tap49) v(xadc.tap50) v(xadc.tap51) v(xadc.tap52) v(xadc.tap53) v(xadc.tap54) v(xadc.tap55) v(xadc.tap56) v(xadc.tap57) v(xadc.tap58) v(xadc.tap59) v(xadc.tap60) v(xadc.tap61) v(xadc.tap62) v(xadc.tap63)
+
+* POWER AFTER READY
+* Over the sine's whole periods, with every slice deciding in every cycle. The measure sits in
+* the control block, because a .meas card beside it made batch ngspice run the transient twice.
+meas tran analog_current avg i(vdda) from=$&power_start to=$&power_stop
+let analog_mw = -analog_current * supply * 1e3
+print analog_mw
 .endc
 .end
