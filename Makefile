@@ -4,7 +4,7 @@ CONFIG := signoff/sesfla.toml
 
 .PHONY: all deps test ramp sine model agreement plots signoff signoff-all sesfla6-converter sesfla6-corners check clean
 
-all: encoder layout macro views sesfla6 sesfla6-routed
+all: encoder layout macro views sesfla6
 
 include rtl/encoder.mk
 include layout/layout.mk

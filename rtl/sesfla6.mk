@@ -5,7 +5,7 @@ SESFLA6_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_
 PYTHON ?= python3
 YOSYS ?= yosys
 
-.PHONY: sesfla6 sesfla6-routed sesfla6-check sesfla6-view-check sesfla6-flow
+.PHONY: sesfla6 sesfla6-check sesfla6-view-check sesfla6-flow
 
 sesfla6: $(SESFLA6_BUILD)/sesfla6_logic_gates.v $(SESFLA6_BUILD)/sesfla6_logic_xspice.spice
 
@@ -37,16 +37,3 @@ sesfla6-view-check: $(SESFLA6_BUILD)/sesfla6_logic_xspice.spice
 
 sesfla6-flow:
 	flow/sesfla6/run_flow.sh
-
-# ROUTED LOGIC
-# The logic is routed once at build time. The flow bench prints its figures and the logic power
-# bench reads its netlist, parasitics and database, so neither routes it again.
-SESFLA6_FLOW_RESULTS := build/sesfla6/flow/results/sky130hd/sesfla6_logic/base
-SESFLA6_FLOW_SOURCES := $(SESFLA6_RTL) $(wildcard flow/sesfla6/*) flow/flow_figures.py
-
-sesfla6-routed: $(SESFLA6_FLOW_RESULTS)/6_final.odb
-
-$(SESFLA6_FLOW_RESULTS)/6_final.odb $(SESFLA6_FLOW_RESULTS)/6_final.v $(SESFLA6_FLOW_RESULTS)/6_final.sdc \
-		$(SESFLA6_FLOW_RESULTS)/6_final.spef &: $(SESFLA6_FLOW_SOURCES)
-	flow/sesfla6/run_flow.sh
-

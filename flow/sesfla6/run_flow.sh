@@ -21,4 +21,4 @@ if ! TMPDIR=/tmp make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/sesfla6/config.m
 fi
 
 # FIGURES
-"$root/flow/sesfla6/flow_figures.sh"
+python3 "$root/flow/flow_figures.py" "$reports/6_corner_slack.rpt" "$logs/5_2_route.log"

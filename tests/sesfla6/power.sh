@@ -18,7 +18,8 @@ work=${SIGNOFF_DIR:-build/sesfla6/power/lowpower_$lowpower}
 mkdir -p "$work"
 
 # INPUTS
-# The routed design is made at build time by `make sesfla6-routed`, and the bench reads it.
+# The routed design comes from flow/sesfla6/run_flow.sh, which flow/sesfla6/signoff_flow.sh runs
+# just before this script.
 for file in "$results/6_final.v" "$results/6_final.odb" "$results/6_final.sdc" "$results/6_final.spef" \
         "$liberty" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" tests/sesfla6/power_tb.sv tests/sesfla6/power.tcl; do
     test -f "$file" || { echo "power.sh: $file is missing" >&2; exit 1; }
