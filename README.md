@@ -215,7 +215,7 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `make ramp` | builds the encoder and runs the whole-converter ramp at typical in both modes, printing its codes |
 | `make sine` | runs the whole converter on a full-scale sine near Nyquist at typical in fast mode, 128 samples, printing SNDR, SFDR, HD2, HD3 and the tap disturbance |
-| `make check` | installs pytest, builds everything, runs the short tests and the Liberty's own check, then `signoff run` on signoff/sesfla.toml, slice.toml, bias.toml and clkdrv.toml, with signoff/column.toml, views.toml and macro.toml beside them |
+| `make check` | installs pytest, builds everything, runs the short tests, the Liberty's own check and the Sesfla6 XSPICE view's check, then `signoff run` on signoff/sesfla.toml, slice.toml, bias.toml and clkdrv.toml, with signoff/column.toml, views.toml, macro.toml and sesfla6.toml beside them |
 | `make layout` | draws the slice, the bias generator, the clock driver and the column into build/layout/, and writes the column's netlist for LVS into build/spice/ |
 | `make layout-plot` | redraws the layout PNGs in doc/ from build/layout/ |
 | `make macro` | routes the encoder if it is not yet routed, draws the macro into build/layout/sesfla_adc.gds, and writes its LVS netlist, its extraction with merged fingers and its LEF |
@@ -227,6 +227,12 @@ Two commands do all the set-up on a fresh machine:
 | `make model` | runs the model bench at typical in fast mode on two mismatch draws, printing the model's parameters, yield, SNDR and DNL share |
 | `make agreement` | runs the agreement bench, a mismatch-free transistor ramp in four parts against the model |
 | `make plots` | draws the datasheet's curves into doc/plots/ from the runs of `make signoff` and `make sine` (SIGNOFF_RUN and SINE_RUN name other run folders) |
+| `make sesfla6` | synthesises the Sesfla6 logic and writes its XSPICE view into build/sesfla6/ |
+| `make sesfla6-check` | runs the Sesfla6 logic bench and reset test on the RTL and on the synthesised gates |
+| `make sesfla6-view-check` | runs the XSPICE view in ngspice through reset, a calibration and some codes against the RTL |
+| `make sesfla6-flow` | routes the Sesfla6 logic with the stock flow into build/sesfla6/flow |
+| `make sesfla6-converter` | runs signoff/sesfla6_converter.toml: the calibrated converter at typical in both modes, the input pole at ss_hot and the bias wake-up |
+| `make sesfla6-corners` | runs the calibrated converter at ss_cold, ss_hot and ff_cold in both modes into build/sesfla6-corners (SESFLA6_CORNERS names fewer) |
 
 ## CI and its cost
 
@@ -269,6 +275,8 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | encoder_no_majority.patch | the majority filter bypassed | encoder_bench |
 | encoder_binary_before_register.patch | binary formed ahead of the Gray register | late_tap16 |
 | load_via_missing.patch | one via of the load array left out of the drawn slice | LVS (signoff/slice.toml) |
+| sesfla6_stale_vote.patch | the Sesfla6 search's vote window opened one edge early, so each bit counts the decision made before its trial reached the slice | logic_bench (signoff/sesfla6.toml) |
+| sesfla6_trim_bit4_inverted.patch | the steering gates of trim bit 4 swapped in the Sesfla6 slice, so the trip point falls at each carry into bit 4 | trim_monotonic (signoff/sesfla6.toml) |
 
 Each bias fault plants its slip in both spice/sesfla_bias.spice and layout/sesfla_bias.tcl and rebuilds the cell, so the copy passes LVS and only the simulation shows it (doc/notes/bias-faults-drawn.md). With the preamplifier fault the bias bench reads the tail at slice 16 60 to 87% under its value at every corner in both modes, against 10%. The same copy read 22.21 dB near Nyquist on the sine bench at typical in fast mode, against 29 dB, and a sigma of 9.36 mV on the offset bench at ss_hot in fast mode. On the schematic copy an earlier run of the mismatch-free ramp at typical in fast mode still gave all 32 codes in order (CI run of commit 9edf73e), so the ramp rows do not see the slip.
 
@@ -281,9 +289,9 @@ Each bias fault plants its slip in both spice/sesfla_bias.spice and layout/sesfl
 | layout/ | one Magic script a drawn cell, their drawing helpers, make rules, plot script and capacitance reader |
 | benches/ | ngspice decks and the benches' own scripts |
 | model/ | the behavioural model and its command benches |
-| flow/ | ORFS configuration, SDC and the flow script of the encoder |
-| signoff/ | sesfla.toml, slice.toml, bias.toml, clkdrv.toml, column.toml, macro.toml, views.toml, the copied limits, pending |
-| tests/ | short tests of the project's own measurements, the encoder benches, the behavioural view's test and its cases |
+| flow/ | ORFS configuration, SDC and the flow script of the encoder, and of the Sesfla6 logic in flow/sesfla6/ |
+| signoff/ | sesfla.toml, slice.toml, bias.toml, clkdrv.toml, column.toml, macro.toml, views.toml, the copied limits, Sesfla6's sesfla6.toml, sesfla6_converter.toml and the corners and blocks that both include (sesfla6.blocks.toml), pending |
+| tests/ | short tests of the project's own measurements, the encoder benches, the Sesfla6 logic benches, the behavioural view's test and its cases |
 | doc/ | datasheet and its plot script, design review, design notes |
 
 ## Documents
