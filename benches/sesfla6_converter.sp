@@ -63,8 +63,7 @@ ccode4 code4 0 5f
 ccode5 code5 0 5f
 
 .tran {period / 100} {tstop} 0 {period / 40}
-* The waves are kept on the tstep grid only, which keeps the wave files of 63 taps small.
-.option klu interp
+.option klu
 
 * TIMELINE VECTORS
 .csparam period={period}
