@@ -48,6 +48,95 @@ The figures come from the clean-clone CI run of commit 800890e. The datasheet ho
 
 The drawn cells' own rows (decision time with all three drawn, the bias generator's tail current, the clock edge and skew) are under Layout. The SNDR row runs a coherent record of 64 samples with 31 sine cycles, which costs half the 128-sample record with 61 cycles of `make sine`. The longer record read 31.9 dB on the extracted blocks on commit 167b5c0, with their fingers extracted one by one, against 31.5 to 31.9 dB for an ideal 5-bit quantizer (doc/notes/tap-disturbance.md).
 
+## Sesfla6
+
+Sesfla6 is the family's 6-bit converter: the same input range, rates, supply and temperature range as Sesfla, 1 LSB = 12.5 mV, and a foreground offset calibration. Each of its 63 slices carries a calibration switch and a 6-bit current trim, and the logic trims all 63 in parallel after reset or on request and then converts. With the offsets trimmed, the pairs no longer need the area that the offset row asked of the 5-bit slice, so 63 slices fit in about the power of 31. Sesfla6 is built as schematics with its logic synthesised and routed. It has no layout yet, and its rows are the project's own (signoff/sesfla6.toml and signoff/sesfla6_converter.toml), none of them locked.
+
+```
+ vrefp ─R64─┬─ tap63 ───────────────────┐
+            ...                         │ sesfla6_slice x63                          q[62:0]
+ vrefn ─────┴─ (tap k in slice k)       ├─ calibration switch ─ preamp ─ StrongARM ─ SR ──► sesfla6_logic ─► code[5:0], ready
+                      vin ─50 ohm───────┘          ▲            ▲ trim[k][5:0]   ▲ vbl, ck     │  encoder (majority, Gray, binary)
+                                                   │ calen      └────────────────┼─────────────┤  calibration (63 searches in parallel)
+                                             sesfla_bias ◄─ iref, lowpower       │             │
+ clk ──────────────────────────────────────── sesfla6_clkdrv (63 latch clocks) ──┘ ◄─ clk, rst_n, cal, lowpower
+```
+
+| Block | File | Contents |
+|---|---|---|
+| sesfla6_slice | spice/sesfla6_slice.spice | ladder segment, tap capacitor, break-before-make calibration switch, lvt preamplifier with a 6-bit steering trim, StrongARM latch with buffered outputs, NOR SR latch |
+| sesfla_bias | spice/sesfla_bias.spice | the 5-bit bias generator, unchanged: 63 tails change only its lines' charging time |
+| sesfla6_clkdrv | spice/sesfla6_clkdrv.spice | the 5-bit driver with every stage doubled, into two columns of latch clocks |
+| sesfla6_logic | rtl/sesfla6_logic.sv | rtl/sesfla_encoder.sv at BITS = 6 and the calibration, routed by the stock flow at 4 ns (flow/sesfla6/) |
+| sesfla6_adc | spice/sesfla6_adc.spice, written by spice/sesfla6_adc.py | two columns of 32 positions facing the logic, ladder up the left and down the right, with wire estimates for that floorplan |
+
+### Calibration and its sequence
+
+A calibration starts at the release of rst_n or at a rising edge of cal, taken through two flip-flops, so that cal held high starts exactly one. calen then puts each slice's own tap on both gates of its pair. After 32 cycles for the switches and trims to settle, the logic sets the six trim bits of all 63 slices by successive approximation from the sign bit down, 7 cycles a bit, and keeps a bit when at least three of the slice's five decisions on it are high. These are read from the registered therm bits ahead of the majority filter. calen falls 74 cycles after it rose and ready rises 4 cycles later. code stays 0 while ready is low. A change of lowpower drops ready, since the offsets and the trim step differ between the modes, and the host starts a new calibration with cal.
+
+The trim is offset binary: code c moves the trip point by about c - 31.5 steps, so code 32 is half a step up and the search's first trial is the sign. A search that keeps the highest code below the tap leaves every slice up to a step low, so a half-unit cell in the slice lowers the trip point by half a step while calen is high and gives it back afterwards. The residue after calibration then centres on the tap.
+
+The 32 cycles cover the switches and trims, not the bias lines. The host must wait for the lines to come within 1% of their settled values, and the ladder within 1/16 LSB, before it releases rst_n or raises cal:
+
+| Event | Wait at typical | Source |
+|---|---|---|
+| power-up, fast mode | 4.90 us | benches/sesfla6_bias.sp on the schematic, `signoff sim signoff/sesfla6_converter.toml sesfla6_bias --corner tt --at lowpower=0,1` on commit e4ce90e |
+| power-up, low-power mode | 3.87 us | same |
+| lowpower from fast to low power | 0.73 us | same |
+| lowpower from low power to fast | 1.53 us | same |
+
+### Results at typical
+
+The slice's rows come from `signoff run signoff/sesfla6.toml` on commit cb90176 (schematic, worst of ss_cold and ss_hot in both modes, sigmas of 30 samples). The converter's rows come from one run of its bench at typical in each mode on the same commit, `signoff sim signoff/sesfla6_converter.toml converter --corner tt` with the SNDR record in fast mode and the short record in low power. Every figure is from the schematic.
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| Code centres after calibration, tt, fast mode | 64 codes in order | 0 missing, 0 reversals, every centre on its own code | converter bench |
+| Code centres after calibration, tt, low-power mode | 64 codes in order | 0 missing, 0 reversals, every centre on its own code | converter bench |
+| Clock edges from the release of rst_n to ready | at most 256 | 81 in both modes | converter bench (the logic bench counts 80, from the first edge that samples the release) |
+| SNDR near Nyquist, 64 samples at 121.1 MHz, tt, fast mode | at least 35 dB | 34.62 dB (HD2 -44.5 dBc, HD3 -38.9 dBc) | converter bench |
+| Tap disturbance at the sampling edges, any of the 63 taps | at most 5 mV | 2.70 mV (tap 10) | converter bench |
+| Power after ready, fast mode, ladder excluded | at most 15 mW | 21.74 mW: 15.86 mW analog and 5.88 mW logic | converter bench (vdda) and logic_flow bench (routed logic, typical Liberty) |
+| Power after ready, low-power mode, ladder excluded | at most 4.5 mW | 5.69 mW: 4.22 mW analog and 1.47 mW logic | same |
+| Input pole from 50 ohm | at least 1.5 GHz | 892 MHz at tt (2.79 pF), 865 MHz at ss_hot | sesfla6_vin_pole bench |
+| Untrimmed offset sigma, tap 1 | at most 5 mV | 4.53 mV | slice fixture |
+| Trim range less two steps less the offset, every sample | at least 0 | 17.6 mV | slice fixture |
+| Offset sigma after calibration | at most 1.5 mV | 0.35 mV | slice fixture, the search in the deck |
+| Trim step, both directions | 0.5 to 1.6 mV | 0.76 to 1.20 mV, monotonic, carries within 0.20 step | slice fixture |
+| Preamplifier IR drop with the trim at full range | at most 0.45 V | 0.439 V | slice fixture |
+| Trip point after a run of opposite decisions | within 0.25 step | 0.106 step | slice fixture |
+| Decision time at 6.25 mV, fast mode | at most 1.6 ns | 0.66 ns | slice fixture |
+| Input-referred noise | at most 0.7 mV | 0.674 mV | slice fixture, .noise |
+| Clock edge and skew at the far slices, tt | 100 ps and 20 ps | 91.1 ps and 12.6 ps | clock driver bench |
+| Logic setup and hold slack at 250 MHz, slow and fast | at least 0 ns | 0.127 and 0.058 ns, no route violation | stock flow |
+| Logic bench, reset test, gate-level bench | no failure | 0, 0 and 0 | Icarus |
+
+
+### Rows and where they run
+
+signoff/sesfla6.toml runs in CI. It holds the slice's rows on the fixture at ss_cold and ss_hot in both modes (untrimmed offset and its margin to the trim range, trim step up and down, monotonicity and carries, offset after calibration with the deck's own copy of the search, IR drop and the trimmed side's margin at tap 63, memory after runs of low and high decisions, decision time at 6.25 mV, input noise, the switch's pole), the logic's rows (bench and reset test on RTL and gates, flow slack and violations, power after ready) and the clock driver's edge and skew and the input pole at typical, with two planted faults.
+
+signoff/sesfla6_converter.toml holds the calibrated converter and the other runs of the whole converter, each of which needs about 4.3 GB and, for the calibrated run, about 40 CPU-minutes (10.2 CPU-s a clock cycle in fast mode and 11.5 in low power, measured on the runs above). They do not fit CI beside the 5-bit product, so `make sesfla6-converter` runs this configuration and `make sesfla6-corners` runs its converter bench at ss_cold, ss_hot and ff_cold in both modes. signoff/pending lists both.
+
+`make sesfla6-corners` has not yet run in full. The runs made so far:
+
+| Corner and mode | Commit | Codes at the centres | Ready | Other figures |
+|---|---|---|---|---|
+| tt, fast | cb90176 | 64 in order | 81 | as above |
+| tt, low power | cb90176 | 64 in order | 81 | as above |
+| ss_cold, fast | cb90176 | codes 13 to 18 read one low, code 18 missing | 81 | 16-sample SNDR 13.8 dB, analog power 13.2 mW (doc/notes/sesfla6-ss-cold.md) |
+| ss_hot and ff_cold, fast; ss_cold, ss_hot and ff_cold, low power | | not run | | each run needs 4.3 GB and about 40 CPU-minutes, and five at once exhausted the machine's memory (doc/notes/sesfla6-converter-memory.md) |
+
+### Known misses
+
+- The input pole is 892 MHz at typical against 1.5 GHz, since each slice's calibration switch and pair load vin with 35 to 39 fF against about 20 fF. Sizing the switch and the pair cannot close it (doc/notes/sesfla6-input-load.md), and a different input structure is needed.
+- The routed logic takes 5.88 mW after ready in fast mode against the 1.3 mW of the power budget, so the converter draws 21.7 mW against 15 mW. The analog part alone is 15.86 mW, also above 15 mW (doc/notes/sesfla6-logic-power.md).
+- SNDR near Nyquist is 34.62 dB against 35 dB. The third harmonic comes from an aperture delay that is about 34 ps longer at the ends of the ladder than in its middle, whose cause is open (doc/notes/sesfla6-sndr.md).
+- At ss_cold in fast mode six neighbouring code centres read one code low and one code is missing, cause open (doc/notes/sesfla6-ss-cold.md).
+- Nothing of Sesfla6 is drawn yet.
+
+signoff/pending lists each of these with its reason.
+
 ## Datasheet
 
 doc/datasheet.md holds the ports, the operating conditions, every row of the specification with its figure, corner, source and run, the design figures that no row binds, and the typical curves. Rows not yet met or not yet built are listed with their reasons in `signoff/pending`.
