@@ -50,7 +50,7 @@ The drawn cells' own rows (decision time with all three drawn, the bias generato
 
 ## Sesfla6
 
-Sesfla6 is the family's 6-bit converter: the same input range, rates, supply and temperature range as Sesfla, 1 LSB = 12.5 mV, and a foreground offset calibration. Each of its 63 slices carries a calibration switch and a 6-bit current trim, and the logic trims all 63 in parallel after reset or on request and then converts. With the offsets trimmed, the pairs no longer need the area that the offset row asked of the 5-bit slice, so 63 slices fit in about the power of 31. Sesfla6 is built as schematics with its logic synthesised and routed. It has no layout yet, and its rows are the project's own (signoff/sesfla6.toml and signoff/sesfla6_converter.toml), none of them locked.
+Sesfla6 is the family's 6-bit converter: the same input range, rates, supply and temperature range as Sesfla, 1 LSB = 12.5 mV, and a foreground offset calibration. Each of its 63 slices carries a calibration switch and a 6-bit current trim, and the logic trims all 63 in parallel after reset or on request and then converts. With the offsets trimmed, the pairs no longer need the area that the offset row asked of the 5-bit slice, and the plan was for 63 slices to fit in about the power of 31. The runs below fall short of that. Sesfla6 is built as schematics with its logic synthesised and routed. It has no layout yet, and its rows are the project's own (signoff/sesfla6.toml and signoff/sesfla6_converter.toml), none of them locked.
 
 ```
  vrefp ─R64─┬─ tap63 ───────────────────┐
@@ -87,7 +87,7 @@ The 32 cycles cover the switches and trims, not the bias lines. The host must wa
 
 ### Results at typical
 
-The slice's rows come from `signoff run signoff/sesfla6.toml` on commit cb90176 (schematic, worst of ss_cold and ss_hot in both modes, sigmas of 30 samples). The converter's rows come from one run of its bench at typical in each mode on the same commit, `signoff sim signoff/sesfla6_converter.toml converter --corner tt` with the SNDR record in fast mode and the short record in low power. Every figure is from the schematic.
+The slice's rows come from `signoff run signoff/sesfla6.toml` on commit cb90176 (schematic, worst of ss_cold and ss_hot in both modes, sigmas of 30 samples). The converter's rows come from one run of its bench at typical in each mode on the same commit, `signoff sim signoff/sesfla6_converter.toml converter --corner tt` with the SNDR record in fast mode and the short record in low power. The converter bench starts from the operating point, with the bias lines settled, and then releases rst_n, so it does not see the wake-up wait. Every figure is from the schematic.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -326,6 +326,8 @@ Two commands do all the set-up on a fresh machine:
 ## CI and its cost
 
 CI runs `bash .ci/run`, which checks the tools, calls `make check`, prints its wall time and the CPU time of every process that it started, and prints `signoff/pending`. The whole budget is 30 minutes on 8 cores and 180 CPU-minutes, so that CI also ends within two hours on a machine with 2 cores. The 5-bit product's configurations keep to 22 minutes and 130 CPU-minutes of it, which leaves room for the 6-bit product's rows at typical.
+
+The clean-clone run of commit f887b6f, with signoff/sesfla6.toml beside the 5-bit configurations, took 1594 s on 8 cores and 150.0 CPU-minutes. Its only failure was in the 5-bit converter's faults: the two encoder patches no longer applied to the encoder made generic in its bits. The next commit regenerated them, and each, applied by hand to a copy, failed its row (268 failures in the encoder bench, 6 in the late bench). CI has not run again on that commit. signoff/sesfla6.toml ended in SIGNOFF OPEN on its two pending rows, and every other configuration as before.
 
 The clean-clone run of commit 800890e with an empty HOME took 1259 s on 8 cores and 114.3 CPU-minutes, with nothing else running. Builds and short tests took the first 253 s, the encoder's flow, the macro's drawing and extraction and the views among them. `signoff run signoff/sesfla.toml` then ended in SIGNOFF PASS after 973 s, with the rows in 854 s and the faults in 120 s. signoff/column.toml, views.toml and macro.toml ran beside it from its start and ended after 377, 265 and 420 s. signoff/slice.toml, bias.toml and clkdrv.toml followed it, each within 20 s. Every configuration but views.toml ended in SIGNOFF PASS, and views.toml in SIGNOFF OPEN on its two pending items.
 

@@ -83,3 +83,9 @@ The vbp diode fault was caught by the SNDR row near Nyquist, one sine run of the
 Clean-clone CI of commit 800890e with an empty HOME took 1259 s on 8 cores and 114.3 CPU-minutes, as .ci/run printed, within the 22 minutes and 130 CPU-minutes. It ran every configuration of the 5-bit product with the macro's and the views' beside them. No row, fault, corner, mode or sample was dropped, and the ramp and the agreement kept their steps. Builds and short tests took the first 253 s, then signoff/sesfla.toml took 973 s, its faults 120 s of it.
 
 The same run's figures moved within the spread that the table above shows. Against the CI run of commit 167b5c0, with the fingers one by one, the offset sigma reads 2.73 mV at ss_cold in fast mode against 3.07 mV, the decision time 0.76 ns at ss_hot against 0.78 ns, the SNDR near Nyquist on transistors 32.27 dB against 32.11 dB, and the model's SNDR 31.32 and 31.37 dB against 31.47 and 31.60 dB. The encoder's slacks, 0.350 ns of setup and 0.053 ns of hold, come from its new die as high as the column.
+
+## With Sesfla6
+
+signoff/sesfla6.toml starts beside the 5-bit converter's configuration with three jobs. Its 30-sample offset runs on the slice fixture are most of its cost, and its flow bench routes the Sesfla6 logic and reads its power in one command. It keeps one run of the whole 6-bit converter, the input pole at typical, because each such run holds 4.3 GB (doc/notes/sesfla6-converter-memory.md). The calibrated converter costs 10.2 CPU-s a clock cycle in fast mode and 11.5 in low power, about 40 CPU-minutes a run, so it runs outside CI.
+
+Run alone on a loaded machine, `signoff run signoff/sesfla6.toml -j 3` took 2074 CPU-s of user time and 13.8 minutes. The clean-clone CI run of commit f887b6f took 1594 s on 8 cores and 150.0 CPU-minutes in all, within the 30 minutes and 180 CPU-minutes.
