@@ -75,14 +75,16 @@ signoff-all: all
 
 # SESFLA6 CALIBRATED CONVERTER
 # A calibrated run of the whole 6-bit converter costs about 40 CPU-minutes, more than CI holds,
-# so these targets run it outside CI and their results are recorded in the README.
+# so these targets run it outside CI and their results are recorded in the README. The corner
+# runs take the short sine record, since without it signoff also runs each row's own record, and
+# at most four share the machine, since each holds 4.3 GB.
 SESFLA6_CORNERS ?= ss_cold,ss_hot,ff_cold
 
 sesfla6-converter: all sesfla6
 	$(SIGNOFF) run signoff/sesfla6_converter.toml -j 2
 
 sesfla6-corners: all sesfla6
-	$(SIGNOFF) sim signoff/sesfla6_converter.toml converter --corner $(SESFLA6_CORNERS) --at lowpower=0,1 -j 6 --out build/sesfla6-corners
+	$(SIGNOFF) sim signoff/sesfla6_converter.toml converter --corner $(SESFLA6_CORNERS) --at lowpower=0,1 --at record=16 --at cycles=7 -j 4 --out build/sesfla6-corners
 
 check: test views-check sesfla6-view-check signoff-all
 
