@@ -35,8 +35,8 @@ The figures come from the clean-clone CI run of commit 800890e. The datasheet ho
 | Ramp at tt, fast mode, on the drawn column | 32 codes in order | 0 missing, 0 reversals | extracted column |
 | Comparator offset sigma, worst corner and mode | at most 4 mV | 2.73 mV (ss_cold, fast) | extracted blocks, 30 samples |
 | Decision time at 12.5 mV, worst corner | at most 1.6 ns | 0.76 ns (ss_hot) | extracted blocks |
-| Power, fast mode, tt | at most 15 mW | 11.77 mW | extracted blocks, encoder as transistors |
-| Power, low-power mode, tt | at most 4.5 mW | 3.11 mW | extracted blocks, encoder as transistors |
+| Power, fast mode, tt | at most 15 mW | 11.77 mW | extracted blocks, encoder as synthesised gates without its clock tree, hold buffers or routed wiring |
+| Power, low-power mode, tt | at most 4.5 mW | 3.11 mW | extracted blocks, encoder as synthesised gates without its clock tree, hold buffers or routed wiring |
 | No-missing-code yield, ss_cold and ss_hot | at least 99% | 100% | model, 2 draws each |
 | INL agreement, model against transistors | at most 0.15 LSB | 0 LSB | model and extracted blocks |
 | SNDR near Nyquist (stretch) | at least 29 dB | 31.37 and 31.32 dB | model, 2 draws |

@@ -6,7 +6,7 @@ Sesfla is a 5-bit flash ADC hard macro in SKY130 that converts a single-ended in
 
 - 5 bits, 1 LSB = 25 mV over a 0.8 V span set by external references
 - 250 MS/s in fast mode, 62.5 MS/s in low-power mode, chosen by a static pin
-- 11.8 mW in fast mode and 3.1 mW in low-power mode at typical, reference ladder excluded
+- 11.8 mW in fast mode and 3.1 mW in low-power mode at typical, reference ladder excluded, with the encoder's synthesised gates before clock-tree synthesis and routing
 - no missing code on transistors at typical, at the slow and fast corners and at the crossings of the supply and temperature ranges, in both modes
 - 100% no-missing-code yield in the model at slow process and 1.62 V, at both temperature ends
 - code valid 3 clock cycles after the sampling edge
@@ -60,8 +60,8 @@ The figures come from the clean-clone CI run of commit 800890e, in which every d
 | Ramp, every corner: codes out of order | 0 | 0 | tt, ss_cold, ss_hot, ff_cold, both modes | extracted blocks | ramp |
 | Comparator offset sigma | at most 4 mV | 2.73 mV | worst of ss_cold and ss_hot, both modes, 30 samples (ss_cold, fast) | extracted blocks | offset |
 | Decision time at 12.5 mV overdrive | at most 1.6 ns | 0.76 ns | worst of ss_cold and ss_hot, fast mode (ss_hot) | extracted blocks | decision |
-| Power, fast mode, ladder excluded | at most 15 mW | 11.77 mW | tt | extracted blocks | power |
-| Power, low-power mode, ladder excluded | at most 4.5 mW | 3.11 mW | tt | extracted blocks | power |
+| Power, fast mode, ladder excluded | at most 15 mW | 11.77 mW | tt | extracted blocks, encoder as synthesised gates without its clock tree, hold buffers or routed wiring | power |
+| Power, low-power mode, ladder excluded | at most 4.5 mW | 3.11 mW | tt | extracted blocks, encoder as synthesised gates without its clock tree, hold buffers or routed wiring | power |
 | No-missing-code yield over 2000 instances | at least 99% | 100% | ss_cold and ss_hot, both modes, 2 samples each | model | model |
 | INL agreement, model against mismatch-free transistor ramp | at most 0.15 LSB | 0 LSB | tt, fast mode | model and extracted blocks | agreement |
 | SNDR near Nyquist (stretch) | at least 29 dB | 31.37 and 31.32 dB | tt, fast mode, 2 samples | model | model |
@@ -71,6 +71,8 @@ The figures come from the clean-clone CI run of commit 800890e, in which every d
 | Encoder setup slack at 250 MHz, 5% derate | at least 0 ns | 0.350 ns | slow and fast, stock flow | routed encoder | flow |
 | Encoder hold slack, 5% derate | at least 0 ns | 0.053 ns | slow and fast, stock flow | routed encoder | flow |
 | Encoder routing violations | 0 | 0 | | routed encoder | flow |
+
+The power bench drives vin with a full-scale sine at 13/32 of the sample rate and simulates the encoder as its synthesised gates, so the routed encoder's clock tree, hold buffers and wires are not in the power figures.
 
 The project adds seven rows of its own, all met in the same run:
 
@@ -142,7 +144,7 @@ Latch decision time against overdrive in fast mode. The lines are the model benc
 
 ![power by block](plots/power.png)
 
-Power at typical in both modes. The analog and digital totals come from the power bench. The preamplifiers are 31 times the mid-column tail current of the bias bench, the bias generator is the bias bench's own figure, and the latches with the clock driver are the rest of the analog supply.
+Power at typical in both modes. The analog and digital totals come from the power bench. The preamplifiers are 31 times the mid-column tail current of the bias bench, the bias generator is the bias bench's own figure, and the latches with the clock driver are the rest of the analog supply. The encoder bar is its synthesised gates, without the routed clock tree, hold buffers or wires.
 
 ## Design figures
 
