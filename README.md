@@ -327,7 +327,7 @@ Two commands do all the set-up on a fresh machine:
 
 CI runs `bash .ci/run`, which checks the tools, calls `make check`, prints its wall time and the CPU time of every process that it started, and prints `signoff/pending`. The whole budget is 30 minutes on 8 cores and 180 CPU-minutes, so that CI also ends within two hours on a machine with 2 cores. The 5-bit product's configurations keep to 22 minutes and 130 CPU-minutes of it, which leaves room for the 6-bit product's rows at typical.
 
-The clean-clone run of commit f887b6f, with signoff/sesfla6.toml beside the 5-bit configurations, took 1594 s on 8 cores and 150.0 CPU-minutes. Its only failure was in the 5-bit converter's faults: the two encoder patches no longer applied to the encoder made generic in its bits. The next commit regenerated them, and each, applied by hand to a copy, failed its row (268 failures in the encoder bench, 6 in the late bench). CI has not run again on that commit. signoff/sesfla6.toml ended in SIGNOFF OPEN on its two pending rows, and every other configuration as before.
+The clean-clone run of commit 85fbed2 with an empty HOME took 2255 s on 8 cores and 202.8 CPU-minutes, over both budgets. signoff/sesfla.toml ended in SIGNOFF PASS, with its rows in 1279 s and its three faults in 173 s, the two encoder patches regenerated for the encoder made generic in its bits among them. signoff/sesfla6.toml ran beside it and took 1785 s for its rows and 80 s for its faults, and it ended in SIGNOFF OPEN on its two pending rows. Every other configuration ended as before. The run of commit f887b6f had taken 1594 s and 150.0 CPU-minutes, with the 5-bit converter's faults failing because neither encoder patch applied. We have not measured which runs make up the difference between the two.
 
 The clean-clone run of commit 800890e with an empty HOME took 1259 s on 8 cores and 114.3 CPU-minutes, with nothing else running. Builds and short tests took the first 253 s, the encoder's flow, the macro's drawing and extraction and the views among them. `signoff run signoff/sesfla.toml` then ended in SIGNOFF PASS after 973 s, with the rows in 854 s and the faults in 120 s. signoff/column.toml, views.toml and macro.toml ran beside it from its start and ended after 377, 265 and 420 s. signoff/slice.toml, bias.toml and clkdrv.toml followed it, each within 20 s. Every configuration but views.toml ended in SIGNOFF PASS, and views.toml in SIGNOFF OPEN on its two pending items.
 
