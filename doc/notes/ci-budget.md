@@ -88,4 +88,4 @@ The same run's figures moved within the spread that the table above shows. Again
 
 signoff/sesfla6.toml starts beside the 5-bit converter's configuration with three jobs. Its 30-sample offset runs on the slice fixture are most of its cost, and its flow bench routes the Sesfla6 logic and reads its power in one command. It keeps one run of the whole 6-bit converter, the input pole at typical, because each such run holds 4.3 GB (doc/notes/sesfla6-converter-memory.md). The calibrated converter costs 10.2 CPU-s a clock cycle in fast mode and 11.5 in low power, about 40 CPU-minutes a run, so it runs outside CI.
 
-`signoff run signoff/sesfla6.toml -j 3`, run on its own while three converter runs shared the machine, took 2074 CPU-s of user time and 13.8 minutes. The clean-clone CI run of commit f887b6f took 1594 s on 8 cores and 150.0 CPU-minutes in all, and its 5-bit faults failed because neither encoder patch applied. With the patches regenerated, the clean-clone run of commit 85fbed2 took 2255 s and 202.8 CPU-minutes, over both budgets. signoff/sesfla6.toml's rows took 1785 s there, beside the 5-bit converter's rows in 1279 s and its faults in 173 s. Which runs make up the difference from the run of f887b6f has not been measured.
+`signoff run signoff/sesfla6.toml -j 3`, run on its own while three converter runs shared the machine, took 2074 CPU-s of user time and 13.8 minutes. The clean-clone CI run of commit f887b6f took 1594 s on 8 cores and 150.0 CPU-minutes in all, and its 5-bit faults failed because neither encoder patch applied. With the patches regenerated, the clean-clone run of commit 85fbed2 went over both budgets, and the README's section on CI gives its times.
